@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Types out the macro benches (benches/NAME.sp) and the files their post scripts read."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from melwake.stimulus import BITS, WORDS, Bench, checkerboard, function_pattern  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+PD_FALL_NS = 3.0
+READY_NS = 33.3
+SLOT_NS = 6.0
+SAMPLE_NS = 5.6
+WE_HOLD_NS = 4.0
+
+
+def wake(bench):
+    bench.power_down.set(PD_FALL_NS, 0)
+
+
+def load(bench, contents):
+    for word in range(WORDS):
+        for bit in range(BITS):
+            bench.array[(word, bit)] = contents(word, bit)
+
+
+def function():
+    bench = Bench("function", "melwake function: full pattern written over its inverse, read back",
+                  246)
+    load(bench, lambda word, bit: 1 - ((function_pattern(word) >> bit) & 1))
+    bench.address[0].level = 1
+    bench.address[2].level = 1
+    wake(bench)
+    bench.check("ready_read_errors", READY_NS + 5.5, function_pattern(5) ^ 0xFFFF)
+
+    time = 40.0
+    for word in range(WORDS):
+        if word == 3:
+            # WE rises while the address's own read cycle is resetting itself
+            bench.write(time, word, function_pattern(word), we_delay=2.0, we_high=2.5)
+        elif word == 7:
+            bench.write(time, word, function_pattern(word), we_high=None)
+            time += SLOT_NS
+            # WE still high, A3 1.4 ns behind the other bits: word 0 is selected on the way
+            bench.set_address(time, 8, skew={3: 1.4})
+            bench.write_enable.set(time + 4.0, 0)
+            time += SLOT_NS
+            bench.set_data(time, function_pattern(8))
+            bench.write_enable.set(time + 0.3, 1)
+            bench.write_enable.set(time + 3.5, 0)
+        elif word == 8:
+            continue
+        elif word == 12:
+            # the next address arrives at the published hold limit after WE
+            bench.write(time, word, function_pattern(word))
+            time += 0.3 + WE_HOLD_NS
+            continue
+        else:
+            bench.write(time, word, function_pattern(word))
+        time += SLOT_NS
+
+    for word in range(WORDS):
+        bench.read(time, word, function_pattern(word), "bit_errors", SAMPLE_NS)
+        extra = {0: "skew_word0_errors", 3: "restart_write_errors", 12: "hold_limit_errors"}
+        if word in extra:
+            bench.check(extra[word], time + SAMPLE_NS, function_pattern(word))
+        time += SLOT_NS
+    bench.stop_ns = round(time + 0.5, 1)
+    return bench
+
+
+def wake_bench():
+    bench = Bench("wake", "melwake wake: two wakes, power-down entries and the accesses around READY",
+                  156)
+    load(bench, lambda word, bit: (checkerboard(word) >> bit) & 1)
+    bench.address[0].level = 1
+    bench.address[2].level = 1
+    wake(bench)
+    bench.check("first_read_errors", READY_NS + 5.5, checkerboard(5))
+
+    # a write of word 10 that starts 1.3 ns before READY falls
+    pd_rise = 50.0
+    ready_fall = 57.3
+    written = checkerboard(10) ^ 0xFFFF
+    bench.set_address(ready_fall - 1.6, 10)
+    bench.set_data(ready_fall - 1.6, written)
+    bench.write_enable.set(ready_fall - 1.3, 1)
+    bench.power_down.set(pd_rise, 1)
+
+    # WE stays high through the power-down with D at the inverse of the stored word
+    bench.set_data(66.0, written ^ 0xFFFF)
+    bench.write_enable.set(95.0, 0)
+    bench.power_down.set(80.0, 0)
+
+    # WE rises before READY and is held: the READY cycle must still read
+    bench.write_enable.set(102.0, 1)
+    ready = 109.3
+    bench.write_enable.set(ready + 0.7, 0)
+
+    # a write of word 12 started 1.5 ns after READY, inside READY's own read
+    word12 = checkerboard(12) ^ 0xFFFF
+    bench.set_data(ready + 1.2, word12)
+    bench.set_address(ready + 1.5, 12)
+    bench.write_enable.set(ready + 1.5, 1)
+    bench.write_enable.set(ready + 4.5, 0)
+
+    bench.read(118.0, 10, written, "ready_fall_write_errors", SAMPLE_NS)
+    bench.check("we_high_wake_errors", 118.0 + SAMPLE_NS, written)
+    bench.read(124.0, 12, word12, "ready_overlap_errors", SAMPLE_NS)
+    bench.read(130.0, 10, written, "ready_overlap_errors", SAMPLE_NS)
+
+    # power-down entry from the awake macro
+    bench.power_down.set(137.0, 1)
+    bench.stop_ns = 160.0
+    bench.saves += ["xdut.vvdd", "xdut.clamp", "xdut.en0", "xdut.en1", "xdut.en2", "xdut.en3", "PD"]
+    bench.current_saves += ["i(vddh)"]
+    bench.measures += [
+        "meas tran t_ready trig v(PD) val=$&half fall=1 targ v(READY) val=$&half rise=1",
+        "meas tran t_ready_edge when v(READY)=$&half rise=1",
+        "meas tran vvdd_ready find v(xdut.vvdd) at=t_ready_edge",
+        "meas tran inrush max i(vddh) from=3n to=40n",
+        "meas tran inrush_low min i(vddh) from=3n to=40n",
+        "let ready_ns = t_ready * 1e9",
+        "let vvdd_at_ready_v = vvdd_ready",
+        "let inrush_peak_ma = -inrush_low * 1e3",
+        "echo \"ready_ns = $&ready_ns\"",
+        "echo \"vvdd_at_ready_v = $&vvdd_at_ready_v\"",
+        "echo \"inrush_peak_ma = $&inrush_peak_ma\"",
+        "meas tran entry_en0 find v(xdut.en0) at=159n",
+        "meas tran entry_en3 find v(xdut.en3) at=159n",
+        "meas tran entry_clamp find v(xdut.clamp) at=159n",
+        "meas tran entry_vvdd find v(xdut.vvdd) at=159n",
+        "meas tran entry_q0 find v(Q0) at=159n",
+        "meas tran entry_q1 find v(Q1) at=159n",
+        "echo \"entry_en0_v = $&entry_en0\"",
+        "echo \"entry_en3_v = $&entry_en3\"",
+        "echo \"entry_clamp_v = $&entry_clamp\"",
+        "echo \"entry_vvdd_v = $&entry_vvdd\"",
+        "echo \"entry_q0_v = $&entry_q0\"",
+        "echo \"entry_q1_v = $&entry_q1\"",
+    ]
+    return bench
+
+
+def access():
+    bench = Bench("access", "melwake access: reads that flip every output bit", 64)
+    load(bench, lambda word, bit: (checkerboard(word) >> bit) & 1)
+    wake(bench)
+    sequence = [15, 0, 5, 10]
+    time = 40.0
+    before = checkerboard(0)
+    windows = []
+    for word in sequence:
+        bench.read(time, word, checkerboard(word), "read_errors", SAMPLE_NS)
+        windows.append((time - 0.05, time + SAMPLE_NS, before, checkerboard(word)))
+        before = checkerboard(word)
+        time += SLOT_NS
+    bench.windows = windows
+    bench.saves += [f"A{bit}" for bit in range(4)]
+    bench.stop_ns = time
+    return bench
+
+
+def sensing():
+    bench = access()
+    bench.name = "sensing"
+    bench.title = "melwake sensing: bitline differential at sense enable in reads"
+    bench.saves += ["xdut.sae"] + [f"xdut.xcol{bit}.{line}" for bit in range(BITS)
+                                   for line in ("bl", "blb")]
+    bench.sense_windows = [(start, end) for start, end, _, _ in bench.windows]
+    return bench
+
+
+def retention():
+    bench = Bench("retention", "melwake retention: checkerboard or its inverse through 500 ns of "
+                  "power-down", 690)
+    bench.params["inverse"] = 0
+    for word in range(WORDS):
+        for bit in range(BITS):
+            bench.array[(word, bit)] = "inverse" if (word + bit) % 2 == 0 else "(1-inverse)"
+    wake(bench)
+    bench.power_down.set(40.0, 1)
+    bench.power_down.set(560.0, 0)
+    ready = 589.3
+    bench.check("bit_errors", ready + 5.5, checkerboard(0), flip=1)
+    time = 595.0
+    for word in range(1, WORDS):
+        bench.read(time, word, checkerboard(word), "bit_errors", SAMPLE_NS)
+        bench.checks[-1].flip = 1
+        time += SLOT_NS
+    bench.stop_ns = time
+    bench.saves += ["xdut.vvdd"]
+    bench.measures += [
+        "meas tran vvdd_sleep find v(xdut.vvdd) at=550n",
+        "echo \"vvdd_asleep_v = $&vvdd_sleep\"",
+    ]
+    return bench
+
+
+def sleep():
+    bench = Bench("sleep", "melwake sleep: supply current in power-down with WCLK running", 60)
+    load(bench, lambda word, bit: (checkerboard(word) >> bit) & 1)
+    bench.current_saves += ["i(vdda)", "i(vddh)", "i(vddl)"]
+    bench.measures += [
+        "meas tran array avg i(vdda) from=20n to=60n",
+        "meas tran header avg i(vddh) from=20n to=60n",
+        "meas tran logic avg i(vddl) from=20n to=60n",
+        "let array_ua = -array * 1e6",
+        "let header_ua = -header * 1e6",
+        "let logic_ua = -logic * 1e6",
+        "let i_sleep_ua = array_ua + header_ua + logic_ua",
+        "echo \"i_sleep_ua = $&i_sleep_ua\"",
+        "echo \"array_ua = $&array_ua\"",
+        "echo \"header_ua = $&header_ua\"",
+        "echo \"logic_ua = $&logic_ua\"",
+    ]
+    return bench
+
+
+def energy():
+    bench = Bench("energy", "melwake energy: reads every 8 ns with all four address bits toggling",
+                  80)
+    load(bench, lambda word, bit: (checkerboard(word) >> bit) & 1)
+    wake(bench)
+    time = 40.0
+    for word in [15, 0, 15, 0]:
+        bench.read(time, word, checkerboard(word), "read_errors", 7.6)
+        time += 8.0
+    bench.current_saves += ["i(vdda)", "i(vddh)", "i(vddl)"]
+    bench.measures += [
+        "let supply = -(i(vdda) + i(vddh) + i(vddl))",
+        "meas tran charge integ supply from=40n to=72n",
+        "meas tran standing avg supply from=72n to=80n",
+        "let e_read_pj = charge * vdd_level / 4 * 1e12",
+        "let i_standby_ua = standing * 1e6",
+        "echo \"e_read_pj = $&e_read_pj\"",
+        "echo \"i_standby_ua = $&i_standby_ua\"",
+    ]
+    return bench
+
+
+def write(bench):
+    (HERE / f"{bench.name}.sp").write_text(bench.deck())
+    if bench.checks:
+        (HERE / f"{bench.name}.expect").write_text(bench.expectations())
+    if hasattr(bench, "sense_windows"):
+        rows = ["start_ns,end_ns"] + [f"{s:.4f},{e:.4f}" for s, e in bench.sense_windows]
+        (HERE / f"{bench.name}.windows").write_text("\n".join(rows) + "\n")
+    elif hasattr(bench, "windows"):
+        rows = ["start_ns,end_ns,before,after"] + [
+            f"{s:.4f},{e:.4f},0x{b:04X},0x{a:04X}" for s, e, b, a in bench.windows]
+        (HERE / f"{bench.name}.windows").write_text("\n".join(rows) + "\n")
+
+
+def main():
+    for bench in [function(), wake_bench(), access(), sensing(), retention(), sleep(), energy()]:
+        write(bench)
+
+
+if __name__ == "__main__":
+    main()

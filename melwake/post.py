@@ -1,0 +1,28 @@
+"""Post script of the macro benches: python3 -m melwake.post BENCH
+
+Counts the bit errors of the reads in benches/BENCH.expect and, where the bench has them, the
+access times or bitline differentials of the windows in benches/BENCH.windows.
+"""
+
+import sys
+from pathlib import Path
+
+from melwake import access, readback, sensing
+
+MEASURES = {"access": access.main, "sensing": sensing.main}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m melwake.post BENCH", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    expectations = Path("benches") / f"{bench}.expect"
+    status = readback.main(["readback", str(expectations)])
+    if bench in MEASURES:
+        status = MEASURES[bench](["post", str(Path("benches") / f"{bench}.windows")]) or status
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,109 @@
+"""Waveform tables written by ngspice's wrdata, and the crossings read from them."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(Exception):
+    pass
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("SIGNOFF_DIR is not set: run this as a bench's post script")
+    return Path(folder)
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise WaveError("SIGNOFF_VDD is not set: run this as a bench's post script")
+    try:
+        return float(text)
+    except ValueError:
+        raise WaveError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+
+
+def read_table(path):
+    """Reads a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of name -> array, with 'time' in seconds. Names are lower case, with
+    v( ) taken off.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such waveform file")
+    lines = path.read_text().split("\n")
+    lines = [line for line in lines if line.strip()]
+    if len(lines) < 3:
+        raise WaveError(f"{path}: fewer than two rows of data")
+    names = [clean_name(name) for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise WaveError(f"{path}: the first column is not time (header {lines[0][:60]!r})")
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise WaveError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise WaveError(f"{path}: rows do not match the {len(names)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: non-finite values")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def clean_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def column(table, name):
+    try:
+        return table[name]
+    except KeyError:
+        raise WaveError(f"no column {name!r} in the waveform file") from None
+
+
+def value_at(table, name, time):
+    times = table["time"]
+    if time < times[0] or time > times[-1]:
+        raise WaveError(f"{name} asked at {time * 1e9:.3f} ns, outside the simulated "
+                        f"{times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns")
+    return float(np.interp(time, times, column(table, name)))
+
+
+def crossings(table, name, level, after=0.0, before=None, direction=0):
+    """Times at which a signal crosses level, linearly interpolated.
+
+    direction is +1 for rising, -1 for falling, 0 for either.
+    """
+    times = table["time"]
+    values = column(table, name) - level
+    found = []
+    for index in range(1, len(times)):
+        low, high = values[index - 1], values[index]
+        if (low >= 0) == (high >= 0):
+            continue
+        rising = high >= 0
+        if direction > 0 and not rising or direction < 0 and rising:
+            continue
+        time = times[index - 1] + (times[index] - times[index - 1]) * (-low) / (high - low)
+        if time < after or (before is not None and time > before):
+            continue
+        found.append(float(time))
+    return found
+
+
+def first_crossing(table, name, level, after=0.0, before=None, direction=0):
+    found = crossings(table, name, level, after, before, direction)
+    if not found:
+        span = f"after {after * 1e9:.3f} ns" + (
+            f" and before {before * 1e9:.3f} ns" if before is not None else "")
+        raise WaveError(f"{name} never crosses {level:.3f} V {span}")
+    return found[0]

@@ -1,0 +1,50 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT_VERILOG = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+KIT_MODELS = [os.path.join(KIT_VERILOG, name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
+BENCH = os.path.join(ROOT, "tests", "cases", "sequencer_tb.sv")
+
+pytestmark = pytest.mark.skipif(
+    shutil.which("iverilog") is None or not os.path.isfile(KIT_MODELS[0]),
+    reason="iverilog or the kit Verilog models missing",
+)
+
+
+def simulate(tmp_path, design):
+    program = tmp_path / "bench.vvp"
+    # the kit models draw many 'sorry' notes about their specify blocks, so only the code counts
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(program), BENCH, *design, *KIT_MODELS],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert compiled.returncode == 0, compiled.stderr[-4000:]
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr[-4000:]
+    figures = dict(re.findall(r"^(failures|unknown_outputs) (\d+)$", run.stdout, re.MULTILINE))
+    assert set(figures) == {"failures", "unknown_outputs"}, run.stdout[-4000:]
+    return {key: int(value) for key, value in figures.items()}, run.stdout
+
+
+def test_rtl(tmp_path):
+    figures, log = simulate(tmp_path, [os.path.join(ROOT, "rtl", "sequencer.sv")])
+    assert figures == {"failures": 0, "unknown_outputs": 0}, log[-4000:]
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys missing")
+def test_gate_level(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "build").mkdir()
+    shutil.copy(os.path.join(ROOT, "rtl", "sequencer.sv"), tmp_path / "rtl")
+    subprocess.run(
+        ["yosys", "-q", "-s", os.path.join(ROOT, "flow", "sequencer.ys")],
+        cwd=tmp_path, check=True, capture_output=True, env={**os.environ, "TMPDIR": "/tmp"},
+        timeout=300,
+    )
+    figures, log = simulate(tmp_path, [str(tmp_path / "build" / "sequencer.v")])
+    assert figures == {"failures": 0, "unknown_outputs": 0}, log[-4000:]
