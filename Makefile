@@ -6,12 +6,20 @@ GENERATED_BENCHES := $(addprefix benches/,$(addsuffix .sp,function wake access s
 
 .PHONY: build sim test pytest signoff clean
 
-build: build/sequencer.spice cells/melwake.spice $(GENERATED_BENCHES)
+GENERATED_CELLS := $(addprefix cells/,$(addsuffix .spice,atd timing rowdec header dout))
+
+build: build/sequencer.spice cells/melwake.spice $(GENERATED_CELLS) $(GENERATED_BENCHES)
 
 include flow/sequencer.mk
 
 cells/melwake.spice: cells/gen_melwake.py
 	$(PYTHON) cells/gen_melwake.py $@
+
+cells/atd.spice cells/timing.spice &: cells/gen/control.py
+	$(PYTHON) cells/gen/control.py cells
+
+cells/rowdec.spice cells/header.spice cells/dout.spice: cells/%.spice: cells/gen/%.py cells/gen/dev.py
+	cd cells/gen && $(PYTHON) $*.py > ../$*.spice
 
 $(GENERATED_BENCHES) &: benches/gen_benches.py melwake/stimulus.py
 	$(PYTHON) benches/gen_benches.py

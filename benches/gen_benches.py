@@ -186,11 +186,12 @@ def retention():
     bench.power_down.set(560.0, 0)
     ready = 589.3
     bench.check("bit_errors", ready + 5.5, checkerboard(0), flip=1)
+    # the fast corner reads in 4.5 ns slots, which saves CPU in the longest bench
     time = 595.0
     for word in range(1, WORDS):
-        bench.read(time, word, checkerboard(word), "bit_errors", SAMPLE_NS)
+        bench.read(time, word, checkerboard(word), "bit_errors", 4.1)
         bench.checks[-1].flip = 1
-        time += SLOT_NS
+        time += 4.5
     bench.stop_ns = time
     bench.saves += ["xdut.vvdd"]
     bench.measures += [

@@ -159,7 +159,9 @@ class Bench:
             "",
             ".control",
             "save " + " ".join(saved + self.current_saves),
-            f"tran 20p {self.stop_ns}n",
+            # uic: the collapsed rail has no clean operating point, and gmin stepping through it
+            # cost more CPU than the first 15 ns of the transient
+            f"tran 100p {self.stop_ns}n 0 50p uic",
             "let vdd_level = v(vdda)[0]",
             "let half = vdd_level / 2",
         ]

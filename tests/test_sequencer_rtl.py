@@ -10,10 +10,13 @@ KIT_VERILOG = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 KIT_MODELS = [os.path.join(KIT_VERILOG, name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
 BENCH = os.path.join(ROOT, "tests", "cases", "sequencer_tb.sv")
 
-pytestmark = pytest.mark.skipif(
-    shutil.which("iverilog") is None or not os.path.isfile(KIT_MODELS[0]),
-    reason="iverilog or the kit Verilog models missing",
-)
+
+def test_tools_present():
+    # a missing simulator or kit model must fail the suite, never skip it
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not installed"
+    assert shutil.which("yosys"), "yosys is not installed"
+    for model in KIT_MODELS:
+        assert os.path.isfile(model), f"kit Verilog model missing: {model}"
 
 
 def simulate(tmp_path, design):
@@ -36,7 +39,6 @@ def test_rtl(tmp_path):
     assert figures == {"failures": 0, "unknown_outputs": 0}, log[-4000:]
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys missing")
 def test_gate_level(tmp_path):
     (tmp_path / "rtl").mkdir()
     (tmp_path / "build").mkdir()

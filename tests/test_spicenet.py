@@ -10,7 +10,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 KIT = spicenet.DEFAULT_KIT
 
-pytestmark = pytest.mark.skipif(not os.path.isfile(KIT), reason="kit standard cell SPICE missing")
+
+def test_kit_present():
+    # without the kit's cell netlists the converter cannot be checked, which is a failure
+    assert os.path.isfile(KIT), f"kit standard cell SPICE missing: {KIT}"
 
 
 def small_text():
@@ -109,7 +112,6 @@ def test_ported_short_is_refused(tmp_path, capsys):
     assert "shorted by an assign" in error
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys missing")
 def test_sequencer_interface(tmp_path, capsys):
     (tmp_path / "rtl").mkdir()
     (tmp_path / "build").mkdir()

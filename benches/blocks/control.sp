@@ -1,0 +1,228 @@
+* control path: atd and timing with estimated loads
+* run with a corner header and the cells in front, e.g. cat header.sp cells/*.spice THIS > run.sp
+
+.csparam supply={vdd}
+
+* supplies
+* the gated rail ramps up from 0 V with CLAMP already high
+vvvdd vvdd 0 pwl(0 0 0.2n 0 1.2n {vdd})
+
+* pins through 1 kohm with 100 ps edges, one case every 6 ns
+vclamp clamp_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 50n 0 50.1n {vdd})
+vready ready_src 0 pwl(0 0 3n 0 3.1n {vdd} 43n {vdd} 43.1n 0)
+va0 a0_src 0 pwl(0 0 9n 0 9.1n {vdd} 37n {vdd} 37.1n 0)
+va1 a1_src 0 pwl(0 0 21n 0 21.1n {vdd} 38.25n {vdd} 38.35n 0)
+va2 a2_src 0 pwl(0 0 23.5n 0 23.6n {vdd})
+va3 a3_src 0 pwl(0 0 29n 0 29.1n {vdd})
+vwe we_src 0 pwl(0 0 15n 0 15.1n {vdd} 18n {vdd} 18.1n 0 31n 0 31.1n {vdd} 33n {vdd} 33.1n 0 44n 0 44.1n {vdd} 46n {vdd} 46.1n 0)
+rclamp clamp_src clamp 1k
+rready ready_src ready 1k
+ra0 a0_src a0 1k
+ra1 a1_src a1 1k
+ra2 a2_src a2 1k
+ra3 a3_src a3 1k
+rwe we_src we 1k
+
+* row decoder inputs on the address pins
+ca0 a0 0 10f
+ca1 a1 0 10f
+ca2 a2 0 10f
+ca3 a3 0 10f
+
+xatd a0 a1 a2 a3 we ready atp wep vvdd 0 atd
+xtiming atp wep ready clamp pre_n wlen sae wen vvdd 0 timing
+
+* estimated loads of 16 columns and the decoder, each with 15 fF of wire
+* pre_n 41 fF of precharge gates, wlen 22 fF of write latches and 32 fF of NAND3 inputs
+* sae 74 fF of tails and resets, wen 65 fF of pull-downs and latch gates
+cpre pre_n 0 60f
+cwlen wlen 0 70f
+csae sae 0 90f
+cwen wen 0 80f
+
+.control
+save a0 a2 we ready clamp atp wep pre_n wlen sae wen xtiming.arm xtiming.wrq xtiming.done
+tran 5p 52n uic
+let half = supply/2
+let low = 0.1*supply
+let high = 0.9*supply
+
+* case 1, read from an address change (A0 rises at 9 ns)
+let t_pin = -1
+let t_atp = -1
+let t_wlen = -1
+let t_sae = -1
+let t_sae_high = -1
+let t_done = -1
+let t_window = -1
+meas tran t_pin trig v(a0) val=$&half rise=1 td=8.9n targ v(atp) val=$&half rise=1 td=8.9n
+meas tran t_atp trig v(atp) val=$&half rise=1 td=8.9n targ v(atp) val=$&half fall=1 td=8.9n
+meas tran t_wlen trig v(atp) val=$&half fall=1 td=8.9n targ v(wlen) val=$&half rise=1 td=8.9n
+meas tran t_sae trig v(wlen) val=$&half rise=1 td=8.9n targ v(sae) val=$&half rise=1 td=8.9n
+meas tran t_sae_high trig v(sae) val=$&half rise=1 td=8.9n targ v(sae) val=$&half fall=1 td=8.9n
+meas tran t_done trig v(sae) val=$&half rise=1 td=8.9n targ v(xtiming.done) val=$&half rise=1 td=8.9n
+meas tran t_window trig v(wlen) val=$&half rise=1 td=8.9n targ v(wlen) val=$&half fall=1 td=8.9n
+
+* pulse width on the other edges: A0 falling, WE, READY
+let t_atp_fall = -1
+let t_atp_we = -1
+let t_atp_ready = -1
+meas tran t_atp_fall trig v(atp) val=$&half rise=1 td=36.9n targ v(atp) val=$&half fall=1 td=36.9n
+meas tran t_atp_we trig v(atp) val=$&half rise=1 td=14.9n targ v(atp) val=$&half fall=1 td=14.9n
+meas tran t_atp_ready trig v(atp) val=$&half rise=1 td=2.9n targ v(atp) val=$&half fall=1 td=2.9n
+
+* edges into the loads, 10 to 90 percent
+let t_pre_rise = -1
+let t_pre_fall = -1
+let t_wlen_rise = -1
+let t_wlen_fall = -1
+let t_sae_rise = -1
+let t_sae_fall = -1
+let t_wen_rise = -1
+let t_wen_fall = -1
+meas tran t_pre_rise trig v(pre_n) val=$&low rise=1 td=8.9n targ v(pre_n) val=$&high rise=1 td=8.9n
+meas tran t_pre_fall trig v(pre_n) val=$&high fall=1 td=8.9n targ v(pre_n) val=$&low fall=1 td=8.9n
+meas tran t_wlen_rise trig v(wlen) val=$&low rise=1 td=8.9n targ v(wlen) val=$&high rise=1 td=8.9n
+meas tran t_wlen_fall trig v(wlen) val=$&high fall=1 td=8.9n targ v(wlen) val=$&low fall=1 td=8.9n
+meas tran t_sae_rise trig v(sae) val=$&low rise=1 td=8.9n targ v(sae) val=$&high rise=1 td=8.9n
+meas tran t_sae_fall trig v(sae) val=$&high fall=1 td=8.9n targ v(sae) val=$&low fall=1 td=8.9n
+meas tran t_wen_rise trig v(wen) val=$&low rise=1 td=14.9n targ v(wen) val=$&high rise=1 td=14.9n
+meas tran t_wen_fall trig v(wen) val=$&high fall=1 td=14.9n targ v(wen) val=$&low fall=1 td=14.9n
+
+* case 2, write from WE (rises at 15 ns)
+let t_wen_window = -1
+let t_wep_margin = -1
+let t_pre_lag = -1
+let t_pre_lead = -1
+meas tran t_wen_window trig v(wen) val=$&half rise=1 td=14.9n targ v(wen) val=$&half fall=1 td=14.9n
+meas tran t_wep_margin trig v(wep) val=$&half fall=1 td=14.9n targ v(atp) val=$&half fall=1 td=14.9n
+meas tran t_pre_lag trig v(wlen) val=$&half rise=1 td=8.9n targ v(pre_n) val=$&half rise=1 td=8.9n
+meas tran t_pre_lead trig v(pre_n) val=$&half fall=1 td=8.9n targ v(wlen) val=$&half fall=1 td=8.9n
+
+* cases 4, 4b and 5: the second pulse and the second window
+let t_gap4 = -1
+let t_atp4 = -1
+let t_wlen4 = -1
+let t_window4 = -1
+let t_sae4 = -1
+meas tran t_gap4 trig v(atp) val=$&half fall=1 td=20.9n targ v(a2) val=$&half rise=1 td=20.9n
+meas tran t_atp4 when v(atp)=$&half rise=2 td=20.9n
+meas tran t_wlen4 when v(wlen)=$&half rise=2 td=20.9n
+meas tran t_window4 trig v(wlen) val=$&half rise=2 td=20.9n targ v(wlen) val=$&half fall=2 td=20.9n
+meas tran t_sae4 trig v(wlen) val=$&half rise=2 td=20.9n targ v(sae) val=$&half rise=1 td=$&t_wlen4
+let t_restart4b = -1
+let t_atp4b = -1
+let t_wlen4b = -1
+let t_window4b = -1
+let t_sae4b = -1
+meas tran t_restart4b trig v(wlen) val=$&half rise=1 td=36.9n targ v(atp) val=$&half rise=2 td=36.9n
+meas tran t_atp4b when v(atp)=$&half rise=2 td=36.9n
+meas tran t_wlen4b when v(wlen)=$&half rise=2 td=36.9n
+meas tran t_window4b trig v(wlen) val=$&half rise=2 td=36.9n targ v(wlen) val=$&half fall=2 td=36.9n
+meas tran t_sae4b trig v(wlen) val=$&half rise=2 td=36.9n targ v(sae) val=$&half rise=1 td=$&t_wlen4b
+let t_atp5 = -1
+let t_wlen5 = -1
+meas tran t_atp5 when v(atp)=$&half rise=2 td=28.9n
+meas tran t_wlen5 when v(wlen)=$&half rise=2 td=28.9n
+
+* rising edges counted in windows
+let n = length(time)
+let t = time[1,n-1]
+let x = v(atp) gt half
+let atp_edge = x[1,n-1] gt x[0,n-2]
+let x = v(wlen) gt half
+let wlen_edge = x[1,n-1] gt x[0,n-2]
+let x = v(sae) gt half
+let sae_edge = x[1,n-1] gt x[0,n-2]
+let x = v(wen) gt half
+let wen_edge = x[1,n-1] gt x[0,n-2]
+let x = (v(sae) gt half) + (v(xtiming.done) gt half)
+let sense_edge = x[1,n-1] gt x[0,n-2]
+let m = length(t)
+let in_w = (t gt 3e-9)*(t lt 8.5e-9)
+let in_1 = (t gt 9e-9)*(t lt 14.5e-9)
+let in_2 = (t gt 15e-9)*(t lt 20.5e-9)
+let in_4 = (t gt 21e-9)*(t lt 28.5e-9)
+let in_5 = (t gt 29e-9)*(t lt 36.5e-9)
+let in_4b = (t gt 37e-9)*(t lt 42.5e-9)
+let in_3 = (t gt 43e-9)*(t lt 49.5e-9)
+let in_up = (t lt 2.9e-9)
+
+* wake read, from READY
+let errors_wake = (floor(mean(wlen_edge*in_w)*m+0.5) ne 1) + (floor(mean(sae_edge*in_w)*m+0.5) ne 1) + (floor(mean(wen_edge*in_w)*m+0.5) ne 0)
+
+* case 1, read from an address change
+let errors_1 = (floor(mean(atp_edge*in_1)*m+0.5) ne 1) + (floor(mean(wlen_edge*in_1)*m+0.5) ne 1) + (floor(mean(sae_edge*in_1)*m+0.5) ne 1) + (floor(mean(wen_edge*in_1)*m+0.5) ne 0)
+
+* case 2, write from WE: WEN and no SAE, WEP gone before ATP
+let errors_2 = (floor(mean(wlen_edge*in_2)*m+0.5) ne 1) + (floor(mean(sae_edge*in_2)*m+0.5) ne 0) + (floor(mean(wen_edge*in_2)*m+0.5) ne 1) + (t_wep_margin lt 0)
+
+* case 3, WE rising while READY is low reads, and READY falling fires nothing
+let errors_3 = (floor(mean(atp_edge*in_3)*m+0.5) ne 1) + (floor(mean(wlen_edge*in_3)*m+0.5) ne 1) + (floor(mean(sae_edge*in_3)*m+0.5) ne 1) + (floor(mean(wen_edge*in_3)*m+0.5) ne 0)
+
+* restarts: no SAE or done rises between the second pulse and the second window, both
+* are down when it opens, and it is a normal window
+* a sense enable that has left the last cleared stage, two gates from SAE, can still land
+* up to 0.1 ns after the pulse, and the first window may have sensed before the second pulse
+let late = (t gt t_atp4)
+let stale = (t gt t_atp4+0.1e-9)*(t lt t_wlen4)
+let opening = (time gt t_wlen4-0.05e-9)*(time lt t_wlen4)
+let errors_4 = (floor(mean(wlen_edge*in_4)*m+0.5) ne 2) + (floor(mean(sae_edge*in_4*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_4*late)*m+0.5) ne 1) + (floor(mean(wen_edge*in_4)*m+0.5) ne 0) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + (abs(t_window4/t_window-1) gt 0.1) + (abs(t_sae4/t_sae-1) gt 0.1)
+let late = (t gt t_atp4b)
+let stale = (t gt t_atp4b+0.1e-9)*(t lt t_wlen4b)
+let opening = (time gt t_wlen4b-0.05e-9)*(time lt t_wlen4b)
+let errors_4b = (floor(mean(wlen_edge*in_4b)*m+0.5) ne 2) + (floor(mean(sae_edge*in_4b*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_4b*late)*m+0.5) ne 1) + (floor(mean(wen_edge*in_4b)*m+0.5) ne 0) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + (abs(t_window4b/t_window-1) gt 0.1) + (abs(t_sae4b/t_sae-1) gt 0.1)
+
+* case 5, WE rising 2 ns after an address change: the read, then a write
+let late = (t gt t_atp5)
+let stale = (t gt t_atp5+0.1e-9)*(t lt t_wlen5)
+let opening = (time gt t_wlen5-0.05e-9)*(time lt t_wlen5)
+let errors_5 = (floor(mean(wlen_edge*in_5)*m+0.5) ne 2) + (floor(mean(sae_edge*in_5*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_5*late)*m+0.5) ne 0) + (floor(mean(wen_edge*in_5*(1-late))*m+0.5) ne 0) + (floor(mean(wen_edge*in_5*late)*m+0.5) ne 1) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low)
+
+* power-up and clamp: nothing fires, latches in their safe state
+let clamped = (time gt 1.3e-9)*(time lt 1.95e-9)
+let errors_clamp = (floor(mean((wlen_edge+sae_edge+wen_edge)*in_up)*m+0.5) ne 0) + (vecmax((v(xtiming.arm)+v(xtiming.wrq)+v(wlen)+v(sae)+v(wen)+v(pre_n))*clamped) gt low) + (vecmax((v(wlen)+v(sae)+v(wen))*(time gt 50.3e-9)) gt low)
+
+* precharge off only inside the wordline window
+let x = (v(pre_n) gt half)*(1 - (v(wlen) gt half))
+let pre_n_outside_ps = mean(x[1,n-1]*(time[1,n-1] - time[0,n-2]))*m*1e12
+let errors_pre = (pre_n_outside_ps gt 0)
+
+* figures
+let pin_to_atp_ns = t_pin*1e9
+let atp_width_ns = t_atp*1e9
+let atp_width_fall_ns = t_atp_fall*1e9
+let atp_width_we_ns = t_atp_we*1e9
+let atp_width_ready_ns = t_atp_ready*1e9
+let wlen_after_atp_ns = t_wlen*1e9
+let wlen_to_sae_ns = t_sae*1e9
+let sae_to_done_ns = t_done*1e9
+let sae_width_ns = t_sae_high*1e9
+let wlen_width_ns = t_window*1e9
+let wen_width_ns = t_wen_window*1e9
+let wep_before_atp_ns = t_wep_margin*1e9
+let pre_n_after_wlen_ns = t_pre_lag*1e9
+let pre_n_before_wlen_ns = t_pre_lead*1e9
+let edge_pre_n_ps = ((t_pre_rise gt t_pre_fall)*t_pre_rise + (t_pre_rise le t_pre_fall)*t_pre_fall)*1e12
+let edge_wlen_ps = ((t_wlen_rise gt t_wlen_fall)*t_wlen_rise + (t_wlen_rise le t_wlen_fall)*t_wlen_fall)*1e12
+let edge_sae_ps = ((t_sae_rise gt t_sae_fall)*t_sae_rise + (t_sae_rise le t_sae_fall)*t_sae_fall)*1e12
+let edge_wen_ps = ((t_wen_rise gt t_wen_fall)*t_wen_rise + (t_wen_rise le t_wen_fall)*t_wen_fall)*1e12
+let case4_gap_ns = t_gap4*1e9
+let case4_wlen_width_ns = t_window4*1e9
+let case4_wlen_to_sae_ns = t_sae4*1e9
+let case4b_restart_ns = t_restart4b*1e9
+let case4b_wlen_width_ns = t_window4b*1e9
+let case4b_wlen_to_sae_ns = t_sae4b*1e9
+print pin_to_atp_ns atp_width_ns atp_width_fall_ns atp_width_we_ns atp_width_ready_ns
+print wlen_after_atp_ns wlen_to_sae_ns sae_to_done_ns sae_width_ns wlen_width_ns wen_width_ns
+print wep_before_atp_ns pre_n_after_wlen_ns pre_n_before_wlen_ns pre_n_outside_ps
+print edge_pre_n_ps edge_wlen_ps edge_sae_ps edge_wen_ps
+print case4_gap_ns case4_wlen_width_ns case4_wlen_to_sae_ns case4b_restart_ns case4b_wlen_width_ns case4b_wlen_to_sae_ns
+print errors_wake errors_1 errors_2 errors_3 errors_4 errors_4b errors_5 errors_clamp errors_pre
+let control_errors = errors_wake + errors_1 + errors_2 + errors_3 + errors_4 + errors_4b + errors_5 + errors_clamp + errors_pre
+let control_fail = (errors_wake gt 0) + (errors_1 gt 0) + (errors_2 gt 0) + (errors_3 gt 0) + (errors_4 gt 0) + (errors_4b gt 0) + (errors_5 gt 0) + (errors_clamp gt 0) + (errors_pre gt 0)
+let control_pass = 9 - control_fail
+print control_errors control_pass control_fail
+.endc
+
+.end

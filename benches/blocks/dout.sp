@@ -1,0 +1,66 @@
+* melwake dout: Q delay after the sense amplifier output, repeated reads and clamp
+* run with a corner header and the cells in front, e.g. cat header.sp cells/*.spice THIS > run.sp
+
+xdut out outb clamp q vvdd 0 dout
+Cq q 0 10f
+
+* supplies
+* VVDD collapses from 14.5 ns while CLAMP is high.
+Vref vref 0 {vdd}
+Vvvdd vvdd 0 pwl(0 {vdd} 14.5n {vdd} 15n 0)
+
+* sense amplifier outputs: reads of 0, 1, 1, 0, 0, 1 and 1 under CLAMP
+* Both outputs dip together before they split, as the amplifier does. The repeated reads at 5 ns and
+* 9 ns dip to 0.45 vdd for 0.2 ns to check that Q does not move.
+Vout out 0 pwl(0n {vdd} 1n {vdd} 1.08n {0.6*vdd} 1.18n 0 1.8n 0 1.9n {vdd} 3n {vdd} 3.08n {0.6*vdd} 3.28n {vdd}
++ 5n {vdd} 5.08n {0.45*vdd} 5.28n {0.45*vdd} 5.48n {vdd} 7n {vdd} 7.08n {0.6*vdd} 7.18n 0 7.8n 0 7.9n {vdd}
++ 9n {vdd} 9.08n {0.45*vdd} 9.28n {0.45*vdd} 9.38n 0 9.8n 0 9.9n {vdd} 11n {vdd} 11.08n {0.6*vdd} 11.28n {vdd}
++ 13n {vdd} 13.08n {0.6*vdd} 13.28n {vdd} 14.5n {vdd} 15n 0)
+Voutb outb 0 pwl(0n {vdd} 1n {vdd} 1.08n {0.6*vdd} 1.28n {vdd} 3n {vdd} 3.08n {0.6*vdd} 3.18n 0 3.8n 0 3.9n {vdd}
++ 5n {vdd} 5.08n {0.45*vdd} 5.28n {0.45*vdd} 5.38n 0 5.8n 0 5.9n {vdd} 7n {vdd} 7.08n {0.6*vdd} 7.28n {vdd}
++ 9n {vdd} 9.08n {0.45*vdd} 9.28n {0.45*vdd} 9.48n {vdd} 11n {vdd} 11.08n {0.6*vdd} 11.18n 0 11.8n 0 11.9n {vdd}
++ 13n {vdd} 13.08n {0.6*vdd} 13.18n 0 13.8n 0 13.9n {vdd} 14.5n {vdd} 15n 0)
+Vclamp clamp 0 pwl(0 0 12.5n 0 12.6n {vdd})
+
+.control
+save out outb clamp q vref
+tran 10p 16n
+let vh = 0.5*v(vref)[0]
+let vlow = 0.1*v(vref)[0]
+let vhigh = 0.9*v(vref)[0]
+
+* Q at 90% of its swing after the falling output at 50%
+meas tran q_rise trig v(outb) val=$&vh fall=1 td=2.9n targ v(q) val=$&vhigh rise=1 td=2.9n
+meas tran q_fall trig v(out) val=$&vh fall=1 td=6.9n targ v(q) val=$&vlow fall=1 td=6.9n
+meas tran q_rise2 trig v(outb) val=$&vh fall=1 td=10.9n targ v(q) val=$&vhigh rise=1 td=10.9n
+let delays = vector(3)
+let delays[0] = q_rise
+let delays[1] = q_fall
+let delays[2] = q_rise2
+let q_delay_ns = 1e9*vecmax(delays)
+meas tran clamp_delay trig v(clamp) val=$&vh rise=1 targ v(q) val=$&vlow fall=1 td=12n
+let q_clamp_ns = 1e9*clamp_delay
+print q_delay_ns q_clamp_ns
+
+* Q level in each window: 1 high, 0 low
+set starts = ( 1.8n 3.8n 5n 7.8n 9n 11.8n 13n )
+set stops = ( 2.9n 4.9n 6.9n 8.9n 10.9n 12.5n 16n )
+set wants = ( 0 1 1 0 0 1 0 )
+let errors = 0
+foreach i 1 2 3 4 5 6 7
+  let inside = (time ge $starts[$i]) * (time le $stops[$i])
+  let top = vecmax(v(q) * inside)
+  let bottom = vecmin(v(q) * inside + 10 * (1 - inside))
+  if $wants[$i] = 1
+    if bottom < vhigh
+      let errors = errors + 1
+    end
+  else
+    if top > vlow
+      let errors = errors + 1
+    end
+  end
+end
+print errors
+.endc
+.end
