@@ -21,6 +21,7 @@ dc vq 0 $&vsweep 2m
 wrdata rsnm_forward.txt v(xforward.qb)
 dc vqb 0 $&vsweep 2m
 wrdata rsnm_reverse.txt v(xreverse.q)
+rusage
 quit
 .endc
 

@@ -69,6 +69,7 @@ if $found = 1
 else
   echo "search failed: the outputs do not flip inside the bracket"
 end
+rusage
 quit
 .endc
 

@@ -170,6 +170,7 @@ class Bench:
             "set wr_singlescale",
             "set wr_vecnames",
             "wrdata waves.txt " + " ".join(saved),
+            "rusage everything",
             ".endc",
             ".end",
             "",
