@@ -102,9 +102,14 @@ Second review
      - serious
      - A cycle restarted while the old cycle's SAE and self-reset pulse were still in the delay
        chain could have its new wordline closed by the old reset.
-     - Every stage of the SAE and self-reset chain is forced idle while ATP is high.
+     - Every stage of the SAE and self-reset chain, and the SAE driver itself, is forced idle
+       while ATP is high.
      - function bench, ``restart_write_errors``: WE rises 2.0 ns after the address of word 3, inside
-       the read cycle's self-reset, and word 3 is read back.
+       the read cycle's self-reset, and word 3 is read back. The control block bench
+       (``benches/blocks/control.sp``, run outside CI) sweeps a second address change across the
+       first cycle in 0.1 ns steps at tt, ss_cold and ff_hot with 0 errors, after the SAE driver
+       itself was gated by ATP. A runt SAE narrower than 10 ps where the new ATP meets SAE's rise
+       is still open and listed.
    * - S3
      - moderate
      - The pin table let A move as soon as the write's wordline opened, which cut the write short.
@@ -117,14 +122,17 @@ Second review
      - The D latch reopened when WLEN fell while WEN and the wordline could still be high, so a new
        D could pull a bitline of the still-selected word.
      - The D latch is transparent only while both WLEN and WEN are low, and WEN is gated by WLEN.
-     - not yet benched with D moving inside the wordline window at every corner; listed in
-       ``signoff/pending``.
+     - column block bench (``benches/blocks/column.sp``, run outside CI): D moves 0.1 ns after the
+       wordline opens, and the wordline stays open 0.55 ns after WLEN falls. The cell keeps the
+       latched D at tt, ss_cold, sf_hot, fs_cold and ff_hot (0 errors in each). No macro bench moves
+       D inside the window yet.
    * - S5
      - moderate
      - A PD pulse shorter than a WCLK cycle could stop the gated clock with the two synchroniser
        stages unequal, which later let the second stage go metastable.
      - The clock stays enabled while PD, either synchroniser stage or READY differs from the
        settled mode.
-     - the sequencer's RTL check in ``tests/test_sequencer_rtl.py`` (short PD pulse). The
-       transistor-level sweep of PD pulse widths is not built yet and is listed in
-       ``signoff/pending``.
+     - the sequencer's RTL check in ``tests/test_sequencer_rtl.py``, and the sequencer block bench
+       (``benches/blocks/sequencer.sp``, run outside CI) on the synthesised cells as transistors:
+       28 PD pulses from 1 to 18 ns at two phases against WCLK, high pulses while awake and low
+       pulses while asleep, 0 misses at tt, ss_cold and ff_hot. The sweep is not part of CI.

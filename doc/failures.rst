@@ -14,12 +14,17 @@ WLEN floating during the rail ramp
    CLAMP.
 
 Old SAE pulse after a restart
-   In the control block bench at ff_hot, an SAE pulse that had passed the last stage of the chain
-   cleared by ATP still reached SAE just after a new ATP rose. Every stage up to the SAE driver is
-   cleared by ATP, but the driver itself is not, so a window of about two gate delays is left. The
-   block bench now starts its second address change 50 ps earlier and accepts an SAE edge within
-   0.1 ns of the new ATP. Gating the SAE driver with ATP closes the window and is not done yet; it
-   stands in ``signoff/pending``.
+   In the control block bench at ff_hot, a second address change 1.3 to 1.7 ns after the first
+   let an SAE pulse that had passed the last stage cleared by ATP reach SAE after the new ATP rose
+   (10 errors in the restart cases and the sweep). Every stage up to the SAE driver was cleared by
+   ATP, but the driver itself was not. The SAE driver now has a 16 um NMOS gated by ATP on its
+   output, which outweighs the driver's PMOS, and the stage two gates ahead is a NOR with ATP, so
+   the two fight for about two gate delays only. The ATP driver was enlarged to carry the load,
+   which costs 30 to 60 ps from pin to ATP. The block bench sweeps the second change from 0.7 to
+   3.8 ns in 0.1 ns steps and gives 0 errors at tt, ss_cold and ff_hot. A scratch sweep at tt
+   with another stimulus still caught one runt SAE of 0.62 to 0.66 V for about 15 ps where the new
+   ATP rose exactly as SAE fired; a 10 ps sweep around it found none, so the band is narrower than
+   10 ps. It is listed in ``signoff/pending``.
 
 Wordline delay
    Pulse end to wordline at 50% is 0.22 ns in the timing block plus 0.23 ns in the row decoder at

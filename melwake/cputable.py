@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) =\s*([0-9.eE+-]+)")
-TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.eE+-]+)n\s*$", re.MULTILINE | re.IGNORECASE)
+TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.eE+-]+)n(?:\s|$)", re.MULTILINE | re.IGNORECASE)
 
 
 def runs(folder):
@@ -16,12 +16,12 @@ def runs(folder):
     for log in sorted(Path(folder).rglob("run.log")):
         text = log.read_text(errors="replace")
         found = ELAPSED.findall(text)
-        if not found:
-            raise ValueError(f"{log}: no elapsed time, so the run did not finish")
         deck = log.with_name("run.sp")
         stop = TRAN.findall(deck.read_text()) if deck.is_file() else []
         simulated = float(stop[-1]) if stop else None
-        rows.append((str(log.parent.relative_to(folder)), float(found[-1]), simulated))
+        # a run that stopped early has no elapsed time; it stays in the table as unfinished
+        seconds = float(found[-1]) if found else None
+        rows.append((str(log.parent.relative_to(folder)), seconds, simulated))
     if not rows:
         raise ValueError(f"{folder}: no ngspice run logs")
     return rows
@@ -31,8 +31,10 @@ def table(rows):
     lines = ["| run | seconds | simulated ns |", "|---|---|---|"]
     for name, seconds, simulated in rows:
         ns = f"{simulated:g}" if simulated is not None else "dc"
-        lines.append(f"| {name} | {seconds:.1f} | {ns} |")
-    lines.append(f"| all | {sum(row[1] for row in rows):.1f} | |")
+        time = f"{seconds:.1f}" if seconds is not None else "did not finish"
+        lines.append(f"| {name} | {time} | {ns} |")
+    finished = [row[1] for row in rows if row[1] is not None]
+    lines.append(f"| all finished runs | {sum(finished):.1f} | |")
     return "\n".join(lines)
 
 

@@ -8,13 +8,20 @@
 vvvdd vvdd 0 pwl(0 0 0.2n 0 1.2n {vdd})
 
 * pins through 1 kohm with 100 ps edges, one case every 6 ns
-vclamp clamp_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 50n 0 50.1n {vdd})
-vready ready_src 0 pwl(0 0 3n 0 3.1n {vdd} 43n {vdd} 43.1n 0)
+vclamp clamp_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 50n 0 50.1n {vdd} 52n {vdd} 52.1n 0)
+vready ready_src 0 pwl(0 0 3n 0 3.1n {vdd} 43n {vdd} 43.1n 0 53n 0 53.1n {vdd})
 va0 a0_src 0 pwl(0 0 9n 0 9.1n {vdd} 37n {vdd} 37.1n 0)
-va1 a1_src 0 pwl(0 0 21n 0 21.1n {vdd} 38.25n {vdd} 38.35n 0)
-va2 a2_src 0 pwl(0 0 23.5n 0 23.6n {vdd})
-va3 a3_src 0 pwl(0 0 29n 0 29.1n {vdd})
+va1 a1_src 0 pwl(0 0 21n 0 21.1n {vdd} 38.3n {vdd} 38.4n 0)
+va2 a2_fixed 0 pwl(0 0 23.5n 0 23.6n {vdd})
+va3 a3_fixed 0 pwl(0 0 29n 0 29.1n {vdd})
 vwe we_src 0 pwl(0 0 15n 0 15.1n {vdd} 18n {vdd} 18.1n 0 31n 0 31.1n {vdd} 33n {vdd} 33.1n 0 44n 0 44.1n {vdd} 46n {vdd} 46.1n 0)
+
+* restart sweep, 32 cases of 8.5 ns from 58 ns, after CLAMP and READY come back
+* A2 toggles at the start of each case and A3 0.7 ns later in the first case, then
+* 0.1 ns later in each further case, up to 3.8 ns in the last
+va2sweep a2_src a2_fixed pulse(0 {-vdd} 58n 0.1n 0.1n 8.4n 17n)
+va3sweep a3_src a3_fixed pulse(0 {-vdd} 58.7n 0.1n 0.1n 8.5n 17.2n)
+
 rclamp clamp_src clamp 1k
 rready ready_src ready 1k
 ra0 a0_src a0 1k
@@ -42,7 +49,7 @@ cwen wen 0 80f
 
 .control
 save a0 a2 we ready clamp atp wep pre_n wlen sae wen xtiming.arm xtiming.wrq xtiming.done
-tran 5p 52n uic
+tran 5p 330n uic
 let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply
@@ -162,26 +169,78 @@ let errors_3 = (floor(mean(atp_edge*in_3)*m+0.5) ne 1) + (floor(mean(wlen_edge*i
 
 * restarts: no SAE or done rises between the second pulse and the second window, both
 * are down when it opens, and it is a normal window
-* a sense enable that has left the last cleared stage, two gates from SAE, can still land
-* up to 0.1 ns after the pulse, and the first window may have sensed before the second pulse
+* the first window may have sensed before the second pulse
 let late = (t gt t_atp4)
-let stale = (t gt t_atp4+0.1e-9)*(t lt t_wlen4)
+let stale = (t gt t_atp4)*(t lt t_wlen4)
 let opening = (time gt t_wlen4-0.05e-9)*(time lt t_wlen4)
 let errors_4 = (floor(mean(wlen_edge*in_4)*m+0.5) ne 2) + (floor(mean(sae_edge*in_4*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_4*late)*m+0.5) ne 1) + (floor(mean(wen_edge*in_4)*m+0.5) ne 0) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + (abs(t_window4/t_window-1) gt 0.1) + (abs(t_sae4/t_sae-1) gt 0.1)
 let late = (t gt t_atp4b)
-let stale = (t gt t_atp4b+0.1e-9)*(t lt t_wlen4b)
+let stale = (t gt t_atp4b)*(t lt t_wlen4b)
 let opening = (time gt t_wlen4b-0.05e-9)*(time lt t_wlen4b)
 let errors_4b = (floor(mean(wlen_edge*in_4b)*m+0.5) ne 2) + (floor(mean(sae_edge*in_4b*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_4b*late)*m+0.5) ne 1) + (floor(mean(wen_edge*in_4b)*m+0.5) ne 0) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + (abs(t_window4b/t_window-1) gt 0.1) + (abs(t_sae4b/t_sae-1) gt 0.1)
 
 * case 5, WE rising 2 ns after an address change: the read, then a write
 let late = (t gt t_atp5)
-let stale = (t gt t_atp5+0.1e-9)*(t lt t_wlen5)
+let stale = (t gt t_atp5)*(t lt t_wlen5)
 let opening = (time gt t_wlen5-0.05e-9)*(time lt t_wlen5)
 let errors_5 = (floor(mean(wlen_edge*in_5)*m+0.5) ne 2) + (floor(mean(sae_edge*in_5*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_5*late)*m+0.5) ne 0) + (floor(mean(wen_edge*in_5*(1-late))*m+0.5) ne 0) + (floor(mean(wen_edge*in_5*late)*m+0.5) ne 1) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low)
 
 * power-up and clamp: nothing fires, latches in their safe state
 let clamped = (time gt 1.3e-9)*(time lt 1.95e-9)
-let errors_clamp = (floor(mean((wlen_edge+sae_edge+wen_edge)*in_up)*m+0.5) ne 0) + (vecmax((v(xtiming.arm)+v(xtiming.wrq)+v(wlen)+v(sae)+v(wen)+v(pre_n))*clamped) gt low) + (vecmax((v(wlen)+v(sae)+v(wen))*(time gt 50.3e-9)) gt low)
+let errors_clamp = (floor(mean((wlen_edge+sae_edge+wen_edge)*in_up)*m+0.5) ne 0) + (vecmax((v(xtiming.arm)+v(xtiming.wrq)+v(wlen)+v(sae)+v(wen)+v(pre_n))*clamped) gt low) + (vecmax((v(wlen)+v(sae)+v(wen))*(time gt 50.3e-9)*(time lt 52e-9)) gt low)
+
+* SAE against ATP over the whole run: no SAE rises inside a pulse, and an SAE that was
+* already up when the pulse began is down before ATP reaches 90 percent
+let x = v(atp) gt half
+let sae_in_pulse = sae_edge*x[1,n-1]
+let x = (v(sae) gt half)*(v(atp) gt high)
+let sae_over_atp = x[1,n-1] gt x[0,n-2]
+let x = (v(sae) gt half)*(v(atp) gt half)
+let overlap = x[1,n-1]*(time[1,n-1] - time[0,n-2])
+let in_main = (t lt 52e-9)
+let errors_sae_atp = floor(mean((sae_in_pulse + sae_over_atp)*in_main)*m+0.5)
+
+* restart sweep: per case no SAE against ATP, and after the last pulse one normal window
+* with one SAE, and at most one SAE before it
+let index = vector(m)
+let x = v(atp) gt half
+let atp_fall = x[1,n-1] lt x[0,n-2]
+let x = v(wlen) gt half
+let wlen_fall = x[1,n-1] lt x[0,n-2]
+let sweep_cases = 32
+let sweep_errors = 0
+let sweep_failed = 0
+let sweep_first_fail_ns = -1
+let sweep_last_fail_ns = -1
+let sweep_sae_cut_ps = 0
+let k = 0
+while k < sweep_cases
+  let start = 58e-9 + k*8.5e-9 - 0.1e-9
+  let slot = (t gt start)*(t lt start + 8.5e-9)
+  let last_rise = vecmax(atp_edge*slot*index)
+  let last_fall = vecmax(atp_fall*slot*index)
+  let before = slot*(index lt last_rise)
+  let after = slot*(index gt last_fall)
+  let t_open = mean(t*wlen_edge*after)*m
+  let t_close = mean(t*wlen_fall*after)*m
+  let t_fire = mean(t*sae_edge*after)*m
+  let e = floor(mean((sae_in_pulse + sae_over_atp)*slot)*m+0.5)
+  let e = e + (floor(mean(wlen_edge*after)*m+0.5) ne 1) + (floor(mean(wlen_fall*after)*m+0.5) ne 1)
+  let e = e + (floor(mean(sae_edge*after)*m+0.5) ne 1) + (floor(mean(sae_edge*before)*m+0.5) gt 1)
+  let e = e + (abs((t_fire-t_open)/t_sae-1) gt 0.1) + (abs((t_close-t_open)/t_window-1) gt 0.1)
+  let offset_ns = 0.7 + 0.1*k
+  if e gt 0
+    let sweep_failed = sweep_failed + 1
+    let sweep_last_fail_ns = offset_ns
+    if sweep_first_fail_ns lt 0
+      let sweep_first_fail_ns = offset_ns
+    end
+  end
+  let sweep_errors = sweep_errors + e
+  let cut = mean(overlap*slot)*m*1e12
+  let sweep_sae_cut_ps = (cut gt sweep_sae_cut_ps)*cut + (cut le sweep_sae_cut_ps)*sweep_sae_cut_ps
+  let k = k + 1
+end
 
 * precharge off only inside the wordline window
 let x = (v(pre_n) gt half)*(1 - (v(wlen) gt half))
@@ -218,10 +277,11 @@ print wlen_after_atp_ns wlen_to_sae_ns sae_to_done_ns sae_width_ns wlen_width_ns
 print wep_before_atp_ns pre_n_after_wlen_ns pre_n_before_wlen_ns pre_n_outside_ps
 print edge_pre_n_ps edge_wlen_ps edge_sae_ps edge_wen_ps
 print case4_gap_ns case4_wlen_width_ns case4_wlen_to_sae_ns case4b_restart_ns case4b_wlen_width_ns case4b_wlen_to_sae_ns
-print errors_wake errors_1 errors_2 errors_3 errors_4 errors_4b errors_5 errors_clamp errors_pre
-let control_errors = errors_wake + errors_1 + errors_2 + errors_3 + errors_4 + errors_4b + errors_5 + errors_clamp + errors_pre
-let control_fail = (errors_wake gt 0) + (errors_1 gt 0) + (errors_2 gt 0) + (errors_3 gt 0) + (errors_4 gt 0) + (errors_4b gt 0) + (errors_5 gt 0) + (errors_clamp gt 0) + (errors_pre gt 0)
-let control_pass = 9 - control_fail
+print errors_wake errors_1 errors_2 errors_3 errors_4 errors_4b errors_5 errors_clamp errors_pre errors_sae_atp
+print sweep_cases sweep_failed sweep_errors sweep_first_fail_ns sweep_last_fail_ns sweep_sae_cut_ps
+let control_errors = errors_wake + errors_1 + errors_2 + errors_3 + errors_4 + errors_4b + errors_5 + errors_clamp + errors_pre + errors_sae_atp + sweep_errors
+let control_fail = (errors_wake gt 0) + (errors_1 gt 0) + (errors_2 gt 0) + (errors_3 gt 0) + (errors_4 gt 0) + (errors_4b gt 0) + (errors_5 gt 0) + (errors_clamp gt 0) + (errors_pre gt 0) + (errors_sae_atp gt 0) + (sweep_errors gt 0)
+let control_pass = 11 - control_fail
 print control_errors control_pass control_fail
 .endc
 

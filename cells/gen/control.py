@@ -96,9 +96,9 @@ atd.label('pulse combine')
 wc = g('comb_w', 0.6)
 atd.nand('Y1', ['a0_pulse_n', 'a1_pulse_n', 'a2_pulse_n'], 'group1_pulse', wc, wc, 0.13, 'stack of three, in line with one pmos')
 atd.nand('Y2', ['a3_pulse_n', 'we_pulse_n', 'ready_pulse_n'], 'group2_pulse', wc, wc, 0.13, 'stack of three, in line with one pmos')
-atd.nor('Z', ['group1_pulse', 'group2_pulse'], 'atp_n', g('nor_wn', 0.6), g('nor_wp', 1.6), 0.13, 'predriver for the output stage')
+atd.nor('Z', ['group1_pulse', 'group2_pulse'], 'atp_n', g('nor_wn', 1.2), g('nor_wp', 3.2), 0.13, 'predriver for the output stage')
 atd.label('pulse output')
-atd.inv('ATP', 'atp_n', 'ATP', g('atp_wn', 1.2), g('atp_wp', 2.4), 0.13, 'drives the chain clears in timing')
+atd.inv('ATP', 'atp_n', 'ATP', g('atp_wn', 3.0), g('atp_wp', 6.0), 0.13, 'drives the chain clears and the sense enable pull-down in timing')
 
 target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1]
 (target / 'atd.spice').write_text(NOTE + '\n' + atd.text('.subckt atd A0 A1 A2 A3 WE READY ATP WEP VVDD VSS', '.ends atd'))
@@ -140,7 +140,7 @@ tim.label('sense delay')
 for k in range(1, ns + nd + 1):
     if k == ns + 1:
         tim.label('done delay')
-    lc = g('chain_l', 0.13) if k <= ns else g('done_l', 0.16)
+    lc = g('chain_l', 0.13) if k <= ns else g('done_l', 0.18)
     why = 'stage delay tracks the decoder' if k <= ns else 'stage delay covers sensing'
     if k % 2 == 1:
         node = f'delay{k}_n'
@@ -158,9 +158,15 @@ tim.nand('AB', ['arm', 'clamp_n', names[-2]], 'block', 1.0, 2.0, 0.13, 'quick wi
 
 tim.label('sense enable')
 tim.nor('SE', ['wflag', 'wlen_n', 'CLAMP'], 'sae_enable', 0.3, 0.9, 0.13, 'settles long before the tap')
-tim.nand('SN', [sense_tap, 'sae_enable'], 'sae_n', g('sn_wn', 2.0), g('sn_wp', 2.0), 0.13, 'predriver')
-tim.inv('SA', 'sae_n', 'SAE', g('sa_wn', 6.0), g('sa_wp', 12.0), 0.13, 'sharp edge into 16 sense amplifier tails')
-tim.dev('SAN2', 'n', 'SAE', 'CLAMP', 'VSS', 1.0, 0.13, 'outweighs a pmos left on during the rail ramp')
+tim.nand('SN', [sense_tap, 'sae_enable'], 'sae_x', g('sn_wn', 1.0), g('sn_wp', 1.0), 0.13, 'light load on the tap')
+tim.nor('SI', ['ATP', 'sae_x'], 'sae_p', g('si_wn', 1.0), g('si_wp', 5.0), 0.13, 'taper to the driver')
+tim.inv('SJ', 'sae_p', 'sae_n', g('sj_wn', 3.0), g('sj_wp', 6.0), 0.13, 'taper to the driver')
+tim.note('ATP pulls SAE down at the driver itself and stops SI, so an enable already past the')
+tim.note('last cleared stage cannot reach SAE once a new pulse has started')
+tim.dev('SAN1', 'n', 'SAE', 'sae_n', 'VSS', g('sa_wn', 4.0), 0.13, 'sharp fall into 16 sense amplifier tails')
+tim.dev('SAP', 'p', 'SAE', 'sae_n', 'VVDD', g('sa_wp', 12.0), 0.13, 'sharp rise into 16 sense amplifier tails')
+tim.dev('SAN2', 'n', 'SAE', 'ATP', 'VSS', g('sa_wa', 16.0), 0.13, 'holds SAE under 20 percent against the pmos until SI turns it off')
+tim.dev('SAN3', 'n', 'SAE', 'CLAMP', 'VSS', 1.0, 0.13, 'outweighs a pmos left on during the rail ramp')
 
 tim.label('write request')
 tim.dev('QN1', 'n', 'wrq_n', 'WEP', 'q_1', 0.3, 0.13, 'light load')
