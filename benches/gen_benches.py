@@ -178,6 +178,9 @@ def retention():
     bench = Bench("retention", "melwake retention: checkerboard or its inverse through 500 ns of "
                   "power-down", 690)
     bench.params["inverse"] = 0
+    # 500 ns of power-down with nothing moving but WCLK: a 50 ps step limit there makes 10000
+    # steps that the error control does not ask for
+    bench.max_step_ps = 500
     for word in range(WORDS):
         for bit in range(BITS):
             bench.array[(word, bit)] = "inverse" if (word + bit) % 2 == 0 else "(1-inverse)"

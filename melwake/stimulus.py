@@ -63,6 +63,9 @@ class Bench:
         self.name = name
         self.title = title
         self.stop_ns = stop_ns
+        # the step limit; 50 ps keeps the write of word 4 in the function bench from stopping
+        # with "timestep too small" (see doc/failures.rst)
+        self.max_step_ps = 50
         self.address = [Pin(f"A{bit}") for bit in range(4)]
         self.data = [Pin(f"D{bit}") for bit in range(BITS)]
         self.write_enable = Pin("WE")
@@ -161,7 +164,7 @@ class Bench:
             "save " + " ".join(saved + self.current_saves),
             # uic: the collapsed rail has no clean operating point, and gmin stepping through it
             # cost more CPU than the first 15 ns of the transient
-            f"tran 100p {self.stop_ns}n 0 50p uic",
+            f"tran 100p {self.stop_ns}n 0 {self.max_step_ps}p uic",
             "let vdd_level = v(vdda)[0]",
             "let half = vdd_level / 2",
         ]
