@@ -113,7 +113,8 @@ Second review
    * - S3
      - moderate
      - The pin table let A move as soon as the write's wordline opened, which cut the write short.
-     - A and D must hold 4.0 ns after WE rises (datasheet), longer than the slowest write cycle.
+     - A and D must hold 4.0 ns after WE rises (the pin notes in the README; the datasheet is not
+       written yet), longer than the slowest write cycle.
        The write request is cleared once the write flag is latched.
      - function bench, ``hold_limit_errors``: the address after word 12's write moves exactly 4.0
        ns after WE.

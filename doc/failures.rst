@@ -64,7 +64,16 @@ CPU time of the first macro run
 
 Timestep too small in the function bench
    With a 100 ps step limit, the function bench at tt stopped at 66.2 ns, during the write of word 4,
-   with "timestep too small". The step limit of 50 ps avoided it in the same run.
+   with "timestep too small". The step limit of 50 ps avoided it in the same run. After the SAE
+   fix, a separate ``signoff sim`` run of the function bench at tt with a 200 ps limit ran through
+   with 0 errors in 571 s against 608 s; only tt was tried, so the 50 ps limit stays.
+
+CPU time of the retention bench
+   With the 50 ps step limit, the retention bench (inverse 0, ff_hot) took 857 s and 16509 time
+   points, most of them in the 500 ns of power-down where only WCLK moves. With a 500 ps limit it
+   took 498 s and 6771 time points, with 0 bit errors in both and VVDD at 0.843 and 0.842 V after
+   510 ns of power-down. Both were separate ``signoff sim`` runs of 2026-12-24. The retention bench
+   alone now uses the 500 ps limit.
 
 Sleep current of the sequencer
    At the default charge tolerance, the sequencer block bench gave 10.7 nA at rest instead of about

@@ -27,7 +27,36 @@ READY.
 
 ## Results
 
-RESULTS_TABLE
+These figures are copied from the table (`spec/table.md`) of the sign-off run
+`signoff run signoff/melwake.toml -j 8` of 2026-12-24, 07:19 UTC, on the sources of commit
+b93d8bd. Every figure comes from the schematic: no block is drawn yet, and the column carries
+estimated wire loads. The run ended `SIGNOFF OPEN`; every row that is not met, and every part that
+is not built yet, stands in `signoff/pending`. The goal `sense_ratio` came out at 34.2.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| bit errors writing and reading back a full pattern, typical corner alone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| bit errors writing and reading back a full pattern, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| power-down release to READY, from a collapsed virtual rail | at most 40 | 30.664 | ns | ss_cold | 30.299 | 30.664 | met on the schematic |
+| bit errors in the first read after READY | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| address to valid data, extracted column in the macro | at most 6 | 3.8401 | ns | ss_cold | 2.0511 | 3.8401 | met on the schematic |
+| address to valid data, stretch | at most 4 | 3.8401 | ns | ss_cold | 2.0511 | 3.8401 | met on the schematic (stretch) |
+| bit errors after 500 ns of power-down and a wake-up, checkerboard and inverse | at most 0 | 0 |  | ff_hot inverse=0 | 0 | 0 | met on the schematic |
+| supply current in power-down, typical | at most 0.5 | 0.25215 | uA | tt | 0.25215 | 0.25215 | met on the schematic |
+| supply current in power-down, fast corner, stretch | at most 5 | 3.5527 | uA | ff_hot | 3.5527 | 3.5527 | met on the schematic (stretch) |
+| bitline differential at sense enable, slow corner (part of sense_ratio) | no limit | 1115.3 | mV | ss_cold | 1115.3 | 1115.3 | measured on the schematic (stretch) |
+| sense amplifier offset, mean of the fixed-seed mismatch run (part of sense_ratio) | no limit | -0.015624 | mV | ss_cold, mean of 50 samples | -0.015624 | -0.015624 | measured on the schematic (stretch) |
+| sense amplifier offset, sigma of the fixed-seed mismatch run (part of sense_ratio) | no limit | 10.877 | mV | ss_cold, sigma of 50 samples | 10.877 | 10.877 | measured on the schematic (stretch) |
+| read static noise margin of the schematic bitcell | at least 120 | 183.88 | mV | ff_hot | 183.88 | 236.64 | met on the schematic |
+| energy per read with all four address bits toggling, typical | at most 4 | 3.482 | pJ | tt | 3.482 | 3.482 | met on the schematic |
+| model's access time against the transistors', typical | at most 15 |  | % |  |  |  | not measured |
+| failures of the sequencer's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| wake clock period that the flow closes | at most 4 |  | ns |  |  |  | not measured |
+| on-chip variation derate in the flow's timing | at least 5 |  | % |  |  |  | not measured |
+| worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| routing, antenna and unrouted-net violations after the flow | at most 0 |  |  |  |  |  | not measured |
 
 ## Use
 
