@@ -97,7 +97,11 @@ Second review
      - The write request is held cleared while CLAMP is high and is set by WE's edge only while
        READY is high.
      - wake bench: WE falls and rises again before READY in the second wake and is held high;
-       ``we_high_wake_errors`` reads word 10 back.
+       ``we_high_wake_errors`` reads word 10 back. The block bench
+       ``benches/blocks/wrq_powerup.sp`` (run outside CI) starts the request and cycle latches set
+       under CLAMP and raises WE before READY: CLAMP clears the request in 70 to 95 ps, READY's
+       cycle reads, and the next WE edge writes (0 errors at tt, ss_cold and ff_hot, separate
+       ngspice runs of 2026-12-24).
    * - S2
      - serious
      - A cycle restarted while the old cycle's SAE and self-reset pulse were still in the delay
