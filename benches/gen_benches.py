@@ -246,23 +246,28 @@ def energy():
     return bench
 
 
-def write(bench):
-    (HERE / f"{bench.name}.sp").write_text(bench.deck())
+def write(bench, folder=HERE):
+    (folder / f"{bench.name}.sp").write_text(bench.deck())
     if bench.checks:
-        (HERE / f"{bench.name}.expect").write_text(bench.expectations())
+        (folder / f"{bench.name}.expect").write_text(bench.expectations())
     if hasattr(bench, "sense_windows"):
         rows = ["start_ns,end_ns"] + [f"{s:.4f},{e:.4f}" for s, e in bench.sense_windows]
-        (HERE / f"{bench.name}.windows").write_text("\n".join(rows) + "\n")
+        (folder / f"{bench.name}.windows").write_text("\n".join(rows) + "\n")
     elif hasattr(bench, "windows"):
         rows = ["start_ns,end_ns,before,after"] + [
             f"{s:.4f},{e:.4f},0x{b:04X},0x{a:04X}" for s, e, b, a in bench.windows]
-        (HERE / f"{bench.name}.windows").write_text("\n".join(rows) + "\n")
+        (folder / f"{bench.name}.windows").write_text("\n".join(rows) + "\n")
 
 
-def main():
+def main(argv):
+    if len(argv) > 2:
+        print("usage: benches/gen_benches.py [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1]) if len(argv) == 2 else HERE
     for bench in [function(), wake_bench(), access(), sensing(), retention(), sleep(), energy()]:
-        write(bench)
+        write(bench, folder)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv))

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) =\s*([0-9.eE+-]+)")
+ANY_TRAN = re.compile(r"^\s*tran\s", re.MULTILINE | re.IGNORECASE)
 TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.eE+-]+)n(?:\s|$)", re.MULTILINE | re.IGNORECASE)
 
 
@@ -17,10 +18,18 @@ def runs(folder):
         text = log.read_text(errors="replace")
         found = ELAPSED.findall(text)
         deck = log.with_name("run.sp")
-        stop = TRAN.findall(deck.read_text()) if deck.is_file() else []
+        if not deck.is_file():
+            raise ValueError(f"{deck}: no deck beside the log")
+        deck_text = deck.read_text(errors="replace")
+        stop = TRAN.findall(deck_text)
+        if not stop and ANY_TRAN.search(deck_text):
+            raise ValueError(f"{deck}: a tran whose stop time is not in ns")
         simulated = float(stop[-1]) if stop else None
         # a run that stopped early has no elapsed time; it stays in the table as unfinished
-        seconds = float(found[-1]) if found else None
+        try:
+            seconds = float(found[-1]) if found else None
+        except ValueError:
+            raise ValueError(f"{log}: unreadable elapsed time {found[-1]!r}") from None
         rows.append((str(log.parent.relative_to(folder)), seconds, simulated))
     if not rows:
         raise ValueError(f"{folder}: no ngspice run logs")

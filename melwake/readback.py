@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from melwake.waves import WaveError, read_table, run_dir, supply, value_at
+from melwake.waves import WaveError, finite, read_table, run_dir, supply, value_at
 
 BITS = 16
 HIGH_SHARE = 0.7
@@ -26,7 +26,7 @@ def read_expectations(path):
             raise WaveError(f"{path}: header is not label,time_ns,word,flip")
         for number, row in enumerate(reader, start=2):
             try:
-                rows.append((row["label"], float(row["time_ns"]) * 1e-9,
+                rows.append((row["label"], finite(row["time_ns"]) * 1e-9,
                              int(row["word"], 0), int(row["flip"])))
             except (TypeError, ValueError):
                 raise WaveError(f"{path}:{number}: unreadable row {row}") from None
@@ -44,12 +44,12 @@ def inverse_setting(rows):
     if text is None:
         raise WaveError("the checks depend on the inverse parameter, but SIGNOFF_INVERSE is not set")
     try:
-        value = int(float(text))
+        value = finite(text)
     except ValueError:
         raise WaveError(f"SIGNOFF_INVERSE is not a number: {text!r}") from None
-    if value not in (0, 1):
+    if value not in (0.0, 1.0):
         raise WaveError(f"SIGNOFF_INVERSE must be 0 or 1, not {text}")
-    return value
+    return int(value)
 
 
 def word_errors(table, time, expected, vdd):

@@ -7,7 +7,7 @@ import csv
 import sys
 from pathlib import Path
 
-from melwake.waves import WaveError, crossings, read_table, run_dir, supply, value_at
+from melwake.waves import WaveError, crossings, finite, read_table, run_dir, supply, value_at
 
 BITS = 16
 
@@ -23,7 +23,7 @@ def read_windows(path):
             raise WaveError(f"{path}: header is not start_ns,end_ns")
         for number, row in enumerate(reader, start=2):
             try:
-                start, end = float(row["start_ns"]) * 1e-9, float(row["end_ns"]) * 1e-9
+                start, end = finite(row["start_ns"]) * 1e-9, finite(row["end_ns"]) * 1e-9
             except (TypeError, ValueError):
                 raise WaveError(f"{path}:{number}: unreadable row {row}") from None
             if end <= start:

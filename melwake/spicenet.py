@@ -291,14 +291,16 @@ def convert(verilog_text, kit_ports):
         for bit in bits_of(name, span):
             if root(bit) != bit:
                 continue
+            # SPICE node names are not case-sensitive
             legal = spice_name(*bit)
-            if legal in SUPPLIES:
+            key = legal.upper()
+            if key in {supply.upper() for supply in SUPPLIES}:
                 raise NetlistError(f"net {name!r} would collide with the supply {legal}")
-            if legal in names:
+            if key in names:
                 raise NetlistError(
-                    f"nets {names[legal]!r} and {name!r} both become {legal!r} in SPICE"
+                    f"nets {names[key]!r} and {name!r} both become {legal!r} in SPICE"
                 )
-            names[legal] = name
+            names[key] = name
 
     used = set()
     body = []
@@ -322,9 +324,9 @@ def convert(verilog_text, kit_ports):
             used.add(bit)
             nodes.append(spice_name(*bit))
         label = "X" + spice_name(name, None)
-        if label in instance_names:
+        if label.upper() in instance_names:
             raise NetlistError(f"line {line}: two instances become {label!r} in SPICE")
-        instance_names.add(label)
+        instance_names.add(label.upper())
         body.append(" ".join([label] + nodes + [cell]))
 
     for bit in port_bits:
@@ -376,7 +378,10 @@ def main(argv=None):
         module_name, header, body = convert(text, kit_ports)
         if not body:
             raise NetlistError("netlist holds no cell instances")
-        write_atomic(options.output, render(options.netlist, module_name, header, body))
+        try:
+            write_atomic(options.output, render(options.netlist, module_name, header, body))
+        except OSError as error:
+            raise NetlistError(f"cannot write {options.output}: {error.strerror}") from error
     except NetlistError as error:
         # a stale output would look like a good build, so none is left behind
         if os.path.exists(options.output):

@@ -44,7 +44,7 @@ class Pin:
             points.append((time_ns, level))
             points.append((time_ns + EDGE_NS, new))
             level = new
-        text = " ".join(f"{t:.4g}n {{{v:g}*vdd}}" for t, v in points)
+        text = " ".join(f"{ns(t)}n {{{v:g}*vdd}}" for t, v in points)
         return f"pwl({text})"
 
 
@@ -83,6 +83,8 @@ class Bench:
     # pins
 
     def set_address(self, time_ns, word, skew=None):
+        if not 0 <= word < WORDS:
+            raise ValueError(f"no word {word} in a {WORDS}-word array")
         skew = skew or {}
         for bit, pin in enumerate(self.address):
             level = (word >> bit) & 1
@@ -90,6 +92,8 @@ class Bench:
                 pin.set(time_ns + skew.get(bit, 0.0), level)
 
     def set_data(self, time_ns, word):
+        if not 0 <= word < 1 << BITS:
+            raise ValueError(f"{word:#x} does not fit in {BITS} bits")
         for bit, pin in enumerate(self.data):
             level = (word >> bit) & 1
             if level != current(pin):
@@ -184,6 +188,11 @@ class Bench:
         rows = ["label,time_ns,word,flip"]
         rows += [f"{c.label},{c.time_ns:.4f},0x{c.word:04X},{c.flip}" for c in self.checks]
         return "\n".join(rows) + "\n"
+
+
+def ns(time_ns):
+    """A time in ns to 0.1 ps, without trailing zeros."""
+    return f"{time_ns:.4f}".rstrip("0").rstrip(".")
 
 
 def current(pin):

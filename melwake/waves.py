@@ -1,5 +1,6 @@
 """Waveform tables written by ngspice's wrdata, and the crossings read from them."""
 
+import math
 import os
 from pathlib import Path
 
@@ -8,6 +9,14 @@ import numpy as np
 
 class WaveError(Exception):
     pass
+
+
+def finite(text):
+    """A float from text; NaN and infinities raise ValueError like any unreadable number."""
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite number: {text!r}")
+    return value
 
 
 def run_dir():
@@ -22,9 +31,12 @@ def supply():
     if text is None:
         raise WaveError("SIGNOFF_VDD is not set: run this as a bench's post script")
     try:
-        return float(text)
+        value = finite(text)
     except ValueError:
         raise WaveError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if value <= 0:
+        raise WaveError(f"SIGNOFF_VDD must be above 0 V, not {text}")
+    return value
 
 
 def read_table(path):
@@ -44,9 +56,12 @@ def read_table(path):
     if not names or names[0] != "time":
         raise WaveError(f"{path}: the first column is not time (header {lines[0][:60]!r})")
     try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+        rows = [[float(value) for value in line.split()] for line in lines[1:]]
     except ValueError as error:
         raise WaveError(f"{path}: unreadable number ({error})") from None
+    if any(len(row) != len(names) for row in rows):
+        raise WaveError(f"{path}: rows do not match the {len(names)} named columns")
+    data = np.array(rows)
     if data.ndim != 2 or data.shape[1] != len(names):
         raise WaveError(f"{path}: rows do not match the {len(names)} named columns")
     if not np.all(np.isfinite(data)):
@@ -72,6 +87,8 @@ def column(table, name):
 
 def value_at(table, name, time):
     times = table["time"]
+    if not math.isfinite(time):
+        raise WaveError(f"{name} asked at a time that is not a number: {time}")
     if time < times[0] or time > times[-1]:
         raise WaveError(f"{name} asked at {time * 1e9:.3f} ns, outside the simulated "
                         f"{times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns")
@@ -84,6 +101,8 @@ def crossings(table, name, level, after=0.0, before=None, direction=0):
     direction is +1 for rising, -1 for falling, 0 for either.
     """
     times = table["time"]
+    if not all(math.isfinite(bound) for bound in (level, after, 0.0 if before is None else before)):
+        raise WaveError(f"{name}: crossing of {level} asked between {after} and {before}")
     values = column(table, name) - level
     found = []
     for index in range(1, len(times)):

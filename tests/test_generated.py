@@ -33,3 +33,14 @@ def test_top_level_matches_generator(tmp_path):
     subprocess.run([sys.executable, os.path.join(ROOT, "cells", "gen_melwake.py"), str(target)],
                    check=True)
     assert target.read_text() == committed("melwake")
+
+
+def test_macro_benches_match_generator(tmp_path):
+    subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_benches.py"), str(tmp_path)],
+                   check=True)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written, "the bench generator wrote nothing"
+    for name in written:
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            assert (tmp_path / name).read_text() == handle.read(), \
+                f"benches/{name} differs from its generator"

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from melwake.snm import lobe_sides, read_snm
+from melwake.snm import ButterflyError, load_curve, lobe_sides, read_snm
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -141,3 +141,33 @@ def test_script_needs_run_folder(tmp_path):
     )
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_curve_columns_keep_their_order(tmp_path):
+    sweep = np.linspace(0.0, VDD, 13)
+    write_curve(tmp_path / "curve.txt", sweep, VDD - sweep / 2)
+    vin, vout = load_curve(str(tmp_path / "curve.txt"))
+    assert vin == pytest.approx(sweep) and vout == pytest.approx(VDD - sweep / 2)
+
+
+@pytest.mark.parametrize(
+    "content, message",
+    [
+        (" 0.0 1.2\n 0.1 1.1\n", "expected at least 10 rows"),
+        ("".join(f" {0.1 * (row % 5):.2f} 1.2\n" for row in range(12)), "does not rise"),
+        ("".join(f" {0.1 * row:.2f} 1.2\n" for row in range(11)) + " 0.5 1.2\n", "does not rise"),
+        (" 0.0 1.2\n 0.1 inf\n" * 10, "not finite"),
+    ],
+)
+def test_short_and_unswept_curves_fail(tmp_path, content, message):
+    (tmp_path / "curve.txt").write_text(content)
+    with pytest.raises(ButterflyError, match=message):
+        load_curve(str(tmp_path / "curve.txt"))
+
+
+def test_curves_that_do_not_overlap_fail():
+    # a forward curve held at VDD over a short sweep lies wholly on one side of the diagonal
+    q_in = np.linspace(0.0, 0.1, 11)
+    qb_in = np.linspace(0.0, 0.1, 11)
+    with pytest.raises(ButterflyError, match="do not overlap"):
+        lobe_sides(q_in, np.full(11, VDD), qb_in, np.full(11, VDD))

@@ -87,6 +87,21 @@ def test_foreign_pin(tmp_path, capsys):
         ((".D(D[1])", ".D(D[7])"), "bit 7 outside D[1:0]"),
         ((".D(D[1])", ".D(E)"), "undeclared net 'E'"),
         ((".D(D[1])", ".D(1'b0)"), "constant 1'b0"),
+        ((".D(D[0])", ".D(CLK[0])"), "net 'CLK' is not a bus but is indexed"),
+        ((".D(D[0])", ".D(D)"), "whole bus 'D' on a single pin"),
+        (("  input RST_N;\n", ""), "port 'RST_N' has no direction declaration"),
+        (("  input CLK;", "  input CLK;\n  wire A1;"), "nets 'A' and 'A1' both become 'A1'"),
+        (("  input CLK;", "  input CLK;\n  wire VDD;"), "would collide with the supply VDD"),
+        (("  input CLK;", "  input CLK;\n  wire vdd;"), "would collide with the supply vdd"),
+        (("  input CLK;", "  input CLK;\n  wire clk;"), "nets 'CLK' and 'clk' both become 'clk'"),
+        (("sg13g2_dfrbpq_1 _4_", "sg13g2_dfrbpq_1 _3_"), "two instances become 'X_3_' in SPICE"),
+        (("sg13g2_dfrbpq_1 _4_", "sg13g2_dfrbpq_1 \\INV$2 "), "two instances become"),
+        (("sg13g2_dfrbpq_1 _4_", "sg13g2_dfrbpq_1 _3_"), "two instances become 'X_3_' in SPICE"),
+        (("endmodule", "endmodule\nmodule other;\nendmodule"), "found 2 (flatten before writing)"),
+        (("sg13g2_dfrbpq_1 _4_", "sg13g2_dfrbpq_1 #(.W(1)) _4_"), "parameters on instance"),
+        (("    .A(A[0]),\n", "    A[0],\n"), "instance _1_: only named pin connections"),
+        (("    .B(A[1]),\n", "    .B(A[1]),\n    .B(A[0]),\n"), "pin B connected twice"),
+        (("  wire [1:0] A;", "  wire [2:0] A;"), "net 'A' declared with two different widths"),
     ],
 )
 def test_garbled(tmp_path, capsys, change, message):
@@ -127,3 +142,69 @@ def test_sequencer_interface(tmp_path, capsys):
     assert ".subckt sequencer PD WCLK RST_N EN0 EN1 EN2 EN3 CLAMP READY VDD VSS" in lines
     gates = [line for line in lines if line.startswith("Xclock_gate ")]
     assert gates == ["Xclock_gate gated_clock pd_settled idle WCLK VDD VSS sg13g2_a21o_1"]
+
+
+def test_kit_ports_with_continuations_and_parameters(tmp_path):
+    kit = tmp_path / "kit.spice"
+    kit.write_text("* cells\n.subckt inv_x Y A VDD VSS w=1u\n+ l=0.13u\nM1 Y A VSS VSS n\n.ends\n"
+                   ".SUBCKT nand_x Y A\n+ B VDD VSS\n.ends\n")
+    assert spicenet.read_kit_ports(str(kit)) == {"inv_x": ["Y", "A", "VDD", "VSS"],
+                                                 "nand_x": ["Y", "A", "B", "VDD", "VSS"]}
+
+
+def test_missing_or_empty_kit_fails(tmp_path, capsys):
+    source = tmp_path / "netlist.v"
+    source.write_text(small_text())
+    output = tmp_path / "netlist.spice"
+    assert spicenet.main([str(source), str(output), "--kit", str(tmp_path / "absent.spice")]) == 1
+    assert "cannot read kit cells" in capsys.readouterr().err
+    (tmp_path / "empty.spice").write_text("* nothing here\n")
+    assert spicenet.main([str(source), str(output), "--kit", str(tmp_path / "empty.spice")]) == 1
+    assert "no .subckt found" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    code = spicenet.main([str(tmp_path / "absent.v"), str(tmp_path / "out.spice"), "--kit", KIT])
+    assert code == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_netlist_without_cells_fails(tmp_path, capsys):
+    code, output, error = run(tmp_path, "module empty;\nendmodule\n", capsys)
+    assert code == 1
+    assert "holds no cell instances" in error
+    assert not output.exists()
+
+
+def test_unused_port_fails(tmp_path, capsys):
+    text = small_text().replace("(A, CLK, RST_N, Q);", "(A, CLK, RST_N, Q, SPARE);")
+    text = text.replace("  input CLK;", "  input CLK;\n  input SPARE;")
+    code, _, error = run(tmp_path, text, capsys)
+    assert code == 1
+    assert "port SPARE connects to no cell" in error
+
+
+def test_port_survives_an_assign_on_either_side(tmp_path, capsys):
+    # the port is on the left here, and on the right in the small netlist
+    text = small_text().replace("assign D[1] = A[1];", "assign Q[1] = D[1];")
+    code, output, error = run(tmp_path, text, capsys)
+    assert code == 0, error
+    assert "X_4_ Q1 CLK Q1 RST_N VDD VSS sg13g2_dfrbpq_1" in output.read_text().splitlines()
+
+
+def test_ascending_bus_gives_the_same_ports(tmp_path, capsys):
+    text = small_text().replace("[1:0] A;", "[0:1] A;")
+    text = text.replace("output [1:0] Q;", "output [0:1] Q;")
+    code, output, error = run(tmp_path, text, capsys)
+    assert code == 0, error
+    assert ".subckt small A0 A1 CLK RST_N Q0 Q1 VDD VSS" in output.read_text().splitlines()
+    assert sorted(os.listdir(tmp_path)) == ["netlist.spice", "netlist.v"]
+
+
+def test_output_folder_that_does_not_exist_fails(tmp_path, capsys):
+    source = tmp_path / "small.v"
+    source.write_text(small_text())
+    output = tmp_path / "missing" / "netlist.spice"
+    assert spicenet.main([str(source), str(output), "--kit", str(KIT)]) == 1
+    assert "cannot write" in capsys.readouterr().err

@@ -1,0 +1,69 @@
+import numpy as np
+import pytest
+
+from conftest import ramp, write_table
+from melwake import post
+
+
+@pytest.fixture
+def bench_folder(run_folder, monkeypatch):
+    """A run folder that also holds benches/, with Q going from 0x0000 to 0xFFFF 2 ns after A0."""
+    times = np.linspace(0, 20e-9, 2001)
+    columns = {"time": times, "a0": ramp(times, 9.95e-9, None, 0, 1.2)}
+    for bit in range(1, 4):
+        columns[f"a{bit}"] = np.zeros_like(times)
+    for bit in range(16):
+        columns[f"q{bit}"] = ramp(times, 11.91e-9, None, 0, 1.2)
+    write_table(run_folder / "waves.txt", columns)
+    (run_folder / "benches").mkdir()
+    monkeypatch.chdir(run_folder)
+    return run_folder / "benches"
+
+
+def write_bench(folder, name, expect=True, windows=True):
+    if expect:
+        (folder / f"{name}.expect").write_text("label,time_ns,word,flip\nread_errors,15,0xFFFF,0\n"
+                                               "other_errors,15,0xFFFE,0\n")
+    if windows:
+        (folder / f"{name}.windows").write_text("start_ns,end_ns,before,after\n"
+                                                "9.5,16,0x0000,0xFFFF\n")
+
+
+def test_access_bench_reads_back_and_times(bench_folder, capsys):
+    write_bench(bench_folder, "access")
+    assert post.main(["post", "access"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["read_errors = 0", "other_errors = 1"]
+    assert lines[2] == "t_access_ns = 2.0000"
+
+
+def test_bench_without_a_measure_only_reads_back(bench_folder, capsys):
+    write_bench(bench_folder, "energy")
+    assert post.main(["post", "energy"]) == 0
+    assert capsys.readouterr().out == "read_errors = 0\nother_errors = 1\n"
+
+
+@pytest.mark.parametrize("expect, windows, message", [
+    (False, True, "access.expect: no such expectation file"),
+    (True, False, "access.windows: no such window file"),
+])
+def test_either_part_failing_fails_the_bench(bench_folder, capsys, expect, windows, message):
+    write_bench(bench_folder, "access", expect, windows)
+    assert post.main(["post", "access"]) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    # the part that works still prints its figures
+    assert ("t_access_ns" in captured.out) == windows and ("read_errors" in captured.out) == expect
+
+
+def test_sensing_bench_needs_its_sense_enable(bench_folder, capsys):
+    write_bench(bench_folder, "sensing", windows=False)
+    (bench_folder / "sensing.windows").write_text("start_ns,end_ns\n9.5,16\n")
+    assert post.main(["post", "sensing"]) == 1
+    captured = capsys.readouterr()
+    assert "no column 'xdut.sae'" in captured.err and "bl_diff_mv" not in captured.out
+
+
+def test_usage(capsys):
+    assert post.main(["post"]) == 2
+    assert "usage" in capsys.readouterr().err
