@@ -142,6 +142,9 @@ let t_split = 0
 let diff_min = 10
 let bump_max = 0
 let hold_min = 10
+let lost_t_flip_ns = 0
+let lost_bl_diff_mv = 0
+let lost_sa_split_ns = 0
 
 foreach i 1 2 3 4 5 6 7 8 9 10
   let begin = first + ($i - 1)*period
@@ -174,6 +177,8 @@ foreach i 1 2 3 4 5 6 7 8 9 10
       meas tran resolved find out_diff at=$&t_after
       meas tran split trig v(sae) val=$&half rise=1 td=$&from targ out_split val=$&half rise=1 td=$&from
     end
+    let lost_bl_diff_mv = lost_bl_diff_mv + (t_sense eq -1)
+    let lost_sa_split_ns = lost_sa_split_ns + (split eq -1)
     if split gt t_split
       let t_split = split
     end
@@ -187,6 +192,7 @@ foreach i 1 2 3 4 5 6 7 8 9 10
     let flip = -1
     meas tran flip trig v(wl$cells[$i]) val=$&half rise=1 td=$&from targ cell val=0 cross=1 td=$&from
     let bad = bad + (flip lt 0) + (flip gt half_window)
+    let lost_t_flip_ns = lost_t_flip_ns + (flip eq -1)
     if flip gt t_flip
       let t_flip = flip
     end
@@ -227,7 +233,19 @@ let bl_diff_mv = 1e3*diff_min
 let read_bump_mv = 1e3*bump_max
 let latch_hold_mv = 1e3*hold_min
 let errors = write_errors + latch_errors + disturb_errors
-print t_flip_ns half_window_ns bl_diff_mv sa_split_ns read_bump_mv latch_hold_mv
+let lost_half_window_ns = 0
+let lost_read_bump_mv = 0
+let lost_latch_hold_mv = 0
+
+* a figure that rests on a measure that found nothing prints as failed, not as its start value
+foreach figure t_flip_ns half_window_ns bl_diff_mv sa_split_ns read_bump_mv latch_hold_mv
+  let lost = lost_$figure
+  if lost gt 0
+    echo "$figure = failed"
+  else
+    print $figure
+  end
+end
 print write_errors latch_errors disturb_errors errors
 .endc
 .end

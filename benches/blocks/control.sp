@@ -132,6 +132,14 @@ let t_wlen5 = -1
 meas tran t_atp5 when v(atp)=$&half rise=2 td=28.9n
 meas tran t_wlen5 when v(wlen)=$&half rise=2 td=28.9n
 
+* a measure that finds nothing keeps its -1 and counts as an error of its case
+let missed_wake = (t_atp_ready eq -1)
+let missed_1 = (t_pin eq -1) + (t_atp eq -1) + (t_wlen eq -1) + (t_sae eq -1) + (t_sae_high eq -1) + (t_done eq -1) + (t_window eq -1) + (t_pre_rise eq -1) + (t_pre_fall eq -1) + (t_wlen_rise eq -1) + (t_wlen_fall eq -1) + (t_sae_rise eq -1) + (t_sae_fall eq -1) + (t_pre_lag eq -1) + (t_pre_lead eq -1)
+let missed_2 = (t_atp_we eq -1) + (t_wen_rise eq -1) + (t_wen_fall eq -1) + (t_wen_window eq -1) + (t_wep_margin eq -1)
+let missed_4 = (t_gap4 eq -1) + (t_atp4 eq -1) + (t_wlen4 eq -1) + (t_window4 eq -1) + (t_sae4 eq -1)
+let missed_4b = (t_atp_fall eq -1) + (t_restart4b eq -1) + (t_atp4b eq -1) + (t_wlen4b eq -1) + (t_window4b eq -1) + (t_sae4b eq -1)
+let missed_5 = (t_atp5 eq -1) + (t_wlen5 eq -1)
+
 * rising edges counted in windows
 let n = length(time)
 let t = time[1,n-1]
@@ -156,13 +164,13 @@ let in_3 = (t gt 43e-9)*(t lt 49.5e-9)
 let in_up = (t lt 2.9e-9)
 
 * wake read, from READY
-let errors_wake = (floor(mean(wlen_edge*in_w)*m+0.5) ne 1) + (floor(mean(sae_edge*in_w)*m+0.5) ne 1) + (floor(mean(wen_edge*in_w)*m+0.5) ne 0)
+let errors_wake = (floor(mean(wlen_edge*in_w)*m+0.5) ne 1) + (floor(mean(sae_edge*in_w)*m+0.5) ne 1) + (floor(mean(wen_edge*in_w)*m+0.5) ne 0) + missed_wake
 
 * case 1, read from an address change
-let errors_1 = (floor(mean(atp_edge*in_1)*m+0.5) ne 1) + (floor(mean(wlen_edge*in_1)*m+0.5) ne 1) + (floor(mean(sae_edge*in_1)*m+0.5) ne 1) + (floor(mean(wen_edge*in_1)*m+0.5) ne 0)
+let errors_1 = (floor(mean(atp_edge*in_1)*m+0.5) ne 1) + (floor(mean(wlen_edge*in_1)*m+0.5) ne 1) + (floor(mean(sae_edge*in_1)*m+0.5) ne 1) + (floor(mean(wen_edge*in_1)*m+0.5) ne 0) + missed_1
 
 * case 2, write from WE: WEN and no SAE, WEP gone before ATP
-let errors_2 = (floor(mean(wlen_edge*in_2)*m+0.5) ne 1) + (floor(mean(sae_edge*in_2)*m+0.5) ne 0) + (floor(mean(wen_edge*in_2)*m+0.5) ne 1) + (t_wep_margin lt 0)
+let errors_2 = (floor(mean(wlen_edge*in_2)*m+0.5) ne 1) + (floor(mean(sae_edge*in_2)*m+0.5) ne 0) + (floor(mean(wen_edge*in_2)*m+0.5) ne 1) + (t_wep_margin lt 0) + missed_2
 
 * case 3, WE rising while READY is low reads, and READY falling fires nothing
 let errors_3 = (floor(mean(atp_edge*in_3)*m+0.5) ne 1) + (floor(mean(wlen_edge*in_3)*m+0.5) ne 1) + (floor(mean(sae_edge*in_3)*m+0.5) ne 1) + (floor(mean(wen_edge*in_3)*m+0.5) ne 0)
@@ -173,17 +181,17 @@ let errors_3 = (floor(mean(atp_edge*in_3)*m+0.5) ne 1) + (floor(mean(wlen_edge*i
 let late = (t gt t_atp4)
 let stale = (t gt t_atp4)*(t lt t_wlen4)
 let opening = (time gt t_wlen4-0.05e-9)*(time lt t_wlen4)
-let errors_4 = (floor(mean(wlen_edge*in_4)*m+0.5) ne 2) + (floor(mean(sae_edge*in_4*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_4*late)*m+0.5) ne 1) + (floor(mean(wen_edge*in_4)*m+0.5) ne 0) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + (abs(t_window4/t_window-1) gt 0.1) + (abs(t_sae4/t_sae-1) gt 0.1)
+let errors_4 = (floor(mean(wlen_edge*in_4)*m+0.5) ne 2) + (floor(mean(sae_edge*in_4*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_4*late)*m+0.5) ne 1) + (floor(mean(wen_edge*in_4)*m+0.5) ne 0) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + (abs(t_window4/t_window-1) gt 0.1) + (abs(t_sae4/t_sae-1) gt 0.1) + missed_4
 let late = (t gt t_atp4b)
 let stale = (t gt t_atp4b)*(t lt t_wlen4b)
 let opening = (time gt t_wlen4b-0.05e-9)*(time lt t_wlen4b)
-let errors_4b = (floor(mean(wlen_edge*in_4b)*m+0.5) ne 2) + (floor(mean(sae_edge*in_4b*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_4b*late)*m+0.5) ne 1) + (floor(mean(wen_edge*in_4b)*m+0.5) ne 0) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + (abs(t_window4b/t_window-1) gt 0.1) + (abs(t_sae4b/t_sae-1) gt 0.1)
+let errors_4b = (floor(mean(wlen_edge*in_4b)*m+0.5) ne 2) + (floor(mean(sae_edge*in_4b*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_4b*late)*m+0.5) ne 1) + (floor(mean(wen_edge*in_4b)*m+0.5) ne 0) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + (abs(t_window4b/t_window-1) gt 0.1) + (abs(t_sae4b/t_sae-1) gt 0.1) + missed_4b
 
 * case 5, WE rising 2 ns after an address change: the read, then a write
 let late = (t gt t_atp5)
 let stale = (t gt t_atp5)*(t lt t_wlen5)
 let opening = (time gt t_wlen5-0.05e-9)*(time lt t_wlen5)
-let errors_5 = (floor(mean(wlen_edge*in_5)*m+0.5) ne 2) + (floor(mean(sae_edge*in_5*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_5*late)*m+0.5) ne 0) + (floor(mean(wen_edge*in_5*(1-late))*m+0.5) ne 0) + (floor(mean(wen_edge*in_5*late)*m+0.5) ne 1) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low)
+let errors_5 = (floor(mean(wlen_edge*in_5)*m+0.5) ne 2) + (floor(mean(sae_edge*in_5*(1-late))*m+0.5) gt 1) + (floor(mean(sae_edge*in_5*late)*m+0.5) ne 0) + (floor(mean(wen_edge*in_5*(1-late))*m+0.5) ne 0) + (floor(mean(wen_edge*in_5*late)*m+0.5) ne 1) + (floor(mean(sense_edge*stale)*m+0.5) ne 0) + (vecmax((v(sae)+v(xtiming.done))*opening) gt low) + missed_5
 
 * power-up and clamp: nothing fires, latches in their safe state
 let clamped = (time gt 1.3e-9)*(time lt 1.95e-9)
@@ -272,11 +280,41 @@ let case4_wlen_to_sae_ns = t_sae4*1e9
 let case4b_restart_ns = t_restart4b*1e9
 let case4b_wlen_width_ns = t_window4b*1e9
 let case4b_wlen_to_sae_ns = t_sae4b*1e9
-print pin_to_atp_ns atp_width_ns atp_width_fall_ns atp_width_we_ns atp_width_ready_ns
-print wlen_after_atp_ns wlen_to_sae_ns sae_to_done_ns sae_width_ns wlen_width_ns wen_width_ns
-print wep_before_atp_ns pre_n_after_wlen_ns pre_n_before_wlen_ns pre_n_outside_ps
-print edge_pre_n_ps edge_wlen_ps edge_sae_ps edge_wen_ps
-print case4_gap_ns case4_wlen_width_ns case4_wlen_to_sae_ns case4b_restart_ns case4b_wlen_width_ns case4b_wlen_to_sae_ns
+
+* a figure that rests on a measure that found nothing prints as failed, not as its -1 start
+let lost_pin_to_atp_ns = (t_pin eq -1)
+let lost_atp_width_ns = (t_atp eq -1)
+let lost_atp_width_fall_ns = (t_atp_fall eq -1)
+let lost_atp_width_we_ns = (t_atp_we eq -1)
+let lost_atp_width_ready_ns = (t_atp_ready eq -1)
+let lost_wlen_after_atp_ns = (t_wlen eq -1)
+let lost_wlen_to_sae_ns = (t_sae eq -1)
+let lost_sae_to_done_ns = (t_done eq -1)
+let lost_sae_width_ns = (t_sae_high eq -1)
+let lost_wlen_width_ns = (t_window eq -1)
+let lost_wen_width_ns = (t_wen_window eq -1)
+let lost_wep_before_atp_ns = (t_wep_margin eq -1)
+let lost_pre_n_after_wlen_ns = (t_pre_lag eq -1)
+let lost_pre_n_before_wlen_ns = (t_pre_lead eq -1)
+let lost_pre_n_outside_ps = 0
+let lost_edge_pre_n_ps = (t_pre_rise eq -1) + (t_pre_fall eq -1)
+let lost_edge_wlen_ps = (t_wlen_rise eq -1) + (t_wlen_fall eq -1)
+let lost_edge_sae_ps = (t_sae_rise eq -1) + (t_sae_fall eq -1)
+let lost_edge_wen_ps = (t_wen_rise eq -1) + (t_wen_fall eq -1)
+let lost_case4_gap_ns = (t_gap4 eq -1)
+let lost_case4_wlen_width_ns = (t_window4 eq -1)
+let lost_case4_wlen_to_sae_ns = (t_sae4 eq -1) + (t_wlen4 eq -1)
+let lost_case4b_restart_ns = (t_restart4b eq -1)
+let lost_case4b_wlen_width_ns = (t_window4b eq -1)
+let lost_case4b_wlen_to_sae_ns = (t_sae4b eq -1) + (t_wlen4b eq -1)
+foreach figure pin_to_atp_ns atp_width_ns atp_width_fall_ns atp_width_we_ns atp_width_ready_ns wlen_after_atp_ns wlen_to_sae_ns sae_to_done_ns sae_width_ns wlen_width_ns wen_width_ns wep_before_atp_ns pre_n_after_wlen_ns pre_n_before_wlen_ns pre_n_outside_ps edge_pre_n_ps edge_wlen_ps edge_sae_ps edge_wen_ps case4_gap_ns case4_wlen_width_ns case4_wlen_to_sae_ns case4b_restart_ns case4b_wlen_width_ns case4b_wlen_to_sae_ns
+  let lost = lost_$figure
+  if lost gt 0
+    echo "$figure = failed"
+  else
+    print $figure
+  end
+end
 print errors_wake errors_1 errors_2 errors_3 errors_4 errors_4b errors_5 errors_clamp errors_pre errors_sae_atp
 print sweep_cases sweep_failed sweep_errors sweep_first_fail_ns sweep_last_fail_ns sweep_sae_cut_ps
 let control_errors = errors_wake + errors_1 + errors_2 + errors_3 + errors_4 + errors_4b + errors_5 + errors_clamp + errors_pre + errors_sae_atp + sweep_errors

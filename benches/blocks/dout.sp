@@ -30,6 +30,11 @@ let vlow = 0.1*v(vref)[0]
 let vhigh = 0.9*v(vref)[0]
 
 * Q at 90% of its swing after the falling output at 50%
+* A measure that finds nothing keeps its -1, and the figure that rests on it prints as failed.
+let q_rise = -1
+let q_fall = -1
+let q_rise2 = -1
+let clamp_delay = -1
 meas tran q_rise trig v(outb) val=$&vh fall=1 td=2.9n targ v(q) val=$&vhigh rise=1 td=2.9n
 meas tran q_fall trig v(out) val=$&vh fall=1 td=6.9n targ v(q) val=$&vlow fall=1 td=6.9n
 meas tran q_rise2 trig v(outb) val=$&vh fall=1 td=10.9n targ v(q) val=$&vhigh rise=1 td=10.9n
@@ -40,7 +45,17 @@ let delays[2] = q_rise2
 let q_delay_ns = 1e9*vecmax(delays)
 meas tran clamp_delay trig v(clamp) val=$&vh rise=1 targ v(q) val=$&vlow fall=1 td=12n
 let q_clamp_ns = 1e9*clamp_delay
-print q_delay_ns q_clamp_ns
+let missed = (q_rise eq -1) + (q_fall eq -1) + (q_rise2 eq -1)
+if missed gt 0
+  echo "q_delay_ns = failed"
+else
+  print q_delay_ns
+end
+if clamp_delay eq -1
+  echo "q_clamp_ns = failed"
+else
+  print q_clamp_ns
+end
 
 * Q level in each window: 1 high, 0 low
 set starts = ( 1.8n 3.8n 5n 7.8n 9n 11.8n 13n )

@@ -70,6 +70,10 @@ let vlow = 0.1*v(vref)[0]
 let vhigh = 0.9*v(vref)[0]
 
 * wordline at 50% after WLEN at 50%
+* A measure that finds nothing keeps its -1, and the figure that rests on it prints as failed.
+foreach name wl0_delay wl5_delay wl10_delay wl15_delay wl3_delay wl12_delay wl15_close
+  let $name = -1
+end
 meas tran wl0_delay trig v(wlen) val=$&vh rise=1 targ v(wl0) val=$&vh rise=1
 meas tran wl5_delay trig v(wlen) val=$&vh rise=2 targ v(wl5) val=$&vh rise=1
 meas tran wl10_delay trig v(wlen) val=$&vh rise=3 targ v(wl10) val=$&vh rise=1
@@ -86,7 +90,16 @@ let delays[4] = wl3_delay
 let delays[5] = wl12_delay
 let wl_delay_ns = 1e9*vecmax(delays)
 let wl_close_ns = 1e9*wl15_close
-print wl_delay_ns wl_close_ns
+if vecmin(delays) eq -1
+  echo "wl_delay_ns = failed"
+else
+  print wl_delay_ns
+end
+if wl15_close eq -1
+  echo "wl_close_ns = failed"
+else
+  print wl_close_ns
+end
 
 * every wordline against its expected level in each window; 16 means none selected
 set starts = ( 0n 1.6n 2.45n 3.6n 4.45n 5.6n 6.45n 7.6n 8.45n 9.6n 11.1n 17.1n 17.9n )

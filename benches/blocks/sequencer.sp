@@ -1,4 +1,4 @@
-melwake sequencer: wake, sleep, rest current and short PD pulses on the synthesised cells
+* melwake sequencer: wake, sleep, rest current and short PD pulses on the synthesised cells
 * run with a corner header and the cells in front, e.g. cat header.sp cells/*.spice THIS > run.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -109,18 +109,22 @@ let illegal = settled * (illegal + (1 - at_CLAMP) * (1 - at_EN3) + at_READY * at
 
 * wake and sleep order, as WCLK edges after PD moved
 * Counts are sums taken as mean times length, so they are rounded before any comparison.
+* A measure that finds nothing keeps its -1 and counts as an order error.
+let wake_pd = -1
+let sleep_pd = -1
 meas tran wake_pd when v(PD)=$&half fall=1
 meas tran sleep_pd when v(PD)=$&half rise=1
 let window = (times gt wake_pd) and (times lt wake_pd + 40n)
 let wake_gated_edges = floor(mean(gated_rise * window) * length(window) + 0.5)
 let window = (times gt sleep_pd) and (times lt sleep_pd + 40n)
 let sleep_gated_edges = floor(mean(gated_rise * window) * length(window) + 0.5)
-let wake_order_errors = (wake_gated_edges ne 8)
-let sleep_order_errors = (sleep_gated_edges ne 4)
+let wake_order_errors = (wake_gated_edges ne 8) + (wake_pd lt 0)
+let sleep_order_errors = (sleep_gated_edges ne 4) + (sleep_pd lt 0)
 
 compose wake_expect values 3 4 5 6 7 8
 compose sleep_expect values 4 4 4 4 3 2
 let wake_edges = -1
+let lost_wake_edges = 1
 let index = 0
 foreach signal EN0 EN1 EN2 EN3 CLAMP READY
   let event = -1
@@ -130,6 +134,7 @@ foreach signal EN0 EN1 EN2 EN3 CLAMP READY
   let wake_order_errors = wake_order_errors + ((event lt 0) or (edges ne wake_expect[index]))
   if index = 5
     let wake_edges = edges
+    let lost_wake_edges = (wake_pd lt 0) + (event lt 0)
   end
   let event = -1
   meas tran event when v($signal)=$&half cross=2
@@ -138,7 +143,12 @@ foreach signal EN0 EN1 EN2 EN3 CLAMP READY
   let sleep_order_errors = sleep_order_errors + ((event lt 0) or (edges ne sleep_expect[index]))
   let index = index + 1
 end
-print wake_edges wake_order_errors sleep_order_errors
+if lost_wake_edges gt 0
+  echo "wake_edges = failed"
+else
+  print wake_edges
+end
+print wake_order_errors sleep_order_errors
 
 * short pd pulses, one slot each
 let pulse_misses = 0
