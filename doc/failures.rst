@@ -35,16 +35,31 @@ Periphery
 ---------
 
 Sense amplifier and output latch slower than budgeted
-   With a 100 mV input at tt, Q reached 90% 0.72 ns after SAE for a rising output and 0.49 ns for a
-   falling one, against 0.45 ns for the amplifier and dout together. Most of it is the amplifier's
-   slow split at that input, and dout waits for the split by design so that the common dip of both
-   outputs cannot disturb Q. The access row is met at tt, so the sizes were kept.
+   With a 100 mV bitline split, Q reaches 90% of its swing 0.72 ns after SAE for a rising output
+   and 0.71 ns for a falling one at tt, and 0.98 ns for both at ss_cold, against 0.45 ns for the
+   amplifier and dout together (block bench ``benches/blocks/sense.sp``, separate ngspice runs of
+   2026-12-24 at tt, ss_cold and ff_hot). Most of it is the amplifier's slow split at that input,
+   and dout waits for the split by design so that the common dip of both outputs cannot disturb Q.
+   The access row is met at every corner in the sign-off run, so the sizes were kept.
 
 Header leakage at the fast corner
    The off header leaked 1.42 uA at ff_hot against its 0.85 uA share (header block bench), because
    the PMOS off-current rises about 330 times from tt to ff_hot, not 85 times. The fingers use
    l = 0.15 um, which leaks 27 pA/um at tt against 46 pA/um at 0.13 um. The fast-corner sleep row is
    a stretch row, and the figure is printed by the sleep bench.
+
+Logic share of the sleep current
+   The sleep bench gives 0.204 uA from VDDL at tt in the sign-off run of 2026-12-24, 07:19 UTC,
+   against the 12 nA share of the always-on logic. The sequencer block bench draws about 5 nA at
+   rest. In copies of the sleep bench run by hand on 2026-12-24, a 0 V meter on each sequencer
+   output found 119 nA in CLAMP and 58 nA in the header's gate drivers. The figure stayed at 0.201 uA
+   with WCLK stopped and at 0.200 uA with ``chgtol=1e-17``. The cause is the bench's window, 20 to
+   60 ns, in which VVDD is still discharging (0.30 V at 20 ns, 0.27 V at 60 ns). CLAMP and the
+   header gates carry the displacement current of the gates that they hold against the falling rail.
+   Run to 300 ns, the same copy gave 35 nA from VDDL, 11 nA from VDDH and 3.7 nA from VDDA between
+   260 and 300 ns, with VVDD at 0.21 V and still falling. The sleep row is judged on the early,
+   higher figure. The bench does not yet wait for a settled rail, and the logic share stands in
+   ``signoff/pending``.
 
 Operating point of the array
    Without initial conditions, the operating point left every bitcell balanced halfway. The row
