@@ -9,9 +9,16 @@ XMN2 open WEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 XMP3 open_n open VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ light load
 XMN3 open_n open VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum, light load
 
+* input buffer
+* D meets only gates here, so a pin left high in power-down cannot feed the collapsed rail
+XMP9 d_n D VVDD VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum pin load
+XMN9 d_n D VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum pin load
+XMP14 d_buf d_n VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives the transmission gate and overdrives the keeper
+XMN14 d_buf d_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives the transmission gate and overdrives the keeper
+
 * input transmission gate
-XMN4 D open data VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes D into the latch within the open time
-XMP4 D open_n data VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes D into the latch within the open time
+XMN4 d_buf open data VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes D into the latch within the open time
+XMP4 d_buf open_n data VVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ passes D into the latch within the open time
 
 * storage
 XMP5 data_n data VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives the keeper and the gate driver

@@ -57,7 +57,7 @@ wline = g('line_w', 0.15)
 wline_p = g('line_wp', 0.15)
 for bit in range(4):
     A = f'A{bit}'
-    a = f'a{bit}'
+    a = f'addr{bit}'
     atd.label(f'address {bit} buffer')
     atd.inv(f'B{bit}', A, f'{a}_n', 0.3, 0.6, 0.13, 'small, the pin also drives the decoder')
     atd.inv(f'C{bit}', f'{a}_n', a, 0.3, 0.6, 0.13, 'minimum with balanced edges')
@@ -78,7 +78,7 @@ for bit in range(4):
     atd.dev(f'X{bit}P3', 'p', y, f'{a}_n', f'x{bit}_3', 0.6, 0.13, 'stacked, only ends the pulse')
     atd.dev(f'X{bit}P4', 'p', y, f'{a}_late', f'x{bit}_3', 0.6, 0.13, 'stacked, only ends the pulse')
 
-for pin, name in (('WE', 'we'), ('READY', 'ready')):
+for pin, name in (('WE', 'write'), ('READY', 'wake')):
     atd.label(f'{name} rising edge')
     if pin == 'WE':
         atd.note('these lines are longer than the address lines because a NAND ends the pulse sooner')
@@ -90,12 +90,12 @@ for pin, name in (('WE', 'we'), ('READY', 'ready')):
     atd.nand(f'X{pin}', [name, f'{name}_late_n'], f'{name}_pulse_n', 0.4, 0.6, 0.13, 'stacked pair, fast falling pulse edge', 'only ends the pulse')
     if pin == 'WE':
         atd.label('write pulse')
-        atd.inv('WEP', 'we_pulse_n', 'WEP', 0.3, 0.6, 0.13, 'two gate loads in timing')
+        atd.inv('WEP', 'write_pulse_n', 'WEP', 0.3, 0.6, 0.13, 'two gate loads in timing')
 
 atd.label('pulse combine')
 wc = g('comb_w', 0.6)
-atd.nand('Y1', ['a0_pulse_n', 'a1_pulse_n', 'a2_pulse_n'], 'group1_pulse', wc, wc, 0.13, 'stack of three, in line with one pmos')
-atd.nand('Y2', ['a3_pulse_n', 'we_pulse_n', 'ready_pulse_n'], 'group2_pulse', wc, wc, 0.13, 'stack of three, in line with one pmos')
+atd.nand('Y1', ['addr0_pulse_n', 'addr1_pulse_n', 'addr2_pulse_n'], 'group1_pulse', wc, wc, 0.13, 'stack of three, in line with one pmos')
+atd.nand('Y2', ['addr3_pulse_n', 'write_pulse_n', 'wake_pulse_n'], 'group2_pulse', wc, wc, 0.13, 'stack of three, in line with one pmos')
 atd.nor('Z', ['group1_pulse', 'group2_pulse'], 'atp_n', g('nor_wn', 1.2), g('nor_wp', 3.2), 0.13, 'predriver for the output stage')
 atd.label('pulse output')
 atd.inv('ATP', 'atp_n', 'ATP', g('atp_wn', 3.0), g('atp_wp', 6.0), 0.13, 'drives the chain clears and the sense enable pull-down in timing')
