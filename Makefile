@@ -1,28 +1,42 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED_BENCHES := $(addprefix benches/,$(addsuffix .sp,function wake access sensing retention sleep energy))
+BLOCKS_CONFIG := benches/blocks/blocks.toml
+BLOCKS := $(shell sed -n 's/^deck = "benches\/blocks\/\(.*\)\.sp"/\1/p' $(BLOCKS_CONFIG))
+CROSSINGS := ss_hot ff_hot_low ff_cold sf_cold fs_hot tt_wcs tt_bcs
+MACRO_BENCHES := function wake access sensing retention sleep energy
+GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timing rowdec header dout))
 
-.PHONY: build sim test pytest signoff clean
+.PHONY: build update sim test pytest signoff cpu blocks crossings clean
 
-GENERATED_CELLS := $(addprefix cells/,$(addsuffix .spice,atd timing rowdec header dout))
-
-build: build/sequencer.spice cells/melwake.spice $(GENERATED_CELLS) $(GENERATED_BENCHES)
+build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done
 
 include flow/sequencer.mk
 
-cells/melwake.spice: cells/gen_melwake.py
+build/cells/melwake.spice: cells/gen_melwake.py
+	@mkdir -p build/cells
 	$(PYTHON) cells/gen_melwake.py $@
 
-cells/atd.spice cells/timing.spice &: cells/gen/control.py
-	$(PYTHON) cells/gen/control.py cells
+build/cells/atd.spice build/cells/timing.spice &: cells/gen/control.py
+	@mkdir -p build/cells
+	$(PYTHON) cells/gen/control.py build/cells
 
-cells/rowdec.spice cells/header.spice cells/dout.spice: cells/%.spice: cells/gen/%.py cells/gen/dev.py
-	cd cells/gen && $(PYTHON) $*.py > ../$*.spice
+build/cells/rowdec.spice build/cells/header.spice build/cells/dout.spice: build/cells/%.spice: cells/gen/%.py cells/gen/dev.py
+	@mkdir -p build/cells
+	cd cells/gen && $(PYTHON) $*.py > ../../$@
 
-$(GENERATED_BENCHES) &: benches/gen_benches.py melwake/stimulus.py
-	$(PYTHON) benches/gen_benches.py
+build/benches/.done: benches/gen_benches.py melwake/stimulus.py
+	@mkdir -p build/benches
+	$(PYTHON) benches/gen_benches.py build/benches
+	@touch $@
+
+# copies the generated netlists and decks over the committed ones, which signoff's [[rebuilt]]
+# then compares with every build
+update: build
+	cp $(GENERATED_CELLS) cells/
+	cp build/benches/*.sp build/benches/*.expect build/benches/*.windows benches/
 
 sim: build
 	$(SIGNOFF) sim signoff/melwake.toml function --corner tt
@@ -34,10 +48,27 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; \
-	$(PYTHON) -m melwake.cputable build/signoff/melwake || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+cpu:
+	$(PYTHON) -m melwake.cputable build/signoff/melwake
+
+# block benches at one corner, and at every crossing of the specification's ranges
+blocks: build
+	@mkdir -p build/blocks/$(CORNER)
+	@status=0; for bench in $(BLOCKS); do \
+	  $(SIGNOFF) sim $(BLOCKS_CONFIG) $$bench --corner $(CORNER) > build/blocks/$(CORNER)/$$bench.log 2>&1 \
+	    || status=1; \
+	  grep -h "^$$bench $(CORNER):" build/blocks/$(CORNER)/$$bench.log \
+	    || echo "$$bench $(CORNER): no figures, see build/blocks/$(CORNER)/$$bench.log"; \
+	done; exit $$status
+
+crossings: build
+	@status=0; for corner in $(CROSSINGS); do \
+	  $(MAKE) --no-print-directory blocks CORNER=$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_VERILOG = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
 KIT_MODELS = [os.path.join(KIT_VERILOG, name) for name in ("sg13g2_stdcell.v", "sg13g2_udp.v")]
 BENCH = os.path.join(ROOT, "tests", "cases", "sequencer_tb.sv")
 
@@ -15,6 +15,7 @@ def test_tools_present():
     # a missing simulator or kit model must fail the suite, never skip it
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not installed"
     assert shutil.which("yosys"), "yosys is not installed"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     for model in KIT_MODELS:
         assert os.path.isfile(model), f"kit Verilog model missing: {model}"
 
@@ -44,7 +45,7 @@ def test_gate_level(tmp_path):
     (tmp_path / "build").mkdir()
     shutil.copy(os.path.join(ROOT, "rtl", "sequencer.sv"), tmp_path / "rtl")
     subprocess.run(
-        ["yosys", "-q", "-s", os.path.join(ROOT, "flow", "sequencer.ys")],
+        ["yosys", "-q", "-c", os.path.join(ROOT, "flow", "sequencer.tcl")],
         cwd=tmp_path, check=True, capture_output=True, env={**os.environ, "TMPDIR": "/tmp"},
         timeout=300,
     )

@@ -132,7 +132,7 @@ def test_sequencer_interface(tmp_path, capsys):
     (tmp_path / "build").mkdir()
     shutil.copy(os.path.join(ROOT, "rtl", "sequencer.sv"), tmp_path / "rtl")
     subprocess.run(
-        ["yosys", "-q", "-s", os.path.join(ROOT, "flow", "sequencer.ys")],
+        ["yosys", "-q", "-c", os.path.join(ROOT, "flow", "sequencer.tcl")],
         cwd=tmp_path, check=True, capture_output=True, env={**os.environ, "TMPDIR": "/tmp"},
         timeout=300,
     )

@@ -1,6 +1,5 @@
 * melwake sequencer: wake, sleep, rest current and short PD pulses on the synthesised cells
 * run with a corner header and the cells in front, e.g. cat header.sp cells/*.spice THIS > run.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 Xseq PD WCLK RST_N EN0 EN1 EN2 EN3 CLAMP READY vddl 0 sequencer
 Vddl vddl 0 {vdd}
