@@ -75,11 +75,12 @@ def function():
 def wake_bench():
     bench = Bench("wake", "melwake wake: two wakes, power-down entries and the accesses around READY",
                   156)
-    load(bench, lambda word, bit: (checkerboard(word) >> bit) & 1)
+    # word 5 holds all ones, so the first read must raise every output from its clamped low
+    load(bench, lambda word, bit: 1 if word == 5 else (checkerboard(word) >> bit) & 1)
     bench.address[0].level = 1
     bench.address[2].level = 1
     wake(bench)
-    bench.check("first_read_errors", READY_NS + 5.5, checkerboard(5))
+    bench.check("first_read_errors", READY_NS + 5.5, 0xFFFF)
 
     # a write of word 10 that starts 1.3 ns before READY falls
     pd_rise = 50.0
@@ -90,8 +91,10 @@ def wake_bench():
     bench.write_enable.set(ready_fall - 1.3, 1)
     bench.power_down.set(pd_rise, 1)
 
-    # WE stays high through the power-down with D at the inverse of the stored word
-    bench.set_data(66.0, written ^ 0xFFFF)
+    # WE stays high through the power-down, the address moves to word 14, whose pattern is the
+    # opposite of the last word read, and D sits at the inverse of word 14
+    bench.set_address(70.0, 14)
+    bench.set_data(70.0, checkerboard(14) ^ 0xFFFF)
     bench.write_enable.set(95.0, 0)
     bench.power_down.set(80.0, 0)
 
@@ -108,9 +111,9 @@ def wake_bench():
     bench.write_enable.set(ready + 4.5, 0)
 
     bench.read(118.0, 10, written, "ready_fall_write_errors", SAMPLE_NS)
-    bench.check("we_high_wake_errors", 118.0 + SAMPLE_NS, written)
     bench.read(124.0, 12, word12, "ready_overlap_errors", SAMPLE_NS)
-    bench.read(130.0, 10, written, "ready_overlap_errors", SAMPLE_NS)
+    bench.read(130.0, 14, checkerboard(14), "we_high_wake_errors", SAMPLE_NS)
+    bench.check("ready_overlap_errors", 130.0 + SAMPLE_NS, checkerboard(14))
 
     # power-down entry from the awake macro
     bench.power_down.set(137.0, 1)
@@ -133,30 +136,45 @@ def wake_bench():
         "meas tran entry_en3 find v(xdut.en3) at=159n",
         "meas tran entry_clamp find v(xdut.clamp) at=159n",
         "meas tran entry_vvdd find v(xdut.vvdd) at=159n",
-        "meas tran entry_q0 find v(Q0) at=159n",
-        "meas tran entry_q1 find v(Q1) at=159n",
+        "meas tran entry_ready find v(READY) at=159n",
         "echo \"entry_en0_v = $&entry_en0\"",
         "echo \"entry_en3_v = $&entry_en3\"",
         "echo \"entry_clamp_v = $&entry_clamp\"",
         "echo \"entry_vvdd_v = $&entry_vvdd\"",
-        "echo \"entry_q0_v = $&entry_q0\"",
-        "echo \"entry_q1_v = $&entry_q1\"",
+        # 22 ns after PD rises every EN must be low, CLAMP high, READY and every Q low
+        "let low_bound = 0.1 * vdd_level",
+        "let entry_errors = (entry_en0 gt low_bound) + (entry_en3 gt low_bound)"
+        " + (entry_clamp lt 0.9 * vdd_level) + (entry_ready gt low_bound)",
     ]
+    for bit in range(BITS):
+        bench.measures += [f"meas tran entry_q{bit} find v(Q{bit}) at=159n",
+                           f"let entry_errors = entry_errors + (entry_q{bit} gt low_bound)"]
+    bench.measures += ["echo \"entry_errors = $&entry_errors\""]
     return bench
 
 
+# Each address bit alone and all four together, each once with every output rising and once
+# with every output falling, so that the slowest address change meets the slower output edge.
+ACCESS_SEQUENCE = [1, 0, 2, 0, 4, 0, 8, 0, 15, 0]
+ACCESS_ONES = {1, 2, 4, 8, 15}
+
+
+def access_word(word):
+    return 0xFFFF if word in ACCESS_ONES else 0x0000 if word == 0 else checkerboard(word)
+
+
 def access():
-    bench = Bench("access", "melwake access: reads that flip every output bit", 64)
-    load(bench, lambda word, bit: (checkerboard(word) >> bit) & 1)
+    bench = Bench("access", "melwake access: every address bit alone and all four, every output "
+                  "rising and falling", 100)
+    load(bench, lambda word, bit: (access_word(word) >> bit) & 1)
     wake(bench)
-    sequence = [15, 0, 5, 10]
     time = 40.0
-    before = checkerboard(0)
+    before = access_word(0)
     windows = []
-    for word in sequence:
-        bench.read(time, word, checkerboard(word), "read_errors", SAMPLE_NS)
-        windows.append((time - 0.05, time + SAMPLE_NS, before, checkerboard(word)))
-        before = checkerboard(word)
+    for word in ACCESS_SEQUENCE:
+        bench.read(time, word, access_word(word), "read_errors", SAMPLE_NS)
+        windows.append((time - 0.05, time + SAMPLE_NS, before, access_word(word)))
+        before = access_word(word)
         time += SLOT_NS
     bench.windows = windows
     bench.saves += [f"A{bit}" for bit in range(4)]
@@ -164,13 +182,21 @@ def access():
     return bench
 
 
+# five times the amplifier's 3-sigma offset, 32.6 mV at ss_cold in the sign-off run of b93d8bd
+SPLIT_TARGET_MV = 163.0
+
+
 def sensing():
     bench = access()
     bench.name = "sensing"
-    bench.title = "melwake sensing: bitline differential at sense enable in reads"
+    bench.title = "melwake sensing: bitline split at sense enable in READY's read and in reads"
     bench.saves += ["xdut.sae"] + [f"xdut.xcol{bit}.{line}" for bit in range(BITS)
                                    for line in ("bl", "blb")]
-    bench.sense_windows = [(start, end) for start, end, _, _ in bench.windows]
+    bench.saves += [f"xdut.wl{word}" for word in sorted(set(ACCESS_SEQUENCE))]
+    # READY's own read of word 0 comes first; no SAE fires before it while CLAMP is high
+    bench.sense_windows = [(25.0, 39.9, access_word(0), 0)] + [
+        (start, end, after, word) for (start, end, _, after), word
+        in zip(bench.windows, ACCESS_SEQUENCE)]
     return bench
 
 
@@ -186,17 +212,21 @@ def retention():
             bench.array[(word, bit)] = "inverse" if (word + bit) % 2 == 0 else "(1-inverse)"
     wake(bench)
     bench.power_down.set(40.0, 1)
+    # the address moves in power-down to word 1, whose pattern is the opposite of word 0's,
+    # which the output latches held before the sleep
+    bench.set_address(300.0, 1)
     bench.power_down.set(560.0, 0)
     ready = 589.3
-    bench.check("bit_errors", ready + 5.5, checkerboard(0), flip=1)
-    # the fast corner reads in 4.5 ns slots, which saves CPU in the longest bench
+    bench.check("bit_errors", ready + 5.5, checkerboard(1), flip=1)
+    # every later read flips every bit too; the fast corner reads in 4.5 ns slots, which saves
+    # CPU in the longest bench
     time = 595.0
-    for word in range(1, WORDS):
+    for word in [0, 3, 2, 5, 4, 7, 6, 9, 8, 11, 10, 13, 12, 15, 14]:
         bench.read(time, word, checkerboard(word), "bit_errors", 4.1)
         bench.checks[-1].flip = 1
         time += 4.5
     bench.stop_ns = time
-    bench.saves += ["xdut.vvdd"]
+    bench.saves += ["xdut.vvdd", "xdut.clamp"]
     bench.measures += [
         "meas tran vvdd_sleep find v(xdut.vvdd) at=550n",
         "echo \"vvdd_asleep_v = $&vvdd_sleep\"",
@@ -205,21 +235,36 @@ def retention():
 
 
 def sleep():
-    bench = Bench("sleep", "melwake sleep: supply current in power-down with WCLK running", 60)
+    bench = Bench("sleep", "melwake sleep: supply current in power-down with WCLK running, from a "
+                  "settled rail", 60)
     load(bench, lambda word, bit: (checkerboard(word) >> bit) & 1)
+    # The rail takes far longer to settle after an entry than a transient can afford, so the
+    # operating point settles VVDD and the bitlines with the array and the always-on side held
+    # by their initial conditions. The entry from the awake macro is the wake bench's.
+    bench.collapsed = False
+    bench.max_step_ps = 500
+    bench.params["inputs"] = 0
+    bench.idle_inputs = "inputs"
+    bench.saves += ["xdut.vvdd"]
     bench.current_saves += ["i(vdda)", "i(vddh)", "i(vddl)"]
     bench.measures += [
         "meas tran array avg i(vdda) from=20n to=60n",
         "meas tran header avg i(vddh) from=20n to=60n",
         "meas tran logic avg i(vddl) from=20n to=60n",
+        "meas tran rail_start find v(xdut.vvdd) at=20n",
+        "meas tran rail_end find v(xdut.vvdd) at=60n",
         "let array_ua = -array * 1e6",
         "let header_ua = -header * 1e6",
         "let logic_ua = -logic * 1e6",
         "let i_sleep_ua = array_ua + header_ua + logic_ua",
+        "let vvdd_sleep_mv = rail_end * 1e3",
+        "let vvdd_slope_mv_per_us = abs(rail_end - rail_start) / 40e-9 * 1e-3",
         "echo \"i_sleep_ua = $&i_sleep_ua\"",
         "echo \"array_ua = $&array_ua\"",
         "echo \"header_ua = $&header_ua\"",
         "echo \"logic_ua = $&logic_ua\"",
+        "echo \"vvdd_sleep_mv = $&vvdd_sleep_mv\"",
+        "echo \"vvdd_slope_mv_per_us = $&vvdd_slope_mv_per_us\"",
     ]
     return bench
 
@@ -251,7 +296,9 @@ def write(bench, folder=HERE):
     if bench.checks:
         (folder / f"{bench.name}.expect").write_text(bench.expectations())
     if hasattr(bench, "sense_windows"):
-        rows = ["start_ns,end_ns"] + [f"{s:.4f},{e:.4f}" for s, e in bench.sense_windows]
+        rows = ["start_ns,end_ns,word,wordline,target_mv"] + [
+            f"{s:.4f},{e:.4f},0x{w:04X},{line},{SPLIT_TARGET_MV:.1f}"
+            for s, e, w, line in bench.sense_windows]
         (folder / f"{bench.name}.windows").write_text("\n".join(rows) + "\n")
     elif hasattr(bench, "windows"):
         rows = ["start_ns,end_ns,before,after"] + [

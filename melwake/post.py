@@ -1,15 +1,18 @@
 """Post script of the macro benches: python3 -m melwake.post BENCH
 
 Counts the bit errors of the reads in benches/BENCH.expect and, where the bench has them, the
-access times or bitline differentials of the windows in benches/BENCH.windows.
+access times or bitline differentials of the windows in benches/BENCH.windows, and the outputs
+that are not low between CLAMP's release and READY in the benches that wake.
 """
 
 import sys
 from pathlib import Path
 
-from melwake import access, readback, sensing
+from melwake import access, clamped, readback, sensing
 
 MEASURES = {"access": access.main, "sensing": sensing.main}
+# benches that wake from power-down and must keep Q low until READY
+WAKES = ("wake", "retention")
 
 
 def main(argv):
@@ -21,6 +24,8 @@ def main(argv):
     status = readback.main(["readback", str(expectations)])
     if bench in MEASURES:
         status = MEASURES[bench](["post", str(Path("benches") / f"{bench}.windows")]) or status
+    if bench in WAKES:
+        status = clamped.main(["clamped"]) or status
     return status
 
 

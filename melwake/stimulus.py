@@ -79,6 +79,11 @@ class Bench:
         self.current_saves = []
         self.measures = []
         self.params = {}
+        # a wake bench holds VVDD and the bitlines at 0 V in the operating point; a bench that
+        # starts asleep and settled leaves them to the operating point instead
+        self.collapsed = True
+        # parameter name that sets A, WE and D while they do not move, for the sleep bench
+        self.idle_inputs = None
 
     # pins
 
@@ -142,16 +147,27 @@ class Bench:
             "",
             "* inputs through 1 kohm",
         ]
-        for pin in self.address + [self.write_enable] + self.data + [self.power_down, self.reset]:
-            lines.append(f"V{pin.name.lower()} {pin.name.lower()}_src 0 {pin.pwl()}")
+        host_pins = self.address + [self.write_enable] + self.data
+        for pin in host_pins + [self.power_down, self.reset]:
+            if self.idle_inputs and pin in host_pins and not pin.events:
+                wave = f"dc {{{self.idle_inputs}*vdd}}"
+            else:
+                wave = pin.pwl()
+            lines.append(f"V{pin.name.lower()} {pin.name.lower()}_src 0 {wave}")
             lines.append(f"R{pin.name.lower()} {pin.name.lower()}_src {pin.name} 1k")
         lines += ["", "* output loads"]
         lines += [f"Cq{b} Q{b} 0 10f" for b in range(BITS)]
-        lines += ["", "* collapsed virtual rail, bitlines at 0 V, array contents"]
-        ics = ["v(xdut.vvdd)=0"]
-        for bit in range(BITS):
-            ics += [f"v(xdut.xcol{bit}.bl)=0", f"v(xdut.xcol{bit}.blb)=0"]
-        lines += wrap(".ic", ics)
+        lines += ["", "* always-on side in power-down: header off, EN low, CLAMP high, READY low"]
+        lines += wrap(".ic", [f"v(xdut.en{k})=0" for k in range(4)]
+                      + [f"v(xdut.xhdr.gate{k})={{vdd}}" for k in range(4)]
+                      + ["v(xdut.clamp)={vdd}", "v(READY)=0"])
+        if self.collapsed:
+            lines += ["", "* collapsed virtual rail, bitlines at 0 V"]
+            ics = ["v(xdut.vvdd)=0"]
+            for bit in range(BITS):
+                ics += [f"v(xdut.xcol{bit}.bl)=0", f"v(xdut.xcol{bit}.blb)=0"]
+            lines += wrap(".ic", ics)
+        lines += ["", "* array contents"]
         cells = []
         for (word, bit), level in sorted(self.array.items()):
             high, low = ("{vdd*" + level + "}", "{vdd*(1-" + level + ")}") \
@@ -160,19 +176,32 @@ class Bench:
             cells.append(f"v(xdut.xcol{bit}.xbit{word}.qb)={low}")
         lines += wrap(".ic", cells)
         lines += [""] + self.extra
+        saves = list(self.saves)
+        measures = list(self.measures)
+        if any(level == 0 for _, level in self.power_down.events):
+            for node in ("xdut.vvdd", "PD"):
+                if node not in saves:
+                    saves.append(node)
+            measures = [
+                "meas tran t_release when v(PD)=$&half fall=1",
+                "meas tran vvdd_release find v(xdut.vvdd) at=t_release",
+                "let vvdd_release_mv = vvdd_release * 1e3",
+                "echo \"vvdd_release_mv = $&vvdd_release_mv\"",
+            ] + measures
         saved = [f"v(Q{b})" for b in range(BITS)] + ["v(READY)", "v(vdda)"] + [
-            f"v({n})" for n in self.saves]
+            f"v({n})" for n in saves]
         lines += [
             "",
             ".control",
             "save " + " ".join(saved + self.current_saves),
-            # uic: the collapsed rail has no clean operating point, and gmin stepping through it
-            # cost more CPU than the first 15 ns of the transient
-            f"tran 100p {self.stop_ns}n 0 {self.max_step_ps}p uic",
+            # no uic: under uic the kit's OSDI devices start from charges at 0 V and ignore .ic
+            # (an inverter output set to 0 V started at 0.66 V), so the operating point holds every
+            # .ic node and settles the rest
+            f"tran 100p {self.stop_ns}n 0 {self.max_step_ps}p",
             "let vdd_level = v(vdda)[0]",
             "let half = vdd_level / 2",
         ]
-        lines += self.measures
+        lines += measures
         lines += [
             "set wr_singlescale",
             "set wr_vecnames",

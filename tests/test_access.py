@@ -91,7 +91,7 @@ def test_windows_are_read_in_seconds(tmp_path):
 
 def test_committed_windows_parse():
     rows = access.read_windows(ROOT / "benches" / "access.windows")
-    assert len(rows) == 4 and all(before != after for _, _, before, after in rows)
+    assert len(rows) == 10 and all(before ^ after == 0xFFFF for _, _, before, after in rows)
 
 
 @pytest.mark.parametrize(

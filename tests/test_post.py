@@ -58,7 +58,8 @@ def test_either_part_failing_fails_the_bench(bench_folder, capsys, expect, windo
 
 def test_sensing_bench_needs_its_sense_enable(bench_folder, capsys):
     write_bench(bench_folder, "sensing", windows=False)
-    (bench_folder / "sensing.windows").write_text("start_ns,end_ns\n9.5,16\n")
+    (bench_folder / "sensing.windows").write_text(
+        "start_ns,end_ns,word,wordline,target_mv\n9.5,16,0xFFFF,0,150\n")
     assert post.main(["post", "sensing"]) == 1
     captured = capsys.readouterr()
     assert "no column 'xdut.sae'" in captured.err and "bl_diff_mv" not in captured.out
@@ -67,3 +68,27 @@ def test_sensing_bench_needs_its_sense_enable(bench_folder, capsys):
 def test_usage(capsys):
     assert post.main(["post"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_wake_bench_needs_clamp_and_ready(bench_folder, capsys):
+    write_bench(bench_folder, "wake", windows=False)
+    assert post.main(["post", "wake"]) == 1
+    assert "no column 'ready'" in capsys.readouterr().err
+
+
+def test_wake_bench_counts_outputs_before_ready(run_folder, monkeypatch, capsys):
+    times = np.linspace(0, 20e-9, 2001)
+    columns = {"time": times, "xdut.clamp": ramp(times, 5e-9, None, 1.2, 0),
+               "ready": ramp(times, 9e-9, None, 0, 1.2)}
+    for bit in range(16):
+        # bit 4 comes up 1 ns before READY, the rest with the read after it
+        columns[f"q{bit}"] = ramp(times, 8e-9 if bit == 4 else 11.9e-9, None, 0, 1.2)
+    write_table(run_folder / "waves.txt", columns)
+    (run_folder / "benches").mkdir()
+    (run_folder / "benches" / "wake.expect").write_text(
+        "label,time_ns,word,flip\nfirst_read_errors,15,0xFFFF,0\n")
+    monkeypatch.chdir(run_folder)
+    assert post.main(["post", "wake"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "first_read_errors = 0" in out
+    assert "early_q_errors = 1" in out
