@@ -11,7 +11,7 @@ GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timin
 
 .PHONY: build update sim test pytest signoff cpu blocks crossings clean
 
-build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done
+build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/layout/column.mag
 
 include flow/sequencer.mk
 
@@ -26,6 +26,10 @@ build/cells/atd.spice build/cells/timing.spice &: cells/gen/control.py
 build/cells/rowdec.spice build/cells/header.spice build/cells/dout.spice: build/cells/%.spice: cells/gen/%.py cells/gen/dev.py
 	@mkdir -p build/cells
 	cd cells/gen && $(PYTHON) $*.py > ../../$@
+
+build/layout/column.mag: layout/column.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl </dev/null
 
 build/benches/.done: benches/gen_benches.py melwake/stimulus.py
 	@mkdir -p build/benches

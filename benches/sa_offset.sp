@@ -1,62 +1,71 @@
 * sense amplifier input offset, one mismatch sample
 
-.param dv=0
-.param bl_drop={max(0, -dv)}
-.param blb_drop={max(0, dv)}
+.param step=0
+.param bl_step={max(0, -step)}
+.param blb_step={max(0, step)}
 
 vsup vvdd 0 dc {vdd}
 
-* bitlines settle at the trial differential, then sense enable rises
-vbl bl_drive 0 pwl(0 {vdd} 0.2n {vdd} 0.3n {vdd - bl_drop})
-vblb blb_drive 0 pwl(0 {vdd} 0.2n {vdd} 0.3n {vdd - blb_drop})
-rbl bl_drive bl 5k
-rblb blb_drive blb 5k
-cbl bl 0 12f
-cblb blb 0 12f
-vsae sae_drive 0 pwl(0 0 0.8n 0 0.9n {vdd})
+* bitlines float from the precharge cell, with the rest of a column's load
+* the trial split is coupled in after precharge ends and before SAE
+vpre pre_n 0 pwl(0 0 0.3n 0 0.35n {vdd})
+xpre bl blb pre_n vvdd precharge
+cbl bl bl_kick 6f
+cblb blb blb_kick 6f
+cbl_wire bl 0 2f
+cblb_wire blb 0 2f
+vbl_kick bl_kick 0 pwl(0 0 0.4n 0 0.5n {-bl_step})
+vblb_kick blb_kick 0 pwl(0 0 0.4n 0 0.5n {-blb_step})
+
+* enables through the resistance of their drivers
+vsae sae_drive 0 pwl(0 0 0.8n 0 0.85n {vdd})
 rsae sae_drive sae 100
+vstrobe strobe_drive 0 pwl(0 0 1.1n 0 1.15n {vdd})
+rstrobe strobe_drive strobe 100
 
 xsa bl blb sae out outb vvdd 0 senseamp
+xdout out outb strobe 0 q vvdd 0 dout
+cq q 0 10f
 
-* dout inputs
-cout out 0 2f
-coutb outb 0 2f
+* output latch starts low
+.ic v(xdout.state)=0 v(xdout.state_n)={vdd} v(q)=0
 
 .csparam vsupply={vdd}
 
 .control
 set noaskquit
-let settled = 0.5 * vsupply
+save bl blb sae q out outb
+let half = 0.5 * vsupply
 
-* bracket first; bitline differential in volts
-set low = -0.1
-set high = 0.1
+* bracket first; the step is in volts at the kick sources
+set low = -0.3
+set high = 0.3
 set found = 1
 
-alterparam dv = $low
+alterparam step = $low
 reset
-tran 2p 1.4n
+tran 2p 2n
 let decision = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]
-if decision > -settled
+if decision > 0
   set found = 0
 end
 
-alterparam dv = $high
+alterparam step = $high
 reset
-tran 2p 1.4n
+tran 2p 2n
 let decision = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]
-if decision < settled
+if decision < 0
   set found = 0
 end
 
-* bisection, ten steps of a fixed count
+* bisection, eleven steps of a fixed count, then the split at SAE for the middle step
 if $found = 1
-  repeat 10
+  repeat 11
     let trial = ($low + $high) / 2
     set middle = "$&trial"
-    alterparam dv = $middle
+    alterparam step = $middle
     reset
-    tran 2p 1.4n
+    tran 2p 2n
     let decision = v(out)[length(v(out)) - 1] - v(outb)[length(v(outb)) - 1]
     if decision > 0
       set high = $middle
@@ -64,10 +73,24 @@ if $found = 1
       set low = $middle
     end
   end
-  let offset_mv = 500 * ($low + $high)
-  print offset_mv
+  let trial = ($low + $high) / 2
+  set middle = "$&trial"
+  alterparam step = $middle
+  reset
+  tran 2p 2n
+  let t_sae = -1
+  meas tran t_sae when v(sae)=$&half rise=1
+  if t_sae = -1
+    echo "offset_mv = failed"
+  else
+    meas tran bl_at_sae find v(bl) at=t_sae
+    meas tran blb_at_sae find v(blb) at=t_sae
+    let offset_mv = 1000 * (bl_at_sae - blb_at_sae)
+    print offset_mv
+  end
 else
-  echo "search failed: the outputs do not flip inside the bracket"
+  echo "offset_mv = failed"
+  echo "search failed: the output does not flip inside the bracket"
 end
 rusage
 quit

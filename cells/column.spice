@@ -24,27 +24,4 @@ xprecharge bl blb PRE_N VVDD precharge
 xsenseamp bl blb SAE OUT OUTB VVDD VSS senseamp
 xwritedrv bl blb D WLEN WEN VVDD VSS writedrv
 
-* estimated wire load, bitlines
-* sized so that each bitline is about 12 fF with its devices
-cwire_bl bl VSS 4f
-cwire_blb blb VSS 4f
-
-* estimated wire load, this column's share of each wordline
-cwire_wl0 WL0 VSS 0.5f
-cwire_wl1 WL1 VSS 0.5f
-cwire_wl2 WL2 VSS 0.5f
-cwire_wl3 WL3 VSS 0.5f
-cwire_wl4 WL4 VSS 0.5f
-cwire_wl5 WL5 VSS 0.5f
-cwire_wl6 WL6 VSS 0.5f
-cwire_wl7 WL7 VSS 0.5f
-cwire_wl8 WL8 VSS 0.5f
-cwire_wl9 WL9 VSS 0.5f
-cwire_wl10 WL10 VSS 0.5f
-cwire_wl11 WL11 VSS 0.5f
-cwire_wl12 WL12 VSS 0.5f
-cwire_wl13 WL13 VSS 0.5f
-cwire_wl14 WL14 VSS 0.5f
-cwire_wl15 WL15 VSS 0.5f
-
 .ends column

@@ -9,6 +9,26 @@ BITS = 16
 ADDRESS_BITS = 4
 
 
+WIRE_FF_PER_UM = 0.15
+
+# net, length in um, route
+WIRES = [
+    ("pre_n", 95, "pre_n, 95 um: timing to the 16 columns and the replica"),
+    ("wlen", 100, "wlen, 100 um: across 16 write drivers and up to the decoder"),
+    ("sae", 95, "sae, 95 um: timing to the 16 sense amplifiers"),
+    ("strobe", 90, "strobe, 90 um: timing to the 16 output latches"),
+    ("wen", 90, "wen, 90 um: timing to the 16 write drivers"),
+    ("clamp", 130, "clamp, 130 um: sequencer to the decoder, the timing and the 16 output stages"),
+    ("rwl", 85, "rwl, 85 um: decoder across the array to the replica column"),
+    ("trip", 90, "trip, 90 um: replica column back across the array to the timing"),
+    ("rbl", 27, "rbl, 27 um: the replica bitline, as long as a data bitline"),
+]
+
+
+def fmt(value):
+    return f"{value:.2f}".rstrip("0").rstrip(".")
+
+
 def bus(name, width):
     return " ".join(f"{name}{i}" for i in range(width))
 
@@ -29,8 +49,11 @@ def top_level():
         "",
         "* control",
         f"xatd {bus('A', ADDRESS_BITS)} WE READY atp wep vvdd VSS atd",
-        "xtim atp wep READY clamp pre_n wlen sae wen vvdd VSS timing",
-        f"xdec {bus('A', ADDRESS_BITS)} wlen clamp {wordlines} vvdd VSS rowdec",
+        "xtim atp wep READY clamp rwl trip pre_n wlen sae strobe wen vvdd VSS timing",
+        f"xdec {bus('A', ADDRESS_BITS)} wlen clamp {wordlines} rwl vvdd VSS rowdec",
+        "",
+        "* replica column beyond the last data column",
+        "xrep rwl pre_n rbl trip VDDA vvdd VSS replica",
         "",
         "* columns and outputs",
     ]
@@ -38,7 +61,11 @@ def top_level():
         lines.append(
             f"xcol{bit} {wordlines} pre_n wlen sae wen D{bit} out{bit} outb{bit} "
             f"VDDA vvdd VSS column")
-        lines.append(f"xdout{bit} out{bit} outb{bit} clamp Q{bit} vvdd VSS dout")
+        lines.append(f"xdout{bit} out{bit} outb{bit} strobe clamp Q{bit} vvdd VSS dout")
+    lines += ["", "* estimated wire loads, 0.15 fF/um, with a 5 um column pitch"]
+    for net, length, path in WIRES:
+        lines.append(f"* {path}")
+        lines.append(f"cwire_{net} {net} VSS {fmt(length * WIRE_FF_PER_UM)}f")
     lines += [".ends melwake", ""]
     return "\n".join(lines)
 

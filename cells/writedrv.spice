@@ -33,9 +33,9 @@ XMP8 data_p data_n VVDD VVDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272
 XMN8 data_p data_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ drives the 1.5 um pull-down gate
 
 * bitline pull-down pairs, enable at the bitline
-XMN10 BL WEN bl_mid VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ two in series, pulls a 12 fF bitline low inside half the wordline window
-XMN11 bl_mid data_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ two in series, pulls a 12 fF bitline low inside half the wordline window
-XMN12 BLB WEN blb_mid VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ two in series, pulls a 12 fF bitline low inside half the wordline window
-XMN13 blb_mid data_p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ two in series, pulls a 12 fF bitline low inside half the wordline window
+XMN10 BL WEN bl_mid VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ two in series, flip the cell 0.09 ns after its wordline on the extracted column at ss_cold and sf_hot (column block bench, 2026-12-24)
+XMN11 bl_mid data_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ two in series, flip the cell 0.09 ns after its wordline on the extracted column at ss_cold and sf_hot (column block bench, 2026-12-24)
+XMN12 BLB WEN blb_mid VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ two in series, flip the cell 0.09 ns after its wordline on the extracted column at ss_cold and sf_hot (column block bench, 2026-12-24)
+XMN13 blb_mid data_p VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ two in series, flip the cell 0.09 ns after its wordline on the extracted column at ss_cold and sf_hot (column block bench, 2026-12-24)
 
 .ends writedrv

@@ -1,4 +1,4 @@
-* control path: atd and timing with estimated loads
+* control path: detector, timing, row decoder and replica column with estimated loads
 * run with a corner header and the cells in front, e.g. cat header.sp cells/*.spice THIS > run.sp
 
 .csparam supply={vdd}
@@ -6,6 +6,7 @@
 * supplies
 * the gated rail ramps up from 0 V with CLAMP already high
 vvvdd vvdd 0 pwl(0 0 0.2n 0 1.2n {vdd})
+vvdda vdda 0 {vdd}
 
 * pins through 1 kohm with 100 ps edges, one case every 6 ns
 vclamp clamp_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 50n 0 50.1n {vdd} 52n {vdd} 52.1n 0)
@@ -37,18 +38,40 @@ ca2 a2 0 10f
 ca3 a3 0 10f
 
 xatd a0 a1 a2 a3 we ready atp wep vvdd 0 atd
-xtiming atp wep ready clamp pre_n wlen sae wen vvdd 0 timing
+xtiming atp wep ready clamp rwl trip pre_n wlen sae strobe wen vvdd 0 timing
+xdec a0 a1 a2 a3 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd 0 rowdec
+xrep rwl pre_n rbl trip vdda vvdd 0 replica
 
-* estimated loads of 16 columns and the decoder, each with 15 fF of wire
-* pre_n 41 fF of precharge gates, wlen 22 fF of write latches and 32 fF of NAND3 inputs
-* sae 74 fF of tails and resets, wen 65 fF of pull-downs and latch gates
-cpre pre_n 0 60f
-cwlen wlen 0 70f
-csae sae 0 90f
-cwen wen 0 80f
+* estimated loads of 16 columns and output latches, with the top level's wire estimates
+* pre_n 35 fF of precharge gates, wlen 14 fF of write latches, sae 61 fF of tails and isolation
+* gates, strobe 61 fF of output latch gates, wen 58 fF of pull-downs, each wordline 14 fF
+cpre pre_n 0 50f
+cwlen wlen 0 29f
+csae sae 0 75f
+cstrobe strobe 0 75f
+cwen wen 0 71f
+crwl rwl 0 12.75f
+ctrip trip 0 13.5f
+crbl rbl 0 4.05f
+cwl0 wl0 0 14f
+cwl1 wl1 0 14f
+cwl2 wl2 0 14f
+cwl3 wl3 0 14f
+cwl4 wl4 0 14f
+cwl5 wl5 0 14f
+cwl6 wl6 0 14f
+cwl7 wl7 0 14f
+cwl8 wl8 0 14f
+cwl9 wl9 0 14f
+cwl10 wl10 0 14f
+cwl11 wl11 0 14f
+cwl12 wl12 0 14f
+cwl13 wl13 0 14f
+cwl14 wl14 0 14f
+cwl15 wl15 0 14f
 
 .control
-save a0 a2 we ready clamp atp wep pre_n wlen sae wen xtiming.arm xtiming.wrq xtiming.done
+save a0 a2 we ready clamp atp wep pre_n wlen sae strobe wen rwl rbl xtiming.arm xtiming.wrq xtiming.done xtiming.sae_x wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 tran 5p 330n uic
 let half = supply/2
 let low = 0.1*supply
@@ -60,14 +83,14 @@ let t_atp = -1
 let t_wlen = -1
 let t_sae = -1
 let t_sae_high = -1
-let t_done = -1
+let t_strobe = -1
 let t_window = -1
 meas tran t_pin trig v(a0) val=$&half rise=1 td=8.9n targ v(atp) val=$&half rise=1 td=8.9n
 meas tran t_atp trig v(atp) val=$&half rise=1 td=8.9n targ v(atp) val=$&half fall=1 td=8.9n
 meas tran t_wlen trig v(atp) val=$&half fall=1 td=8.9n targ v(wlen) val=$&half rise=1 td=8.9n
 meas tran t_sae trig v(wlen) val=$&half rise=1 td=8.9n targ v(sae) val=$&half rise=1 td=8.9n
 meas tran t_sae_high trig v(sae) val=$&half rise=1 td=8.9n targ v(sae) val=$&half fall=1 td=8.9n
-meas tran t_done trig v(sae) val=$&half rise=1 td=8.9n targ v(xtiming.done) val=$&half rise=1 td=8.9n
+meas tran t_strobe trig v(sae) val=$&half rise=1 td=8.9n targ v(strobe) val=$&half rise=1 td=8.9n
 meas tran t_window trig v(wlen) val=$&half rise=1 td=8.9n targ v(wlen) val=$&half fall=1 td=8.9n
 
 * pulse width on the other edges: A0 falling, WE, READY
@@ -103,8 +126,8 @@ let t_pre_lag = -1
 let t_pre_lead = -1
 meas tran t_wen_window trig v(wen) val=$&half rise=1 td=14.9n targ v(wen) val=$&half fall=1 td=14.9n
 meas tran t_wep_margin trig v(wep) val=$&half fall=1 td=14.9n targ v(atp) val=$&half fall=1 td=14.9n
-meas tran t_pre_lag trig v(wlen) val=$&half rise=1 td=8.9n targ v(pre_n) val=$&half rise=1 td=8.9n
-meas tran t_pre_lead trig v(pre_n) val=$&half fall=1 td=8.9n targ v(wlen) val=$&half fall=1 td=8.9n
+meas tran t_pre_lag trig v(pre_n) val=$&high rise=1 td=8.9n targ v(wl1) val=$&low rise=1 td=8.9n
+meas tran t_pre_lead trig v(wl1) val=$&low fall=1 td=8.9n targ v(pre_n) val=$&high fall=1 td=8.9n
 
 * cases 4, 4b and 5: the second pulse and the second window
 let t_gap4 = -1
@@ -134,7 +157,7 @@ meas tran t_wlen5 when v(wlen)=$&half rise=2 td=28.9n
 
 * a measure that finds nothing keeps its -1 and counts as an error of its case
 let missed_wake = (t_atp_ready eq -1)
-let missed_1 = (t_pin eq -1) + (t_atp eq -1) + (t_wlen eq -1) + (t_sae eq -1) + (t_sae_high eq -1) + (t_done eq -1) + (t_window eq -1) + (t_pre_rise eq -1) + (t_pre_fall eq -1) + (t_wlen_rise eq -1) + (t_wlen_fall eq -1) + (t_sae_rise eq -1) + (t_sae_fall eq -1) + (t_pre_lag eq -1) + (t_pre_lead eq -1)
+let missed_1 = (t_pin eq -1) + (t_atp eq -1) + (t_wlen eq -1) + (t_sae eq -1) + (t_sae_high eq -1) + (t_strobe eq -1) + (t_window eq -1) + (t_pre_rise eq -1) + (t_pre_fall eq -1) + (t_wlen_rise eq -1) + (t_wlen_fall eq -1) + (t_sae_rise eq -1) + (t_sae_fall eq -1) + (t_pre_lag eq -1) + (t_pre_lead eq -1)
 let missed_2 = (t_atp_we eq -1) + (t_wen_rise eq -1) + (t_wen_fall eq -1) + (t_wen_window eq -1) + (t_wep_margin eq -1)
 let missed_4 = (t_gap4 eq -1) + (t_atp4 eq -1) + (t_wlen4 eq -1) + (t_window4 eq -1) + (t_sae4 eq -1)
 let missed_4b = (t_atp_fall eq -1) + (t_restart4b eq -1) + (t_atp4b eq -1) + (t_wlen4b eq -1) + (t_window4b eq -1) + (t_sae4b eq -1)
@@ -197,16 +220,35 @@ let errors_5 = (floor(mean(wlen_edge*in_5)*m+0.5) ne 2) + (floor(mean(sae_edge*i
 let clamped = (time gt 1.3e-9)*(time lt 1.95e-9)
 let errors_clamp = (floor(mean((wlen_edge+sae_edge+wen_edge)*in_up)*m+0.5) ne 0) + (vecmax((v(xtiming.arm)+v(xtiming.wrq)+v(wlen)+v(sae)+v(wen)+v(pre_n))*clamped) gt low) + (vecmax((v(wlen)+v(sae)+v(wen))*(time gt 50.3e-9)*(time lt 52e-9)) gt low)
 
-* SAE against ATP over the whole run: no SAE rises inside a pulse, and an SAE that was
-* already up when the pulse began is down before ATP reaches 90 percent
+* SAE against ATP over the whole run: no sense request starts while ATP is up, and every SAE
+* and STROBE pulse lasts at least 90 percent of the first read's, since a started pulse is never cut
+let x = v(xtiming.sae_x) lt half
+let request_edge = x[1,n-1] gt x[0,n-2]
 let x = v(atp) gt half
-let sae_in_pulse = sae_edge*x[1,n-1]
-let x = (v(sae) gt half)*(v(atp) gt high)
-let sae_over_atp = x[1,n-1] gt x[0,n-2]
-let x = (v(sae) gt half)*(v(atp) gt half)
-let overlap = x[1,n-1]*(time[1,n-1] - time[0,n-2])
-let in_main = (t lt 52e-9)
-let errors_sae_atp = floor(mean((sae_in_pulse + sae_over_atp)*in_main)*m+0.5)
+let sae_in_pulse = request_edge*x[1,n-1]
+let x = v(strobe) gt half
+let strobe_edge = x[1,n-1] gt x[0,n-2]
+let sae_count = floor(mean(sae_edge)*m+0.5)
+let strobe_count = floor(mean(strobe_edge)*m+0.5)
+let sae_runts = 0
+let strobe_runts = 0
+let t_strobe_high = -1
+meas tran t_strobe_high trig v(strobe) val=$&half rise=1 td=8.9n targ v(strobe) val=$&half fall=1 td=8.9n
+let shortest_sae_ns = 1e9*t_sae_high
+let shortest_strobe_ns = 1e9*t_strobe_high
+let k = 1
+while k le sae_count
+  let w = -1
+  meas tran w trig v(sae) val=$&half rise=$&k targ v(sae) val=$&half fall=$&k
+  let sae_runts = sae_runts + (w lt 0.9*t_sae_high)
+  let shortest_sae_ns = (w*1e9 lt shortest_sae_ns)*w*1e9 + (w*1e9 ge shortest_sae_ns)*shortest_sae_ns
+  let w = -1
+  meas tran w trig v(strobe) val=$&half rise=$&k targ v(strobe) val=$&half fall=$&k
+  let strobe_runts = strobe_runts + (w lt 0.9*t_strobe_high)
+  let shortest_strobe_ns = (w*1e9 lt shortest_strobe_ns)*w*1e9 + (w*1e9 ge shortest_strobe_ns)*shortest_strobe_ns
+  let k = k + 1
+end
+let errors_sae_atp = floor(mean(sae_in_pulse)*m+0.5) + sae_runts + strobe_runts + (strobe_count ne sae_count) + (t_strobe_high eq -1)
 
 * restart sweep: per case no SAE against ATP, and after the last pulse one normal window
 * with one SAE, and at most one SAE before it
@@ -220,7 +262,6 @@ let sweep_errors = 0
 let sweep_failed = 0
 let sweep_first_fail_ns = -1
 let sweep_last_fail_ns = -1
-let sweep_sae_cut_ps = 0
 let k = 0
 while k < sweep_cases
   let start = 58e-9 + k*8.5e-9 - 0.1e-9
@@ -232,7 +273,7 @@ while k < sweep_cases
   let t_open = mean(t*wlen_edge*after)*m
   let t_close = mean(t*wlen_fall*after)*m
   let t_fire = mean(t*sae_edge*after)*m
-  let e = floor(mean((sae_in_pulse + sae_over_atp)*slot)*m+0.5)
+  let e = floor(mean(sae_in_pulse*slot)*m+0.5)
   let e = e + (floor(mean(wlen_edge*after)*m+0.5) ne 1) + (floor(mean(wlen_fall*after)*m+0.5) ne 1)
   let e = e + (floor(mean(sae_edge*after)*m+0.5) ne 1) + (floor(mean(sae_edge*before)*m+0.5) gt 1)
   let e = e + (abs((t_fire-t_open)/t_sae-1) gt 0.1) + (abs((t_close-t_open)/t_window-1) gt 0.1)
@@ -245,15 +286,19 @@ while k < sweep_cases
     end
   end
   let sweep_errors = sweep_errors + e
-  let cut = mean(overlap*slot)*m*1e12
-  let sweep_sae_cut_ps = (cut gt sweep_sae_cut_ps)*cut + (cut le sweep_sae_cut_ps)*sweep_sae_cut_ps
   let k = k + 1
 end
 
-* precharge off only inside the wordline window
-let x = (v(pre_n) gt half)*(1 - (v(wlen) gt half))
-let pre_n_outside_ps = mean(x[1,n-1]*(time[1,n-1] - time[0,n-2]))*m*1e12
-let errors_pre = (pre_n_outside_ps gt 0)
+* precharge never on while a wordline or the replica wordline is above 10 percent
+let open = (v(wl0) gt low) + (v(wl1) gt low) + (v(wl2) gt low) + (v(wl3) gt low) + (v(wl4) gt low) + (v(wl5) gt low) + (v(wl6) gt low) + (v(wl7) gt low) + (v(wl8) gt low) + (v(wl9) gt low) + (v(wl10) gt low) + (v(wl11) gt low) + (v(wl12) gt low) + (v(wl13) gt low) + (v(wl14) gt low) + (v(wl15) gt low) + (v(rwl) gt low)
+let x = (v(pre_n) lt half)*(open gt 0)
+let pre_overlap_ps = mean(x[1,n-1]*(time[1,n-1] - time[0,n-2]))*m*1e12
+let x = x[1,n-1]
+let first_overlap_ns = 1e9*vecmin(x*t + (1 - x)*1)
+let errors_pre = (pre_overlap_ps gt 0)
+if errors_pre gt 0
+  print first_overlap_ns
+end
 
 * figures
 let pin_to_atp_ns = t_pin*1e9
@@ -263,13 +308,14 @@ let atp_width_we_ns = t_atp_we*1e9
 let atp_width_ready_ns = t_atp_ready*1e9
 let wlen_after_atp_ns = t_wlen*1e9
 let wlen_to_sae_ns = t_sae*1e9
-let sae_to_done_ns = t_done*1e9
+let sae_to_strobe_ns = t_strobe*1e9
+let strobe_width_ns = t_strobe_high*1e9
 let sae_width_ns = t_sae_high*1e9
 let wlen_width_ns = t_window*1e9
 let wen_width_ns = t_wen_window*1e9
 let wep_before_atp_ns = t_wep_margin*1e9
-let pre_n_after_wlen_ns = t_pre_lag*1e9
-let pre_n_before_wlen_ns = t_pre_lead*1e9
+let pre_off_to_wordline_ns = t_pre_lag*1e9
+let wordline_to_pre_on_ns = t_pre_lead*1e9
 let edge_pre_n_ps = ((t_pre_rise gt t_pre_fall)*t_pre_rise + (t_pre_rise le t_pre_fall)*t_pre_fall)*1e12
 let edge_wlen_ps = ((t_wlen_rise gt t_wlen_fall)*t_wlen_rise + (t_wlen_rise le t_wlen_fall)*t_wlen_fall)*1e12
 let edge_sae_ps = ((t_sae_rise gt t_sae_fall)*t_sae_rise + (t_sae_rise le t_sae_fall)*t_sae_fall)*1e12
@@ -289,14 +335,17 @@ let lost_atp_width_we_ns = (t_atp_we eq -1)
 let lost_atp_width_ready_ns = (t_atp_ready eq -1)
 let lost_wlen_after_atp_ns = (t_wlen eq -1)
 let lost_wlen_to_sae_ns = (t_sae eq -1)
-let lost_sae_to_done_ns = (t_done eq -1)
+let lost_sae_to_strobe_ns = (t_strobe eq -1)
+let lost_strobe_width_ns = (t_strobe_high eq -1)
 let lost_sae_width_ns = (t_sae_high eq -1)
 let lost_wlen_width_ns = (t_window eq -1)
 let lost_wen_width_ns = (t_wen_window eq -1)
 let lost_wep_before_atp_ns = (t_wep_margin eq -1)
-let lost_pre_n_after_wlen_ns = (t_pre_lag eq -1)
-let lost_pre_n_before_wlen_ns = (t_pre_lead eq -1)
-let lost_pre_n_outside_ps = 0
+let lost_pre_off_to_wordline_ns = (t_pre_lag eq -1)
+let lost_wordline_to_pre_on_ns = (t_pre_lead eq -1)
+let lost_pre_overlap_ps = 0
+let lost_shortest_sae_ns = 0
+let lost_shortest_strobe_ns = 0
 let lost_edge_pre_n_ps = (t_pre_rise eq -1) + (t_pre_fall eq -1)
 let lost_edge_wlen_ps = (t_wlen_rise eq -1) + (t_wlen_fall eq -1)
 let lost_edge_sae_ps = (t_sae_rise eq -1) + (t_sae_fall eq -1)
@@ -307,7 +356,7 @@ let lost_case4_wlen_to_sae_ns = (t_sae4 eq -1) + (t_wlen4 eq -1)
 let lost_case4b_restart_ns = (t_restart4b eq -1)
 let lost_case4b_wlen_width_ns = (t_window4b eq -1)
 let lost_case4b_wlen_to_sae_ns = (t_sae4b eq -1) + (t_wlen4b eq -1)
-foreach figure pin_to_atp_ns atp_width_ns atp_width_fall_ns atp_width_we_ns atp_width_ready_ns wlen_after_atp_ns wlen_to_sae_ns sae_to_done_ns sae_width_ns wlen_width_ns wen_width_ns wep_before_atp_ns pre_n_after_wlen_ns pre_n_before_wlen_ns pre_n_outside_ps edge_pre_n_ps edge_wlen_ps edge_sae_ps edge_wen_ps case4_gap_ns case4_wlen_width_ns case4_wlen_to_sae_ns case4b_restart_ns case4b_wlen_width_ns case4b_wlen_to_sae_ns
+foreach figure pin_to_atp_ns atp_width_ns atp_width_fall_ns atp_width_we_ns atp_width_ready_ns wlen_after_atp_ns wlen_to_sae_ns sae_to_strobe_ns sae_width_ns strobe_width_ns shortest_sae_ns shortest_strobe_ns wlen_width_ns wen_width_ns wep_before_atp_ns pre_off_to_wordline_ns wordline_to_pre_on_ns pre_overlap_ps edge_pre_n_ps edge_wlen_ps edge_sae_ps edge_wen_ps case4_gap_ns case4_wlen_width_ns case4_wlen_to_sae_ns case4b_restart_ns case4b_wlen_width_ns case4b_wlen_to_sae_ns
   let lost = lost_$figure
   if lost gt 0
     echo "$figure = failed"
@@ -316,7 +365,7 @@ foreach figure pin_to_atp_ns atp_width_ns atp_width_fall_ns atp_width_we_ns atp_
   end
 end
 print errors_wake errors_1 errors_2 errors_3 errors_4 errors_4b errors_5 errors_clamp errors_pre errors_sae_atp
-print sweep_cases sweep_failed sweep_errors sweep_first_fail_ns sweep_last_fail_ns sweep_sae_cut_ps
+print sweep_cases sweep_failed sweep_errors sweep_first_fail_ns sweep_last_fail_ns
 let control_errors = errors_wake + errors_1 + errors_2 + errors_3 + errors_4 + errors_4b + errors_5 + errors_clamp + errors_pre + errors_sae_atp + sweep_errors
 let control_fail = (errors_wake gt 0) + (errors_1 gt 0) + (errors_2 gt 0) + (errors_3 gt 0) + (errors_4 gt 0) + (errors_4b gt 0) + (errors_5 gt 0) + (errors_clamp gt 0) + (errors_pre gt 0) + (errors_sae_atp gt 0) + (sweep_errors gt 0)
 let control_pass = 11 - control_fail

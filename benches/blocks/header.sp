@@ -12,6 +12,9 @@ Vddl vddl 0 {vdd}
 * bench at tt, less the header's own 0.75 pF
 Cload vvdd 0 2.3p
 
+* collapsed rail, held by the operating point
+.ic v(vvdd)=0
+
 * a read, 1 pC in 1 ns, then a precharge-like 0.2 pC in 0.1 ns
 Iread vvdd 0 pwl(0 0 30n 0 30.1n 1.11m 30.9n 1.11m 31n 0 35n 0 35.05n 4m 35.1n 0)
 

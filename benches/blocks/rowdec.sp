@@ -1,7 +1,10 @@
 * melwake rowdec: wordline delay after WLEN, latched predecode and clamp
 * run with a corner header and the cells in front, e.g. cat header.sp cells/*.spice THIS > run.sp
 
-xdut A0 A1 A2 A3 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vvdd 0 rowdec
+xdut A0 A1 A2 A3 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd 0 rowdec
+
+* replica wordline: 32 access gates stand as 7 fF, and its 85 um wire estimate
+crwl rwl 0 19.75f
 
 * load, sixteen columns with precharge on
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 wlen 0 0 0 out0 outb0 vdda vvdd 0 column

@@ -107,41 +107,65 @@ target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().pa
 tim = Cell()
 tim.label('chain clear')
 tim.inv('IA', 'ATP', 'atp_n', 0.6, 1.2, 0.13, 'clears half the chain stages')
-
 tim.inv('IC', 'CLAMP', 'clamp_n', 0.3, 0.6, 0.13, 'light load')
 
 tim.label('cycle latch')
+tim.note('a read ends the cycle at its own sense request, a write at the end of the delay chain')
 tim.nor('AS', ['ATP', 'arm'], 'arm_n', 0.3, 0.6, 0.13, 'light load')
-tim.nor('AR', ['done', 'CLAMP', 'arm_n'], 'arm', 0.5, 1.5, 0.13, 'light load, quick reset from done')
+tim.nor('AR', ['done', 'CLAMP', 'arm_n', 'fire'], 'arm', 0.5, 2.0, 0.13, 'light load, quick reset from fire and done')
 
 tim.label('wordline enable')
 tim.note('ATP sits next to the output because its fall opens the window')
-tim.nor('WA', ['block', 'ATP'], 'wlen_a', g('wa_wn', 2.0), g('wa_wp', 4.5), 0.13, 'quick window start and end')
+tim.note('a read closes the window straight from its sense request, two gates ahead of the cycle latch')
+tim.nor('WA', ['fire', 'block', 'ATP'], 'wlen_a', g('wa_wn', 2.0), g('wa_wp', 6.0), 0.13, 'quick window start and end')
 tim.inv('WB', 'wlen_a', 'wlen_n', g('wb_wn', 2.0), g('wb_wp', 4.0), 0.13, 'predriver')
-tim.note('WLEN falls only after PRE_N is down, so the precharge window stays inside it')
-tim.dev('WLN1', 'n', 'WLEN', 'wlen_n', 'wl_1', g('wl_wn', 10.0), 0.13, 'two in series, sharp fall into the decoder')
-tim.dev('WLN2', 'n', 'wl_1', 'pre_fb', 'VSS', g('wl_wn', 10.0), 0.13, 'two in series, sharp fall into the decoder')
-tim.dev('WLP1', 'p', 'WLEN', 'wlen_n', 'VVDD', g('wl_wp', 9.0), 0.13, 'sharp rise into the decoder and write latches')
-tim.dev('WLP2', 'p', 'WLEN', 'pre_fb', 'VVDD', 0.3, 0.13, 'keeps WLEN up until PRE_N is down')
+tim.inv('WL', 'wlen_n', 'WLEN', g('wl_wn', 5.0), g('wl_wp', 9.0), 0.13, 'sharp edges into the decoder and write latches')
 tim.note('CLAMP is up before VVDD, so it holds the enables low during the rail ramp')
 tim.dev('WLN3', 'n', 'WLEN', 'CLAMP', 'VSS', 1.0, 0.13, 'outweighs a pmos left on during the rail ramp')
 
 tim.label('precharge enable')
-tim.nand('PX', ['wlen_a', 'WLEN'], 'pre_x', g('px_wn', 1.2), g('px_wp', 2.4), 0.13, 'predriver')
-tim.inv('PR', 'pre_x', 'PRE_N', g('pr_wn', 5.0), g('pr_wp', 10.0), 0.13, 'sharp edge into 48 precharge gates')
-tim.inv('PF', 'PRE_N', 'pre_fb', 1.0, 2.0, 0.13, 'senses the driven precharge enable')
+tim.note('precharge starts when the replica wordline has closed and stops as soon as the next')
+tim.note('window is requested, two gates ahead of WLEN and the decoder')
+tim.note('the replica wordline is read through a low-threshold inverter, so that precharge waits until')
+tim.note('it is nearly down')
+tim.inv('RL', 'RWL', 'rwl_low', 1.0, 0.3, 0.13, 'strong nmos, trips low on the falling wordline', 'weak pmos, trips low on the falling wordline')
+tim.inv('RD', 'rwl_low', 'rwl_late', 0.6, 1.2, 0.13, 'light load')
+tim.note('a window cut short can still send a wordline pulse through the decoder, so precharge also')
+tim.note('waits for WLEN and for a copy of it whose fall is stretched by about the decoder delay')
+prev = 'WLEN'
+for k in range(1, 5):
+    node = f'wlen_tail{k}'
+    if k % 2:
+        tim.inv(f'WT{k}', prev, node, 1.0, 0.3, 0.13, 'quick to pass a rising WLEN', 'slow to pass a falling WLEN', lp=g('tail_l', 0.5))
+    else:
+        tim.dev(f'WT{k}N', 'n', node, prev, 'VSS', 0.3, g('tail_l', 0.5), 'slow to pass a falling WLEN')
+        tim.dev(f'WT{k}P', 'p', node, prev, 'VVDD', 1.2, 0.13, 'quick to pass a rising WLEN')
+    prev = node
+tim.nor('PX', ['wlen_a', 'WLEN', 'rwl_late', prev], 'pre_x', g('px_wn', 1.2), g('px_wp', 6.0), 0.13, 'predriver')
+tim.inv('PR', 'pre_x', 'PRE_N', g('pr_wn', 5.0), g('pr_wp', 10.0), 0.13, 'sharp edge into 50 precharge gates')
 
-# delay chain, every stage cleared by ATP
+tim.label('precharge time')
+tim.note('after a restart the next window waits until precharge has run its own delay and the replica')
+tim.note('bitline is back above the trip point; after an idle gap both hold already and cost nothing')
+pre_stages = g('pre_stages', 5)
+prev = 'pre_x'
+for k in range(1, pre_stages + 1):
+    node = f'pre_delay{k}'
+    tim.inv(f'PD{k}', prev, node, 0.3, 0.6, g('pre_l', 0.4), 'stage delay tracks the precharge time')
+    prev = node
+tim.nor('PA', [prev, 'TRIP'], 'pre_ready', 0.3, 0.9, 0.13, 'light load')
+tim.nor('OB', ['pre_ready', 'ok'], 'ok_n', 0.3, 0.9, 0.13, 'light load')
+tim.nor('OA', ['ATP', 'ok_n'], 'ok', 0.3, 0.9, 0.13, 'light load')
+
+# write window, every stage cleared by ATP
 ns = g('stages', 8)
 nd = g('done_stages', 6)
 prev = 'WLEN'
 names = []
-tim.label('sense delay')
+tim.label('write window delay')
 for k in range(1, ns + nd + 1):
-    if k == ns + 1:
-        tim.label('done delay')
     lc = g('chain_l', 0.13) if k <= ns else g('done_l', 0.18)
-    why = 'stage delay tracks the decoder' if k <= ns else 'stage delay covers sensing'
+    why = 'stage delay sets the write window'
     if k % 2 == 1:
         node = f'delay{k}_n'
         tim.nand(f'S{k}', [prev, 'atp_n'], node, 0.3, 0.45, lc, why)
@@ -150,23 +174,47 @@ for k in range(1, ns + nd + 1):
         tim.nor(f'S{k}', [prev, 'ATP'], node, 0.3, 0.9, lc, why)
     names.append(node)
     prev = node
-sense_tap = names[ns - 1]
 
 tim.label('window end')
-tim.note('the stage ahead of done closes the window, and done resets the cycle latch')
-tim.nand('AB', ['arm', 'clamp_n', names[-2]], 'block', 1.0, 2.0, 0.13, 'quick window end')
+tim.note('the window stays shut while a sense enable pulse is still running or precharge is short')
+tim.nand('AB', ['arm', 'clamp_n', names[-2], 'idle'], 'block', 1.0, 2.0, 0.13, 'quick window end')
 
-tim.label('sense enable')
-tim.nor('SE', ['wflag', 'wlen_n', 'CLAMP'], 'sae_enable', 0.3, 0.9, 0.13, 'settles long before the tap')
-tim.nand('SN', [sense_tap, 'sae_enable'], 'sae_x', g('sn_wn', 1.0), g('sn_wp', 1.0), 0.13, 'light load on the tap')
-tim.nor('SI', ['ATP', 'sae_x'], 'sae_p', g('si_wn', 1.0), g('si_wp', 5.0), 0.13, 'taper to the driver')
-tim.inv('SJ', 'sae_p', 'sae_n', g('sj_wn', 3.0), g('sj_wp', 6.0), 0.13, 'taper to the driver')
-tim.note('ATP pulls SAE down at the driver itself and stops SI, so an enable already past the')
-tim.note('last cleared stage cannot reach SAE once a new pulse has started')
-tim.dev('SAN1', 'n', 'SAE', 'sae_n', 'VSS', g('sa_wn', 4.0), 0.13, 'sharp fall into 16 sense amplifier tails')
-tim.dev('SAP', 'p', 'SAE', 'sae_n', 'VVDD', g('sa_wp', 12.0), 0.13, 'sharp rise into 16 sense amplifier tails')
-tim.dev('SAN2', 'n', 'SAE', 'ATP', 'VSS', g('sa_wa', 16.0), 0.13, 'holds SAE under 20 percent against the pmos until SI turns it off')
+tim.label('sense request')
+tim.nor('SE', ['wflag', 'wlen_n', 'CLAMP'], 'sae_enable', 0.3, 0.9, 0.13, 'settles long before the trip')
+tim.nand('SN', ['sae_enable', 'atp_n', 'TRIP'], 'sae_x', g('sn_wn', 2.4), g('sn_wp', 1.2), 0.13, 'light load on the trip line')
+tim.inv('SF', 'sae_x', 'fire', 1.0, 2.0, 0.13, 'closes the window')
+
+tim.label('sense enable latch')
+tim.note('ATP does not reset this latch: once set, SAE and STROBE run their full width, so the')
+tim.note('output latches take a whole word or none of it')
+tim.nand('SL', ['sae_x', 'sae_keep'], 'sae_on', 3.0, 3.0, 0.13, 'drives the predriver and the width chain')
+tim.nand('SK', ['sae_on', 'end_n', 'clamp_n'], 'sae_keep', 0.45, 0.45, 0.13, 'light load')
+tim.inv('SJ', 'sae_on', 'sae_n', g('sj_wn', 3.0), g('sj_wp', 6.0), 0.13, 'taper to the driver')
+tim.inv('SA', 'sae_n', 'SAE', g('sa_wn', 6.0), g('sa_wp', 14.0), 0.13, 'sharp edges into 16 sense amplifier loads')
 tim.dev('SAN3', 'n', 'SAE', 'CLAMP', 'VSS', 1.0, 0.13, 'outweighs a pmos left on during the rail ramp')
+
+tim.label('sense width')
+regen = g('regen_stage', 2)
+stop = g('stop_stage', 6)
+end = g('end_stage', 8)
+last = g('last_stage', 10)
+prev = 'SAE'
+taps = {}
+for k in range(1, last + 1):
+    node = f'width{k}'
+    tim.inv(f'T{k}', prev, node, 0.6, 1.2, g('width_l', 0.13), 'stage delay tracks the amplifier')
+    taps[k] = node
+    prev = node
+tim.inv('TE', taps[end], 'end_n', 0.3, 0.6, 0.13, 'restores a sharp edge')
+tim.nor('TI', ['SAE', taps[last], 'ok_n'], 'idle', 0.3, 1.2, 0.13, 'light load')
+
+tim.label('output strobe')
+tim.note('STROBE rises once the amplifiers have had their regeneration time and falls well before')
+tim.note('SAE, while the sense nodes still hold the decision')
+tim.inv('TS', taps[stop], 'stop_n', 0.3, 0.6, 0.13, 'light load')
+tim.nand('OS', ['stop_n', taps[regen]], 'strobe_x', 2.0, 2.0, 0.13, 'predriver')
+tim.inv('OD', 'strobe_x', 'STROBE', g('od_wn', 6.0), g('od_wp', 12.0), 0.13, 'sharp edges into 16 output latches')
+tim.dev('ODN2', 'n', 'STROBE', 'CLAMP', 'VSS', 1.0, 0.13, 'outweighs a pmos left on during the rail ramp')
 
 tim.label('write request')
 tim.dev('QN1', 'n', 'wrq_n', 'WEP', 'q_1', 0.3, 0.13, 'light load')
@@ -194,4 +242,4 @@ tim.nand('EN', ['wflag', 'WLEN', 'wlen_a'], 'wen_n', g('en_wn', 2.2), g('en_wp',
 tim.inv('EO', 'wen_n', 'WEN', g('eo_wn', 6.0), g('eo_wp', 12.0), 0.13, 'sharp edge into 32 bitline pull-down gates')
 tim.dev('EON2', 'n', 'WEN', 'CLAMP', 'VSS', 1.0, 0.13, 'outweighs a pmos left on during the rail ramp')
 
-(target / 'timing.spice').write_text(NOTE + '\n' + tim.text('.subckt timing ATP WEP READY CLAMP PRE_N WLEN SAE WEN VVDD VSS', '.ends timing'))
+(target / 'timing.spice').write_text(NOTE + '\n' + tim.text('.subckt timing ATP WEP READY CLAMP RWL TRIP PRE_N WLEN SAE STROBE WEN VVDD VSS', '.ends timing'))
