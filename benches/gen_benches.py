@@ -182,8 +182,9 @@ def access():
     return bench
 
 
-# five times the amplifier's 3-sigma offset, 32.6 mV at ss_cold in the sign-off run of b93d8bd
-SPLIT_TARGET_MV = 163.0
+# five times the amplifier's 3-sigma offset, 23.9 mV at ss_cold (sa_offset, 50 samples, on the
+# cells of b9775e0)
+SPLIT_TARGET_MV = 119.4
 
 
 def sensing():

@@ -151,18 +151,18 @@ cl_wl15 wl15 0 12f
 
 * word w holds bits 1 and 0 of w; bitlines high, output latches at 0
 .ic v(a0)={vdd} v(a2)={vdd} v(xcol0.bl)={vdd} v(xcol0.blb)={vdd} v(xdout0.state)=0 v(xdout0.state_n)={vdd} v(xcol1.bl)={vdd} v(xcol1.blb)={vdd} v(xdout1.state)=0 v(xdout1.state_n)={vdd}
-.ic v(xcol0.xbit0.q)={vdd*0} v(xcol0.xbit0.qb)={vdd*1} v(xcol0.xbit1.q)={vdd*1} v(xcol0.xbit1.qb)={vdd*0} v(xcol0.xbit2.q)={vdd*0} v(xcol0.xbit2.qb)={vdd*1} v(xcol0.xbit3.q)={vdd*1} v(xcol0.xbit3.qb)={vdd*0}
-.ic v(xcol0.xbit4.q)={vdd*0} v(xcol0.xbit4.qb)={vdd*1} v(xcol0.xbit5.q)={vdd*1} v(xcol0.xbit5.qb)={vdd*0} v(xcol0.xbit6.q)={vdd*0} v(xcol0.xbit6.qb)={vdd*1} v(xcol0.xbit7.q)={vdd*1} v(xcol0.xbit7.qb)={vdd*0}
-.ic v(xcol0.xbit8.q)={vdd*0} v(xcol0.xbit8.qb)={vdd*1} v(xcol0.xbit9.q)={vdd*1} v(xcol0.xbit9.qb)={vdd*0} v(xcol0.xbit10.q)={vdd*0} v(xcol0.xbit10.qb)={vdd*1} v(xcol0.xbit11.q)={vdd*1} v(xcol0.xbit11.qb)={vdd*0}
-.ic v(xcol0.xbit12.q)={vdd*0} v(xcol0.xbit12.qb)={vdd*1} v(xcol0.xbit13.q)={vdd*1} v(xcol0.xbit13.qb)={vdd*0} v(xcol0.xbit14.q)={vdd*0} v(xcol0.xbit14.qb)={vdd*1} v(xcol0.xbit15.q)={vdd*1} v(xcol0.xbit15.qb)={vdd*0}
-.ic v(xcol1.xbit0.q)={vdd*0} v(xcol1.xbit0.qb)={vdd*1} v(xcol1.xbit1.q)={vdd*0} v(xcol1.xbit1.qb)={vdd*1} v(xcol1.xbit2.q)={vdd*1} v(xcol1.xbit2.qb)={vdd*0} v(xcol1.xbit3.q)={vdd*1} v(xcol1.xbit3.qb)={vdd*0}
-.ic v(xcol1.xbit4.q)={vdd*0} v(xcol1.xbit4.qb)={vdd*1} v(xcol1.xbit5.q)={vdd*0} v(xcol1.xbit5.qb)={vdd*1} v(xcol1.xbit6.q)={vdd*1} v(xcol1.xbit6.qb)={vdd*0} v(xcol1.xbit7.q)={vdd*1} v(xcol1.xbit7.qb)={vdd*0}
-.ic v(xcol1.xbit8.q)={vdd*0} v(xcol1.xbit8.qb)={vdd*1} v(xcol1.xbit9.q)={vdd*0} v(xcol1.xbit9.qb)={vdd*1} v(xcol1.xbit10.q)={vdd*1} v(xcol1.xbit10.qb)={vdd*0} v(xcol1.xbit11.q)={vdd*1} v(xcol1.xbit11.qb)={vdd*0}
-.ic v(xcol1.xbit12.q)={vdd*0} v(xcol1.xbit12.qb)={vdd*1} v(xcol1.xbit13.q)={vdd*0} v(xcol1.xbit13.qb)={vdd*1} v(xcol1.xbit14.q)={vdd*1} v(xcol1.xbit14.qb)={vdd*0} v(xcol1.xbit15.q)={vdd*1} v(xcol1.xbit15.qb)={vdd*0}
+.ic v(xcol0.xbit0_q)={vdd*0} v(xcol0.xbit0_qb)={vdd*1} v(xcol0.xbit1_q)={vdd*1} v(xcol0.xbit1_qb)={vdd*0} v(xcol0.xbit2_q)={vdd*0} v(xcol0.xbit2_qb)={vdd*1} v(xcol0.xbit3_q)={vdd*1} v(xcol0.xbit3_qb)={vdd*0}
+.ic v(xcol0.xbit4_q)={vdd*0} v(xcol0.xbit4_qb)={vdd*1} v(xcol0.xbit5_q)={vdd*1} v(xcol0.xbit5_qb)={vdd*0} v(xcol0.xbit6_q)={vdd*0} v(xcol0.xbit6_qb)={vdd*1} v(xcol0.xbit7_q)={vdd*1} v(xcol0.xbit7_qb)={vdd*0}
+.ic v(xcol0.xbit8_q)={vdd*0} v(xcol0.xbit8_qb)={vdd*1} v(xcol0.xbit9_q)={vdd*1} v(xcol0.xbit9_qb)={vdd*0} v(xcol0.xbit10_q)={vdd*0} v(xcol0.xbit10_qb)={vdd*1} v(xcol0.xbit11_q)={vdd*1} v(xcol0.xbit11_qb)={vdd*0}
+.ic v(xcol0.xbit12_q)={vdd*0} v(xcol0.xbit12_qb)={vdd*1} v(xcol0.xbit13_q)={vdd*1} v(xcol0.xbit13_qb)={vdd*0} v(xcol0.xbit14_q)={vdd*0} v(xcol0.xbit14_qb)={vdd*1} v(xcol0.xbit15_q)={vdd*1} v(xcol0.xbit15_qb)={vdd*0}
+.ic v(xcol1.xbit0_q)={vdd*0} v(xcol1.xbit0_qb)={vdd*1} v(xcol1.xbit1_q)={vdd*0} v(xcol1.xbit1_qb)={vdd*1} v(xcol1.xbit2_q)={vdd*1} v(xcol1.xbit2_qb)={vdd*0} v(xcol1.xbit3_q)={vdd*1} v(xcol1.xbit3_qb)={vdd*0}
+.ic v(xcol1.xbit4_q)={vdd*0} v(xcol1.xbit4_qb)={vdd*1} v(xcol1.xbit5_q)={vdd*0} v(xcol1.xbit5_qb)={vdd*1} v(xcol1.xbit6_q)={vdd*1} v(xcol1.xbit6_qb)={vdd*0} v(xcol1.xbit7_q)={vdd*1} v(xcol1.xbit7_qb)={vdd*0}
+.ic v(xcol1.xbit8_q)={vdd*0} v(xcol1.xbit8_qb)={vdd*1} v(xcol1.xbit9_q)={vdd*0} v(xcol1.xbit9_qb)={vdd*1} v(xcol1.xbit10_q)={vdd*1} v(xcol1.xbit10_qb)={vdd*0} v(xcol1.xbit11_q)={vdd*1} v(xcol1.xbit11_qb)={vdd*0}
+.ic v(xcol1.xbit12_q)={vdd*0} v(xcol1.xbit12_qb)={vdd*1} v(xcol1.xbit13_q)={vdd*0} v(xcol1.xbit13_qb)={vdd*1} v(xcol1.xbit14_q)={vdd*1} v(xcol1.xbit14_qb)={vdd*0} v(xcol1.xbit15_q)={vdd*1} v(xcol1.xbit15_qb)={vdd*0}
 
 .control
 save q0 q1 we a0 sae strobe
-tran 5p 317n 0 50p uic
+tran 5p 317n 0 50p
 * Q on a uniform 5 ps grid
 linearize v(q0) v(q1)
 let half = supply/2

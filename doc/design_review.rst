@@ -141,3 +141,156 @@ Second review
        (``benches/blocks/sequencer.sp``, run outside CI) on the synthesised cells as transistors:
        28 PD pulses from 1 to 18 ns at two phases against WCLK, high pulses while awake and low
        pulses while asleep, 0 misses at tt, ss_cold and ff_hot. The sweep is not part of CI.
+
+Review of the first macro
+-------------------------
+
+The first macro was read as netlists and waveforms, with schematic runs of its benches and a
+random sequence of reads. Each case below was seen in a run, and each is now covered by a row of
+``signoff/melwake.toml`` or by a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - serious
+     - The detector's buffer nets ``a0`` to ``a3``, ``we`` and ``ready`` were the pins A0 to A3, WE
+       and READY in ngspice, so each pin was driven from VVDD too and lifted the collapsed rail.
+     - The nets were renamed.
+     - ``tests/test_names.py`` over every cell and the sequencer; rows ``*_release_rail``.
+   * - M2
+     - serious
+     - D pins high in power-down back-powered VVDD through the write driver's transmission gate.
+     - D meets an inverter first.
+     - sleep bench with every input high: rows ``sleep_inputs_high``, ``sleep_rail_inputs_high``.
+   * - M3
+     - serious
+     - Precharge overlapped the open wordline by 0.37 ns at tt and 0.57 ns at ss_cold.
+     - Precharge starts from the fall of the wordline.
+     - See the review of the sense path below.
+   * - M4
+     - serious
+     - The bitline split at SAE was the full swing, so the sense ratio of 34 measured slack in the
+       delay chain.
+     - An isolated latch amplifier, SAE from a replica bitline, the wordline closed at SAE.
+     - goal ``sense_ratio``; row ``sensing_split`` at every corner.
+   * - M5
+     - serious
+     - A runt SAE cut by WE 1.9 ns after an address change left Q at 0x9854, a word never stored.
+     - dout takes only a decision that SAE completed.
+     - row ``restart_whole_word`` (tt, ss_cold).
+   * - M6
+     - serious
+     - The wake benches did not start from a collapsed rail: VVDD was 0.28 to 0.33 V at the release.
+     - Benches start from the operating point with every ``.ic`` held, without ``uic``.
+     - rows ``function_release_rail``, ``wake_release_rail``, ``access_release_rail``,
+       ``sensing_release_rail``, ``energy_release_rail``, ``retention_release_rail``.
+   * - M7
+     - serious
+     - The retention read passed with the word that the output latch held through the sleep.
+     - A moves in power-down to the opposite pattern; Q must stay low until READY.
+     - rows ``retention``, ``retention_early_outputs``, ``wake_early_outputs``.
+   * - M8
+     - moderate
+     - The sleep current was measured while the rail discharged, mostly displacement current.
+     - The sleep bench starts from a settled rail and judges its slope.
+     - rows ``sleep_current``, ``sleep_rail``, ``sleep_rail_settled`` and their input-high rows.
+   * - M9
+     - moderate
+     - Ten review figures were printed but judged by no row, so a regression passed.
+     - A row of the project's own for each.
+     - rows ``ready_read``, ``skewed_address_write``, ``restart_write``, ``hold_limit``,
+       ``ready_overlap``, ``we_high_wake``, ``ready_fall_write``, ``entry_state`` and the
+       ``*_reads`` rows.
+   * - M10
+     - moderate
+     - The offset bench held the bitlines through 5 kohm and loaded the amplifier with 2 fF.
+     - Floating bitlines from the precharge cell and dout on the outputs.
+     - rows ``sa_offset_mean`` and ``sa_offset_sigma``.
+   * - M11
+     - moderate
+     - The access bench missed the slowest read by 17 ps at ss_cold.
+     - Every address bit alone and all four, with every output rising and falling.
+     - row ``access``.
+
+Review of the sense path
+------------------------
+
+The new sense path (an isolated latch amplifier, SAE from a replica bitline, the wordline closed
+at SAE, precharge from the wordline's fall and a strobed output latch) was reviewed before it was
+built, from the specification and the revised plan alone, by working cases through it with hand
+figures and short device runs of the kit's models. No transient of the design was run for the
+review. Its findings and what was done with each:
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 70
+
+   * - #
+     - Finding
+     - What was done
+   * - 1
+     - SAE ends itself when RBL recharges
+     - SAE is a latch. The sense request (TRIP, a read window and ATP low) sets it, and its own
+       chain of inverters resets it after a fixed width, 0.59 ns at tt and 0.93 ns at ss_cold.
+       ATP does not reset it, unlike the proposal, because a pulse cut by ATP could also cut
+       STROBE halfway and leave a torn word. The sense nodes do reconnect when SAE falls, but
+       STROBE has ended 0.16 ns (tt) to 0.25 ns (ss_cold) earlier and the output latch holds the
+       word. The next window waits until the pulse has ended.
+   * - 2
+     - Write flag, SAE and dout state after wake-up
+     - The SAE latch is reset while CLAMP is high (CLAMP enters its hold gate), and SAE and STROBE
+       have CLAMP pull-downs. The cycle latch, WRQ and the READY gating of the write request were
+       already cleared or gated by CLAMP and READY and were not changed. The output latch powers
+       up in either state, but Q is held low by CLAMP and READY's read sets the latch. The
+       detector outputs are not masked (the detector was not changed). Control bench at tt:
+       errors_clamp 0 before the last precharge change, 1 after it (see Open items). The
+       wake bench was not run.
+   * - 3
+     - Split at SAE on the 1.08 V corners
+     - Kept k = 3. The simulated split is set mostly by the five gates from the trip to SAE, and
+       it is about 1 V at every corner that was run, far above the review's static 174 to 243 mV
+       (table above). The trip floor of VDD/6 still holds for a slow cell. A weak-cell case was
+       not added to the sensing bench, which is not part of this block.
+   * - 4
+     - Replica against cell mismatch, trip inverter size
+     - The trip inverter is 0.8/1.6 um, larger than the 0.3/0.7 um asked for. The replica and
+       data cell mismatch was not budgeted further, since the split exceeds the goal by a factor
+       of about four before any mismatch.
+   * - 5
+     - Replica loads; precharge starting before the data wordline closes
+     - RWL carries 32 access gates (three replica cells and 29 dummy gates) and an 85 um wire
+       estimate of 12.75 fF at the top level, and is driven by a copy of the wordline gate and
+       driver in the row decoder. RBL carries 16 access drains, two precharge devices, a dummy
+       isolation device with the latch pmos and output-latch gates of one sense node, a dummy
+       write-driver drain and a 4.05 fF wire estimate. The latch nmos are left out. Precharge
+       waits for RWL through a low-threshold inverter and one more gate. Read-path bench:
+       0 ps of precharge while any wordline is above 10% at tt and ss_cold, and 0 ps in the
+       control bench at tt.
+   * - 6
+     - dout cannot be qualified; Q moves in writes and on runts
+     - New port STROBE from the timing block to every dout. STROBE rises 0.22 ns (tt) and
+       0.35 ns (ss_cold) after SAE, falls before SAE, and exists only in reads, because SAE does
+       not fire in a write. The replica path runs in writes too. dout sets or resets only while
+       STROBE is high. Restart bench: no never-stored word at tt and ss_cold.
+   * - 7
+     - WRQ sampling and clearing across restarts
+     - Not changed. The write flag is latched when the window opens and is transparent only while
+       it is shut, so a WRQ that rises during an open read window does not write in it. WEN
+       clears WRQ. The hold of A, D and WE until the write wordline closes belongs in the pin
+       table, which is not part of this block. Function bench at tt: hold_limit_errors 0.
+   * - 8
+     - Precharge after wake-up
+     - PRE_N is a level: precharge is on while the window is not requested and RWL is low, which
+       includes power-down and the whole wake-up, so bitlines and RBL follow VVDD up.
+   * - 9
+     - Leakage of unselected cells
+     - Nothing needed. The replica's idle cells hold 1 and draw no current from RBL.
+

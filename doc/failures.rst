@@ -4,6 +4,62 @@ Design failures
 Each note gives the symptom as it was seen, its cause and the fix. Figures name the run that gave
 them; all of them come from schematic simulations.
 
+Pins and rails
+--------------
+
+Address and WE pins shorted to the detector's buffers
+   In a dc run of the first macro with VVDD at 0 V and A0 and WE at 1.2 V through 1 kohm, the
+   pins pushed 506 uA into VVDD, and in the wake bench A0 and A2 lifted the collapsed rail from
+   0.55 V to 1.04 V before EN0 rose. The detector named its buffer outputs ``a0`` to ``a3``, ``we``
+   and ``ready``, which ngspice joins with the ports A0 to A3, WE and READY, so each pin was also
+   driven by an inverter on VVDD. The nets are now ``addr0`` to ``addr3``, ``write`` and ``wake``,
+   and ``tests/test_names.py`` refuses two names in one subcircuit that differ only in case, over
+   every cell and the synthesised sequencer.
+
+D back-powering the gated rail
+   With all 16 D pins high in power-down, the first macro's write drivers fed 5.6 uA into VVDD and
+   held it at 0.85 V, because D reached the source of the input transmission gate, whose PMOS well
+   is VVDD. D now drives an inverter pair first, so every input pin meets only gates in the
+   periphery. The sleep bench runs with every input low and, as its own rows, every input high:
+   VVDD settles at 138 and 146 mV at tt and at 111 and 126 mV at ff_hot, and the sleep current is
+   22.2 and 22.1 nA at tt, 3.54 and 3.51 uA at ff_hot (``signoff sim signoff/melwake.toml sleep``
+   with ``--at inputs=1``, schematic runs of 2026-12-24 on the cells of e788069).
+
+Initial conditions ignored under uic
+   The first macro benches set VVDD, the bitlines and the array with ``.ic`` and started the
+   transient with ``uic``. At tt the wake bench still had VVDD at 0.23 V after 1 ps and 0.32 V at
+   the release of PD, and CLAMP at 0.20 V and EN0 at 0.56 V after 1 ps, against 1.2 V and 0 V
+   set. An inverter of the kit's devices in a small deck showed the cause: under ``uic`` the OSDI
+   PSP devices start from charges taken at 0 V and ignore ``.ic``, so an output set to 0 V started
+   at 0.66 V and one set to 1.2 V at 2.03 V. Without ``uic`` the operating point holds every
+   ``.ic`` node, and the same deck starts at 0 and 1.2 V. Every macro bench now starts from the
+   operating point with the array, VVDD, the bitlines and the always-on nodes (header gates off,
+   EN low, CLAMP high, READY low) held by ``.ic``, which costs about 30 s at each corner. VVDD at
+   the release of PD is printed and judged (at most 50 mV) by a row of its own on every bench that
+   wakes: 0.02 mV at tt in the wake and access benches, where the wake took 30.37 ns against
+   30.30 ns in the sign-off run of b93d8bd (schematic runs of 2026-12-24).
+
+Sleep current measured while the rail discharged
+   The first sleep bench averaged 20 to 60 ns after a ``uic`` start, while VVDD still fell, and gave
+   0.252 uA at tt and 3.55 uA at ff_hot in the sign-off run of b93d8bd, of which 0.204 uA at tt came
+   from VDDL as displacement current through CLAMP and the header's gate drivers. The bench now lets
+   the operating point settle VVDD with the array and the always-on nodes held, averages from 20 to
+   60 ns, and prints the slope of VVDD over that window, judged at most 20 mV/us (about 5 nA
+   through the 0.24 pF that CLAMP and the gate drivers couple to the rail). At tt it gives 22.2 nA:
+   3.7 nA from VDDA, 3.9 nA from VDDH and 14.5 nA from VDDL, with a slope of 0. At ff_hot it gives
+   3.54 uA: 1.33, 1.35 and 0.87 uA, with a slope of 0.085 mV/us (schematic runs of 2026-12-24). A
+   transient long enough to settle the rail after an entry through PD would take hundreds of
+   microseconds, so the entry from the awake macro is judged in the wake bench (``entry_errors``).
+
+Q before READY
+   The retention bench at ff_hot left A at word 0 through the sleep. VVDD fell only to 0.83 V in
+   500 ns, the output latches kept the word read before the sleep, and Q showed it 1.4 ns before
+   READY rose, so a READY cycle that did nothing would have passed. The bench now moves A in
+   power-down to word 1, whose pattern is the opposite of word 0's, and every later read flips
+   every bit. ``melwake.clamped`` counts every Q bit that is not low between CLAMP's release and
+   READY's rise, in the retention and wake benches. In the wake bench at tt (schematic run of
+   2026-12-24, cells of e788069) it found 32 such bits over the two wakes, every output of both.
+
 Control path
 ------------
 
@@ -57,9 +113,9 @@ Logic share of the sleep current
    60 ns, in which VVDD is still discharging (0.30 V at 20 ns, 0.27 V at 60 ns). CLAMP and the
    header gates carry the displacement current of the gates that they hold against the falling rail.
    Run to 300 ns, the same copy gave 35 nA from VDDL, 11 nA from VDDH and 3.7 nA from VDDA between
-   260 and 300 ns, with VVDD at 0.21 V and still falling. The sleep row is judged on the early,
-   higher figure. The bench does not yet wait for a settled rail, and the logic share stands in
-   ``signoff/pending``.
+   260 and 300 ns, with VVDD at 0.21 V and still falling. The sleep row was judged on the early,
+   higher figure. The bench now starts from a settled rail (see "Sleep current measured while the
+   rail discharged"), where the share from VDDL is 14.5 nA at tt.
 
 Operating point of the array
    Without initial conditions, the operating point left every bitcell balanced halfway. The row
@@ -68,6 +124,19 @@ Operating point of the array
 
 Benches
 -------
+
+Access bench not on the slowest read
+   A random sequence of reads found 3.857 ns at ss_cold against the access bench's 3.840 ns in the
+   sign-off run of b93d8bd, because the bench read four fixed words. It now changes each address
+   bit alone and all four together, each once with every output rising and once with every output
+   falling (words 0, 1, 2, 4, 8 and 15 hold 0x0000 or 0xFFFF). At tt it gives 2.39 ns against
+   2.05 ns before (schematic run of 2026-12-24 on the cells of e788069).
+
+Generated files checked by regenerating them in place
+   ``make build`` rewrote the committed generated cells and benches before the test that compared
+   them with their generators, so the test could not fail. The generators now write into
+   ``build/``, ``make update`` copies them over the committed files, and signoff's ``[[rebuilt]]``
+   compares each committed file with its built copy.
 
 CPU time of the first macro run
    The first access bench took 694 CPU seconds for 64 ns (10.8 s per ns). The operating point alone
@@ -95,3 +164,166 @@ Sleep current of the sequencer
    5 nA. Each WCLK edge couples a spike of about 7 uA and 0.55 fC into VDDL, and the integration
    error on these spikes inflated the average. The block bench takes its current figures with
    ``chgtol=1e-17``.
+
+Sense path
+----------
+
+The figures in this section come from schematic simulations of 2026-12-24, run as ``signoff sim``
+on the cells as they were built, before b9775e0; the column was the schematic column without its
+wire estimates.
+
+Offset bench decided by the output latch
+   With the decision taken from Q and STROBE 0.3 ns after SAE, ``sa_offset`` at ss_cold gave
+   9.6 mV of offset without mismatch (0.8 mV at tt). Near the offset the amplifier had not
+   resolved when STROBE came, and the output latch's own asymmetry decided. The bench now takes
+   the sign of OUT minus OUTB at the end of a 2 ns run, with dout connected as the load. The same
+   nominal run then gave -1.0 mV.
+
+Replica trip of the wrong polarity
+   In the read-path block bench (``benches/blocks/read_path.sp``) at tt, SAE fired 0.1 ns after
+   the wordline. Two inverters on the replica bitline made TRIP high while RBL was still high, so
+   the sense request was true as soon as WLEN rose. TRIP is now a single inverter on RBL.
+
+Clocked output latch too slow
+   The first strobed dout used two clocked inverters and a weak keeper. In the read-path bench at
+   ss_cold its latch node took 0.18 ns to flip against the keeper, and Q rose only after STROBE
+   had fallen. dout is now a set-reset latch of NAND gates whose set and reset inputs are NAND
+   gates of STROBE and the buffered sense nodes, so no device fights another.
+
+Latch node joined to the pin
+   The NAND latch first named its nodes q and qb beside the port Q. ngspice joins names that
+   differ only in case, so the latch node was the pin. The read-path bench stopped with "no such
+   vector xdout0.q". The nodes are now state and state_n.
+
+Precharge starved after a restart
+   In the read-path bench at ss_cold, a second address change 2 ns after the first (word 6, then
+   word 9) cut the first read with its wordline open. The wordline closed 0.6 ns after the new
+   ATP rose, precharge ran for about 0.2 ns before the next window opened, and RBL was still at
+   0.37 V, below the trip. SAE fired at once on bitlines at 0.65 V and 0.8 V, and Q ended at
+   0110, the old address's word, where the new address holds 1001. The window now also waits for a latch that ATP resets and that
+   is set once precharge has lasted five long-channel inverter delays and TRIP is low. After an
+   idle gap both conditions hold before ATP falls and cost nothing. In the same bench the restart
+   then read word 9 correctly, 1.0 ns later than an unbroken read.
+
+Precharge starting on a wordline's tail
+   With PRE_N started from the fall of RWL alone, the control block bench at tt counted 210 ps
+   of precharge while a wordline or RWL was above 10% of the supply. Where it fell was not
+   found. RWL was then read by a plain NOR input, and a low-threshold inverter was put in front
+   of it. The bench still counted 205 ps, first at 76.5 ns, in the restart sweep. A new ATP that cuts a window just after it opened
+   shuts wlen_a at once, while the pulse already sent into the decoder still raises a wordline
+   about 0.24 ns later. A copy of WLEN delayed by four inverters was not enough: in the
+   read-path bench at ss_cold a window of 0.3 ns, cut by a restart, raised wordline 9 after the
+   delayed copy had already let precharge start (220 ps of overlap). Precharge now waits for WLEN
+   itself and for a copy whose rise passes quickly and whose fall is stretched by two inverters
+   with 0.5 um devices. The read-path bench then showed no overlap after CLAMP at tt and ss_cold.
+   The stretch is longer than it needs to be: precharge now starts 0.76 ns (tt) and 0.95 ns
+   (ss_cold) after the wordline's fall, against 0.32 ns and 0.51 ns before, which lengthens a
+   cycle only after a restart.
+   The control bench at tt then counted 0 ps of overlap, but two new errors (see Open items).
+
+SAE check of the control bench
+   The control bench counted an SAE rise while ATP was above 90% as an error. A sense request
+   made just before ATP rose now fires a full SAE during the new pulse, by design, and the bench
+   at tt counted two such cases in the restart sweep (offsets 1.4 and 1.5 ns). The bench now
+   counts a sense request (sae_x falling) that starts while ATP is above half the supply, and
+   checks that every SAE and STROBE pulse lasts at least 90% of the first read's.
+
+Clamped output counted as a torn word
+   The first restart bench counted Q = 00 before READY's read as a never-stored word at ss_cold,
+   first at 4.005 ns and, with the check moved to 6.5 ns, at 6.505 ns. An ATP pulse at 1.5 ns,
+   just after CLAMP was released, started a cycle that delayed READY's read until after 6.5 ns.
+   It most likely came from the address pins, which rose at 0.2 ns from the 0 V start. The pins
+   now start at their levels, and the check starts with the first case, 6.5 ns into the run.
+
+Slow read of the next case counted as a torn word
+   With 9 ns cases, the restart bench at tt counted three cases (offsets 1.9 and 2.0 ns) in which
+   word 5 had not yet reached Q 3.4 ns after its address. The write that follows an updated read
+   waits for the running SAE and for precharge, and it ended at the next case's start, so the
+   next read was itself a restart. Cases are now 11.5 ns long with the check 4.4 ns after the
+   address. At ss_cold, with the sweep extended to 2.9 ns, four such late reads remained. Late
+   reads are now counted apart (missed_primes) and are not part of torn_words, which counts only
+   never-stored words and cases that end in neither word.
+
+Replica bitline only 1.4 times as fast as a data bitline
+   With three replica cells, RBL fell only about 1.4 times as fast as a data bitline in the
+   read-path bench at tt (1.24 V to 0.39 V in 0.15 ns against 1.20 V to 0.59 V). The schematic
+   column no longer carries its bitline wire estimate, while the replica keeps 4.05 fF for its own
+   and carries the trip inverter's 2.4 um gate. The split at SAE is not set by this ratio but by
+   the delay from the trip to SAE (below), so it was left. The replica's wire estimate must be
+   set to the data bitline's extracted capacitance once the column is extracted.
+
+Drawn column
+------------
+
+Each note gives the symptom as it was seen, its cause and the fix. Magic DRC means ``drc check``
+in the style ``drc(full)`` on build/layout/column.mag. The early array runs used a scratch
+configuration that held the array alone, run as ``signoff run test/array.toml --only drc,lvs``
+outside the project. All runs are of 2026-12-24.
+
+Notch at a poly corner
+   Magic DRC gave 32 errors of Gat.a (poly width below 0.13 um) on the array, at the corners
+   where an access gate turns towards its wordline contact. A wire that ended on the centre line
+   of the wire it met left a step of half its width. Every wire now ends half its width beyond
+   its end points.
+
+Poly contact head beside its own gate
+   Magic DRC gave 144 errors of Gat.b (poly spacing below 0.18 um) on the array. The 0.3 um head
+   of a gate contact placed 0.35 um from the gate line stood 0.135 um from it, and a notch in one
+   net is still a spacing error. The heads now sit 0.42 um from the gate line.
+
+Substrate tie too small
+   Magic DRC gave 51 errors of Act.d (diffusion area below 0.122 um2) for 0.3 um square ties.
+   At 0.36 um square, Magic was clean but the kit's KLayout deck in signoff reported pSD.k
+   (pSD area below 0.25 um2) at all 9 ties of the array. Magic's deck does not check this rule.
+   Ties are now 0.8 by 0.36 um of diffusion, with one contact.
+
+Array supply cut into pairs
+   The first LVS of the array gave 59 nets in the layout against 52 in the schematic. Port VDDA
+   lacked 28 pmos bodies and sources, and 7 nets named after their wells held 4 pmos each.
+   Mirrored rows share a VDDA rail, but the rails of different pairs met only in the macro.
+   Metal2 straps for VDDA and VSS now run down every bitcell.
+
+Via pad beside a strap of its own net
+   Magic DRC gave 96 errors of M1.b (metal1 spacing below 0.18 um) between the pad of the VSS via
+   on the array rail and the source strap beside it, 0.165 um apart. The vias moved 0.1 um away.
+   In the logic rows the same notch came from supply via pads that stood 5 nm outside a 0.30 um
+   rail next to a source strap (18 errors). Those rails are now 0.32 um wide. A third case was the
+   data via in the latch row, 0.05 um from the drain strap (12 errors). It moved to the other
+   side of the track.
+
+Lone pad under a pin label
+   Magic DRC gave M1.d (metal1 area below 0.09 um2) at the D pin. Its gate contact pad, 0.26 by
+   0.16 um, carried the label and nothing else. The pin now has a 0.31 um square pad.
+
+Thin wire on a long gate
+   Magic DRC gave 27 errors of Gat.b in the sense amplifier, where a 0.13 um poly wire left a
+   gate of 0.2 or 0.36 um length and formed a step. Gate wires are now as wide as the gate.
+   Two more came from the dummies: a gate jog 0.06 um from the diffusion (Gat.d) and a dummy's
+   poly end 0.12 um from the next gate connection (Gat.b). The dummies moved 0.2 to 0.3 um out.
+
+Well tie at the well edge
+   Magic DRC gave NW.e (N-well enclosure of an N-tap below 0.24 um) and M1.c1 (metal1 end cap
+   on a tie contact) for the well tie beside the amplifier, 0.2 um from the column edge. The tie
+   moved 0.1 um inwards, and every tie now carries its own metal1 end caps.
+
+Dummies of the isolation pair not dropped
+   ``signoff extract signoff/column.toml column`` reported 50 pmos in the layout against 49 in
+   the schematic, with one pmos gate on SAE and its source and drain on VVDD. The two dummies of
+   the isolation pair had their gates on the SAE gate line, so they were not shorted devices and
+   LVS kept them (as one, in parallel). Their source and drain now join SAE too, so that all
+   three terminals share one net.
+
+Layout fault reported as not caught
+   The first ``signoff run signoff/column.toml`` failed the faults check: with the patch that
+   drops the bitcell's substrate tie, DRC still passed. The copied build/layout/column.mag was
+   reopened by ``load column`` and the patched script painted over it, so every tie stayed. The
+   script now deletes build/layout before it draws. LU.b then reports 44 errors and the fault
+   is caught.
+
+Initial conditions of the macro on the extracted column
+   In a scratch copy with the column as a leaf with its layout, ``signoff sim signoff/melwake.toml
+   access --corner tt`` stopped at once with ".ic syntax error". The macro decks set
+   ``v(xdut.xcol0.xbit0.q)``, a node that the flat extracted column names ``xbit0_q``, and signoff
+   renames only the inner nets of the block under test, not those of a block two levels down. The
+   scratch run went through after ``xbitN.q`` was renamed to ``xbitN_q`` in its copy of
+   benches/access.sp. benches/gen_benches.py must write these names for the extracted column.

@@ -8,6 +8,8 @@ EDGE_NS = 0.1
 WCLK_PERIOD_NS = 4.0
 WCLK_FIRST_RISE_NS = 1.0
 RESET_RELEASE_NS = 2.0
+# the column is simulated as its flat extracted netlist, where a cell's node x1/q becomes x1_q
+CELL_NODE_SEPARATOR = "_"
 
 
 def checkerboard(word, inverse=0):
@@ -172,8 +174,9 @@ class Bench:
         for (word, bit), level in sorted(self.array.items()):
             high, low = ("{vdd*" + level + "}", "{vdd*(1-" + level + ")}") \
                 if isinstance(level, str) else (f"{{vdd*{level}}}", f"{{vdd*{1 - level}}}")
-            cells.append(f"v(xdut.xcol{bit}.xbit{word}.q)={high}")
-            cells.append(f"v(xdut.xcol{bit}.xbit{word}.qb)={low}")
+            cell = f"xdut.xcol{bit}.xbit{word}{CELL_NODE_SEPARATOR}"
+            cells.append(f"v({cell}q)={high}")
+            cells.append(f"v({cell}qb)={low}")
         lines += wrap(".ic", cells)
         lines += [""] + self.extra
         saves = list(self.saves)

@@ -122,7 +122,7 @@ save wlen sae wl0 wl1 wl2 wl3 wl4 wl5 out outb xdut.bl xdut.blb
 + xdut.xbit9.q xdut.xbit9.qb xdut.xbit10.q xdut.xbit10.qb xdut.xbit11.q xdut.xbit11.qb
 + xdut.xbit12.q xdut.xbit12.qb xdut.xbit13.q xdut.xbit13.qb xdut.xbit14.q xdut.xbit14.qb
 + xdut.xbit15.q xdut.xbit15.qb
-tran 5p $&stop uic
+tran 5p $&stop
 let half = supply/2
 let half_window = window/2
 let bl_diff = v(xdut.bl) - v(xdut.blb)

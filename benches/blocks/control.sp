@@ -5,6 +5,8 @@
 
 * supplies
 * the gated rail ramps up from 0 V with CLAMP already high
+* no initial conditions: the operating point at 0 s finds every node of the gated rail at 0 V,
+* so the latches take their state during the ramp
 vvvdd vvdd 0 pwl(0 0 0.2n 0 1.2n {vdd})
 vvdda vdda 0 {vdd}
 
@@ -72,7 +74,7 @@ cwl15 wl15 0 14f
 
 .control
 save a0 a2 we ready clamp atp wep pre_n wlen sae strobe wen rwl rbl xtiming.arm xtiming.wrq xtiming.done xtiming.sae_x wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-tran 5p 330n uic
+tran 5p 330n
 let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply

@@ -118,7 +118,7 @@ cl_wl15 wl15 0 10f
 .control
 save xtim.rwl_low xtim.rwl_late xtim.pre_x xtim.ok_n xtim.pre_ready xtim.idle xtim.block xtim.arm xtim.wlen_a xdout0.state xdout0.state_n xdout0.set_n xdout0.reset_n out0 outb0 out1 outb1 xtim.sae_x xtim.sae_on xtim.sae_n xtim.sae_enable xtim.atp_n xtim.sae_keep a0 a1 a2 a3 atp wlen sae strobe pre_n rwl rbl trip q0 q1 q2 q3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + xcol0.bl xcol0.blb xcol1.bl xcol1.blb xcol2.bl xcol2.blb xcol3.bl xcol3.blb
-tran 5p 58n 0 20p uic
+tran 5p 58n 0 20p
 let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply

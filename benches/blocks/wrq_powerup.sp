@@ -1,6 +1,5 @@
 * control path: the write request and cycle latches power up set, and WE rises before READY
-* run with a corner header and the cells in front, e.g. cat header.sp cells/atd.spice
-* cells/timing.spice THIS > run.sp
+* run with signoff sim on benches/blocks/blocks.toml
 *
 * A latch on VVDD may settle either way when the rail comes up; ngspice settles it the same way
 * every time, so the latches start set here (.ic). CLAMP must clear them before READY, and WE
@@ -11,6 +10,7 @@
 
 * supplies: VVDD is up, CLAMP still high, as between the header's last step and READY
 vvvdd vvdd 0 {vdd}
+vvdda vdda 0 {vdd}
 
 * pins through 1 kohm with 100 ps edges
 * CLAMP falls at 4 ns, READY rises at 5 ns
@@ -34,21 +34,44 @@ ra1 a1 0 1k
 ra2 a2 0 1k
 ra3 a3 0 1k
 
+* the read's sense request comes back from the replica column through the decoder's RWL
 xatd a0 a1 a2 a3 we ready atp wep vvdd 0 atd
-xtiming atp wep ready clamp pre_n wlen sae wen vvdd 0 timing
+xtiming atp wep ready clamp rwl trip pre_n wlen sae strobe wen vvdd 0 timing
+xdec a0 a1 a2 a3 wlen clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vvdd 0 rowdec
+xrep rwl pre_n rbl trip vdda vvdd 0 replica
 
-* estimated loads of 16 columns and the decoder, as in control.sp
-cpre pre_n 0 60f
-cwlen wlen 0 70f
-csae sae 0 90f
-cwen wen 0 80f
+* estimated loads of 16 columns and output latches, as in control.sp
+cpre pre_n 0 50f
+cwlen wlen 0 29f
+csae sae 0 75f
+cstrobe strobe 0 75f
+cwen wen 0 71f
+crwl rwl 0 12.75f
+ctrip trip 0 13.5f
+crbl rbl 0 4.05f
+cwl0 wl0 0 14f
+cwl1 wl1 0 14f
+cwl2 wl2 0 14f
+cwl3 wl3 0 14f
+cwl4 wl4 0 14f
+cwl5 wl5 0 14f
+cwl6 wl6 0 14f
+cwl7 wl7 0 14f
+cwl8 wl8 0 14f
+cwl9 wl9 0 14f
+cwl10 wl10 0 14f
+cwl11 wl11 0 14f
+cwl12 wl12 0 14f
+cwl13 wl13 0 14f
+cwl14 wl14 0 14f
+cwl15 wl15 0 14f
 
-* the unsafe power-up state
+* the unsafe power-up state, held through the operating point and released at 0 s
 .ic v(xtiming.wrq)={vdd} v(xtiming.wrq_n)=0 v(xtiming.arm)={vdd} v(xtiming.arm_n)=0
 
 .control
 save we ready clamp atp wep wlen sae wen xtiming.arm xtiming.wrq xtiming.wflag
-tran 5p 22n uic
+tran 5p 22n
 let half = supply/2
 let low = 0.1*supply
 

@@ -28,6 +28,8 @@ o.append(mos("XMN_state_n_reset", "state_n", "reset_n", "state_n_m", "VSS", "n",
 o.append(mos("XMN_state_n_hold", "state_n_m", "state", "VSS", "VSS", "n", 1.6, L, "two in series, drives the output stage"))
 o.append(mos("XMP_state_n_reset", "state_n", "reset_n", "VVDD", "VVDD", "p", 1.6, L, "drives the output stage"))
 o.append(mos("XMP_state_n_hold", "state_n", "state", "VVDD", "VVDD", "p", 1.6, L, "drives the output stage"))
+o.append("* CLAMP clears the latch, so Q stays low after the release until READY's read")
+o.append(mos("XMN_state_clamp", "state", "CLAMP", "VSS", "VSS", "n", 0.6, L, "outweighs the 0.8 um hold pmos"))
 o.append("")
 o.append("* output, held low by CLAMP")
 o.append(mos("XMP_q_clamp", "q_p", "CLAMP", "VVDD", "VVDD", "p", 3.0, L, "two in series, 10 fF pin"))
