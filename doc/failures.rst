@@ -122,6 +122,16 @@ Operating point of the array
    decoder bench then crawled at ss_cold and drew 69 uA from the array. Every bench that contains
    the array now sets each cell with ``.ic``.
 
+Read energy over its limit
+   The energy bench gave 4.49 pJ per read at tt with all four address bits toggling, against the
+   specification's 4 pJ and 3.48 pJ on the first macro (sign-off run of 2026-12-24, 18:12 UTC, on
+   the sources of 597ca56, with the extracted column). The cycle now also drives the replica
+   column, STROBE into 16 output latches, and the column's extracted wiring (107 fF a column,
+   with 28 fF on a bitline while the sense node hangs on it); the split at SAE is still close to
+   a full swing (688 mV at ss_cold), so each read recharges most of a bitline in every column.
+   The share of each was not measured yet, and no attempt to lower it was made in this round.
+   The row stands in ``signoff/pending``.
+
 Benches
 -------
 

@@ -188,7 +188,7 @@ class Bench:
             measures = [
                 "meas tran t_release when v(PD)=$&half fall=1",
                 "meas tran vvdd_release find v(xdut.vvdd) at=t_release",
-                "let vvdd_release_mv = vvdd_release * 1e3",
+                "let vvdd_release_mv = abs(vvdd_release) * 1e3",
                 "echo \"vvdd_release_mv = $&vvdd_release_mv\"",
             ] + measures
         saved = [f"v(Q{b})" for b in range(BITS)] + ["v(READY)", "v(vdda)"] + [

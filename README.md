@@ -9,66 +9,49 @@ the word at the present address. Wordlines and outputs are clamped low from the 
 READY.
 
 ```
- A[3:0] WE D[15:0]                                             Q[15:0]
-    |    |    |                                                   ^
-    v    v    |      VVDD (gated periphery)                       |
- +-----+  +--------+   +--------+  WL[15:0]  +-----------------+  +------+
- | atd |->| timing |-->| rowdec |----------->| column x16      |->| dout |x16
- +-----+  +--------+   +--------+            | 16 bitcells,    |  +------+
-    ^      PRE_N WLEN SAE WEN       ^        | precharge, sa,  |     ^
-    |            '------------------|------->| write driver    |     |
-  READY                             |        +-----------------+     |
-    |        VDDL (always on)       |  CLAMP                         |
- +-----------+  EN[3:0]  +--------+ |                                |
- | sequencer |---------->| header |-'--> VVDD         CLAMP ---------'
+ A[3:0] WE D[15:0]                                                   Q[15:0]
+    |    |    |                                                         ^
+    v    v    |        VVDD (gated periphery)                           |
+ +-----+  +--------+  PRE_N WLEN SAE WEN  +-----------------+  +------+  |
+ | atd |->| timing |--------------------->| column x16      |->| dout |--'
+ +-----+  +--------+      STROBE ---------|-----------------|->| x16  |
+    ^       ^  |                          | 16 bitcells,    |  +------+
+    |  TRIP |  | WLEN  +--------+  WL     | precharge, sa,  |     ^ CLAMP
+    |       |  '------>| rowdec |-------->| write driver    |     |
+    |  +---------+ RWL +--------+         +-----------------+     |
+    |  | replica |<------'                                        |
+    |  +---------+                                                |
+  READY     VDDL (always on)                                      |
+ +-----------+  EN[3:0]  +--------+                               |
+ | sequencer |---------->| header |--> VVDD        CLAMP ---------'
  +-----------+           +--------+
   PD WCLK RST_N
 ```
 
-## Results
-
-These figures are copied from the table (`spec/table.md`) of the sign-off run
-`signoff run signoff/melwake.toml -j 8` of 2026-12-24, 07:19 UTC, on the sources of commit
-b93d8bd. Every figure comes from the schematic: no block is drawn yet, and the column carries
-estimated wire loads. The run ended `SIGNOFF OPEN`; every row that is not met, and every part that
-is not built yet, stands in `signoff/pending`. The goal `sense_ratio` came out at 34.2.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| bit errors writing and reading back a full pattern, typical corner alone | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bit errors writing and reading back a full pattern, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| power-down release to READY, from a collapsed virtual rail | at most 40 | 30.664 | ns | ss_cold | 30.299 | 30.664 | met on the schematic |
-| bit errors in the first read after READY | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| address to valid data, extracted column in the macro | at most 6 | 3.8401 | ns | ss_cold | 2.0511 | 3.8401 | met on the schematic |
-| address to valid data, stretch | at most 4 | 3.8401 | ns | ss_cold | 2.0511 | 3.8401 | met on the schematic (stretch) |
-| bit errors after 500 ns of power-down and a wake-up, checkerboard and inverse | at most 0 | 0 |  | ff_hot inverse=0 | 0 | 0 | met on the schematic |
-| supply current in power-down, typical | at most 0.5 | 0.25215 | uA | tt | 0.25215 | 0.25215 | met on the schematic |
-| supply current in power-down, fast corner, stretch | at most 5 | 3.5527 | uA | ff_hot | 3.5527 | 3.5527 | met on the schematic (stretch) |
-| bitline differential at sense enable, slow corner (part of sense_ratio) | no limit | 1115.3 | mV | ss_cold | 1115.3 | 1115.3 | measured on the schematic (stretch) |
-| sense amplifier offset, mean of the fixed-seed mismatch run (part of sense_ratio) | no limit | -0.015624 | mV | ss_cold, mean of 50 samples | -0.015624 | -0.015624 | measured on the schematic (stretch) |
-| sense amplifier offset, sigma of the fixed-seed mismatch run (part of sense_ratio) | no limit | 10.877 | mV | ss_cold, sigma of 50 samples | 10.877 | 10.877 | measured on the schematic (stretch) |
-| read static noise margin of the schematic bitcell | at least 120 | 183.88 | mV | ff_hot | 183.88 | 236.64 | met on the schematic |
-| energy per read with all four address bits toggling, typical | at most 4 | 3.482 | pJ | tt | 3.482 | 3.482 | met on the schematic |
-| model's access time against the transistors', typical | at most 15 |  | % |  |  |  | not measured |
-| failures of the sequencer's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| wake clock period that the flow closes | at most 4 |  | ns |  |  |  | not measured |
-| on-chip variation derate in the flow's timing | at least 5 |  | % |  |  |  | not measured |
-| worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| routing, antenna and unrouted-net violations after the flow | at most 0 |  |  |  |  |  | not measured |
+The sense amplifiers are latches that SAE cuts off from the bitlines. SAE is fired by a replica
+column whose three cells discharge a replica bitline while a replica wordline, driven like a real
+one, is open, so the bitline split at SAE tracks the cell current. A read closes its wordline from
+the same request, and the output latches take the amplifiers' decision only while STROBE, a pulse
+inside SAE, is high. Precharge starts once the wordline and the replica wordline have fallen. One
+column (16 bitcells, precharge, sense amplifier and write driver) is drawn in Magic
+(`layout/column.tcl`, 5.2 um pitch) and every macro bench simulates its extracted netlist.
 
 ## Use
 
-`make sim` builds the netlists and runs the function bench at the typical corner through
-`signoff sim`, printing its figures. `make test` runs the pytest suite and then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`, the list of figures and parts that are not
-met or not built yet. `.ci/run` does the same from a clean state with an empty HOME.
+`make build` builds the synthesised sequencer, the generated netlists and benches (into `build/`)
+and the drawn column. `make update` copies the generated files over the committed ones. `make sim`
+runs the function bench at the typical corner. `make test` runs the pytest suite and then
+`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, the list of
+figures and parts that are not met or not built yet. `.ci/run` does the same from a clean state
+with an empty HOME. `make blocks CORNER=tt` runs the block benches of `benches/blocks/` at one
+corner, `make crossings` at the crossings of the specification's ranges (`doc/crossings.rst`), and
+`make cpu` prints the CPU table of the last sign-off run (`doc/cpu.rst`).
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the
-kit's OSDI models, Yosys, Icarus Verilog and Python 3 with NumPy and pytest. The kit is read from
-`$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
+kit's OSDI models, Magic, Yosys, Icarus Verilog and Python 3 with NumPy, pytest and the KLayout
+module. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in
+`signoff/pending`.
 
 ## Pins
 
@@ -84,17 +67,58 @@ signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff
 | READY | out | VDDL | The macro can be accessed |
 | VDDA, VDDH, VDDL, VSS | supply | | Array, header source, always-on logic and ground |
 
-A, D and WE must hold for 4.0 ns after WE rises, which covers the slowest write cycle. A write is
-started by WE's rising edge only, so WE may stay high across address changes without writing.
+A, D and WE meet only gates in the periphery, so a level left on them by the always-on host in
+power-down does not feed the collapsed rail.
+
+## Timing
+
+The benches use these cycles, with every input through 1 kohm and 100 ps edges and 10 fF on each Q:
+
+| Cycle | Value |
+|---|---|
+| Read cycle, address change to the next address change | 6.0 ns (4.5 ns in the retention bench at ff_hot) |
+| Write cycle, address and D to the next address change | 6.0 ns |
+| Setup of A and D to WE's rise | 0.3 ns |
+| WE high | 3.2 ns |
+| Hold of A, D and WE after WE's rise | 4.0 ns |
+| PD's fall to READY | 8 WCLK edges, at most 32 ns |
+
+A write is started by WE's rising edge only, so WE may stay high across address changes without
+writing. The hold of 4.0 ns covers the slowest write cycle, whose wordline closes before it ends.
+Q shows the word read within the access time of the last address change and keeps it through a
+write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
+latches are cleared while CLAMP is high, so Q stays low until READY's read sets it.
+
+## Results
+
+The figures of the sign-off run `signoff run signoff/melwake.toml -j 7` of 2026-12-24, 18:12 UTC,
+on the sources of 597ca56. Every macro bench simulates the extracted column with the other blocks
+as schematics; the bitcell's rows (read margin, write margin) and the amplifier's offset come from
+the schematic cells.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| Access, address to Q at 90% (ns) | at most 6, stretch 4 | 2.57 | 3.86 | 2.04 | 3.27 | 2.03 |
+| Wake, PD to READY (ns) | at most 40 | 30.37 | 30.58 | 30.26 | 30.44 | 30.31 |
+| Function, first read after wake, review cases (bit errors) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bitline split at SAE, signed (mV) | at least 195 (own) | 745 | 688 | 700 | 529 | 913 |
+| Retention, checkerboard and inverse (bit errors) | 0 | | | 0 | | |
+| Sleep current (uA), every input low / high | at most 0.5 at tt, stretch 5 at ff_hot | 0.0225 / 0.0225 | | 3.63 / 3.62 | | |
+| Energy per read (pJ) | at most 4 | 4.49, unmet | | | | |
+
+The amplifier's offset at ss_cold over 50 fixed-seed samples was 0.46 mV mean and 7.96 mV sigma
+in the sense path's own runs (`doc/sense_path.rst`). The unmet energy row and every part not
+built yet stand in `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block; `cells/melwake.spice` and the netlists of atd, timing, rowdec, header and dout are typed out by the scripts in `cells/` and `cells/gen/` |
-| rtl/ | The wake sequencer in SystemVerilog, synthesised by `flow/sequencer.ys` |
-| benches/ | ngspice decks of the macro (typed out by `benches/gen_benches.py`), the bitcell and the sense amplifier; `benches/blocks/` holds the block benches run outside CI |
+| layout/ | `column.tcl`, the Magic script of the drawn column; `rules.py`, the project's own measurement of the LU.b and wide-line spacing rules; the layout plot script |
+| rtl/, flow/ | The wake sequencer in SystemVerilog and its Yosys script |
+| benches/ | ngspice decks of the macro (typed out by `benches/gen_benches.py`), the bitcell, the sense amplifier, the restart case and the column; `benches/blocks/` holds the block benches run outside CI |
 | melwake/ | Measurements and post scripts in Python |
-| signoff/ | The sign-off configuration, the copy of the locked limits and the pending list |
-| doc/ | Design review, design failures and the CPU table |
-| tests/ | pytest suite and its inputs |
+| signoff/ | The sign-off configurations (`melwake.toml`, `column.toml`), the copy of the locked limits and the pending list |
+| doc/ | Design review, design failures, the sense path, the crossing study, the CPU table and the layout plot |
+| tests/ | pytest suite, its inputs and the planted faults |
