@@ -57,7 +57,7 @@ signoff: build
 test: pytest signoff
 
 cpu:
-	$(PYTHON) -m melwake.cputable build/signoff/melwake
+	$(PYTHON) -m melwake.cputable build/signoff/melwake/spec
 
 # block benches at one corner, and at every crossing of the specification's ranges
 blocks: build

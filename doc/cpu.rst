@@ -2,92 +2,78 @@ CPU time of the sign-off run
 ============================
 
 The figures below come from the ngspice logs of the sign-off run
-``signoff run signoff/melwake.toml -j 8`` of 2026-12-24, 07:19 UTC, on the sources of commit
-b93d8bd, eight ngspice runs at a time on the eight cores of the build machine, one thread a run.
-``python3 -m melwake.cputable build/signoff/melwake`` prints the table of every run; ``make test``
-prints it after each sign-off run. All benches are schematic simulations.
+``signoff run signoff/melwake.toml -j 7`` of 2026-12-24, 18:12 UTC, on the sources of 597ca56,
+with seven ngspice runs at a time on the eight cores of the build machine, one thread a run, while
+two further block-bench runs of the crossing study shared the machine. ``make cpu`` prints the
+table of every run from ``build/signoff/melwake/spec``. Every macro bench simulates the extracted
+column.
 
-The run took 1136 s from start to verdict, and its ngspice runs took 6977 s in all. The pytest suite
-took 11 s on its own, and ``make build`` takes a few seconds, so ``.ci/run`` fits in the 30 minutes
-it aims at with about a third to spare. The last runs to start are the two retention runs, because
-``signoff run`` takes the rows in the order of the locked limits.
+The run took 2413 s from start to verdict (40 min 14 s), and its ngspice runs took about
+15,700 s in all: 14,589 s in the runs that ``melwake.cputable`` reads, plus the two restart runs,
+whose decks print no resource report, and the two sleep runs of the planted fault. That is more
+than the 30 minutes that CI aims at. A clean ``.ci/run`` of 11258e4 on the same machine, with
+nothing else running, took 37 min 41 s, of which ``make test`` took 2254 s (pytest 14 s, the
+column's configuration 21 s, the macro's sign-off 2136 s in its spec check). That is over the
+30 minutes that CI aims at, and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 12 14 10 12
+   :widths: 14 12 14 14 14
 
    * - Bench
      - Simulated ns
-     - Seconds at tt
-     - Runs in the sign-off
+     - Runs
      - Seconds, all runs
      - Slowest run, s
    * - function
      - 236.8
-     - 617.8
      - 5 corners
-     - 3153.8
-     - 688.1 (fs_cold)
+     - 5058
+     - 1168 (fs_cold)
    * - wake
      - 160
-     - 284.2
      - 5 corners
-     - 1455.9
-     - 309.6 (fs_cold)
+     - 2390
+     - 533
+   * - access
+     - 100
+     - 5 corners
+     - 2242
+     - 519 (fs_cold)
+   * - sensing
+     - 100
+     - 5 corners
+     - 2021
+     - 435
    * - retention
      - 662.5
-     - not run at tt (498 s at ff_hot, inverse 0, in a separate run)
      - ff_hot, inverse 0 and 1
-     - 1032.2
-     - 521.3
-   * - access
-     - 64
-     - 147.4
-     - 5 corners
-     - 774.0
-     - 161.8 (fs_cold)
-   * - sleep
-     - 60
-     - 87.6
-     - tt, ff_hot
-     - 167.4
-     - 87.6 (tt)
+     - 1702
+     - 851
+   * - sa_offset
+     - 2 a sample
+     - ss_cold, 50 samples
+     - 580
+     - 17
    * - energy
      - 80
-     - 162.0
      - tt
-     - 162.0
-     - 162.0
-   * - sensing
-     - 64
-     - not run at tt
-     - ss_cold
-     - 148.1
-     - 148.1
-   * - sa_offset
-     - 1.4 a sample
-     - not run at tt
-     - ss_cold, 50 samples
-     - 81.7
-     - 2.6
-   * - rsnm
+     - 290
+     - 290
+   * - sleep
+     - 60
+     - tt and ff_hot, inputs low and high
+     - 259
+     - 73
+   * - rsnm, write_margin
      - dc sweeps
-     - 0.4
-     - 5 corners
-     - 1.6
-     - 0.4
+     - 5 corners and 50 samples, 50 samples
+     - 48
+     - 1
 
-The function bench is the largest share: 32 accesses at 6 ns slots after a 33 ns wake, with the
-256 bitcells, the periphery and the sequencer's standard cells all as PSP transistors, at about
-2.6 s per simulated ns. Its steps are set by the error control around the accesses and the WCLK
-edges, not by the 50 ps step limit: with a 200 ps limit the tt run took 571 s instead of 608 s (the
-two were separate ``signoff sim`` runs of 2026-12-24, seven runs at a time).
-
-The retention bench runs with a 500 ps step limit, because its 500 ns of power-down move nothing
-but WCLK. See "CPU time of the retention bench" in ``failures.rst`` for the figures with the 50 ps
-limit of the other benches.
-
-An earlier full run of 2026-12-24, started at 06:22 UTC on the cells before the SAE fix, was still
-in its retention runs 48 minutes after its start when the machine stopped, so it has no verdict. It
-shared the eight cores with block benches, and its retention runs used the 50 ps limit; its
-figures are not used here.
+Against the first macro's run (6977 s of ngspice), the benches now start from an operating point
+(about 30 s a run), the access and sensing benches read ten words instead of four, the sensing
+bench runs at every corner, the macro carries the extracted column and the replica, and the sleep
+bench runs with every input high as well. The function bench is still the largest share. Making
+it cheaper (a coarser step limit, which stopped a write with "timestep too small" on the first
+macro) was not tried in this round.

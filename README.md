@@ -91,10 +91,15 @@ latches are cleared while CLAMP is high, so Q stays low until READY's read sets 
 
 ## Results
 
-The figures of the sign-off run `signoff run signoff/melwake.toml -j 7` of 2026-12-24, 18:12 UTC,
-on the sources of 597ca56. Every macro bench simulates the extracted column with the other blocks
-as schematics; the bitcell's rows (read margin, write margin) and the amplifier's offset come from
-the schematic cells.
+These figures come from `signoff run signoff/melwake.toml -j 8` inside `.ci/run` on a clean clone
+of 11258e4, 2026-12-24, 18:53 to 19:31 UTC (`build/signoff/melwake/spec/table.md`), which ended
+`SIGNOFF OPEN`; a run of 597ca56 at 18:12 UTC gave the same figures. Every macro bench simulates
+the column extracted by Magic, with the other blocks as schematics, although signoff labels the
+figures "on the schematic" (see `signoff/pending`). The bitcell's rows and the amplifier's offset
+come from the schematic cells. The goal `sense_ratio` came out at 28.3, the bitcell's read margin
+less 3 sigma with mismatch at ff_hot at 132.7 mV against the 120 mV read limit (mean 173.8 mV,
+sigma 13.7 mV), and its write margin less 3 sigma at ss_cold at 199.9 mV (mean 290.0 mV, sigma
+30.0 mV).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
@@ -106,8 +111,7 @@ the schematic cells.
 | Sleep current (uA), every input low / high | at most 0.5 at tt, stretch 5 at ff_hot | 0.0225 / 0.0225 | | 3.63 / 3.62 | | |
 | Energy per read (pJ) | at most 4 | 4.49, unmet | | | | |
 
-The amplifier's offset at ss_cold over 50 fixed-seed samples was 0.46 mV mean and 7.96 mV sigma
-in the sense path's own runs (`doc/sense_path.rst`). The unmet energy row and every part not
+The amplifier's offset at ss_cold over 50 fixed-seed samples is 0.46 mV mean and 7.96 mV sigma. The unmet energy row and every part not
 built yet stand in `signoff/pending`.
 
 ## Layout of the repository
