@@ -1,0 +1,141 @@
+`timescale 1ns / 1ps
+
+module melwake (
+  input  logic [3:0]  A,
+  input  logic        WE,
+  input  logic [15:0] D,
+  output logic [15:0] Q,
+  input  logic        PD,
+  input  logic        WCLK,
+  input  logic        RST_N,
+  output logic        READY
+);
+
+  // stage delays and the rail ramp, measured on the blocks at one corner
+  `include "melwake_params.svh"
+
+  localparam real T_ACCESS_NS = T_A_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS;
+  localparam real T_READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS;
+
+  // 95% of the supply at T_RAMP_NS after EN0, on a single time constant
+  localparam real RAIL_TAU_NS = T_RAMP_NS / $ln(20.0);
+  localparam real RAIL_STEP_NS = 0.05;
+  localparam real RAIL_GOOD = 0.95;
+
+  // sequencer, its outputs delayed by the cells' clock to output
+  logic [3:0] en_seq;
+  logic       clamp_seq, ready_seq;
+
+  sequencer seq (
+    .PD   (PD),
+    .WCLK (WCLK),
+    .RST_N(RST_N),
+    .EN   (en_seq),
+    .CLAMP(clamp_seq),
+    .READY(ready_seq)
+  );
+
+  logic [3:0] EN;
+  logic       CLAMP;
+
+  assign #(T_CLK_SEQ_NS) EN = en_seq;
+  assign #(T_CLK_SEQ_NS) CLAMP = clamp_seq;
+  assign #(T_CLK_SEQ_NS) READY = ready_seq;
+
+  // gated rail
+  real vvdd = 0.0;
+  bit  rail_good;
+
+  assign rail_good = vvdd >= RAIL_GOOD * VDD_V;
+
+  // The decay of the rail in power-down is not modelled: the periphery counts as off once the
+  // last segment opens, and every wake starts from a collapsed rail, as in the transistor benches.
+  always @(EN) begin
+    if (EN === 4'b0000) vvdd = 0.0;
+  end
+
+  always begin
+    wait (EN !== 4'b0000 && EN !== 4'bxxxx && vvdd < 0.999 * VDD_V);
+    #(RAIL_STEP_NS);
+    if (EN !== 4'b0000)
+      vvdd = VDD_V - (VDD_V - vvdd) * $exp(-RAIL_STEP_NS / RAIL_TAU_NS);
+  end
+
+  // array on its own supply, kept through power-down
+  logic [15:0] mem [0:15];
+
+  // output latches, cleared while CLAMP is high
+  logic [15:0] q_latch;
+  int          sense_errors = 0;
+
+  assign Q = (CLAMP === 1'b0) ? q_latch : 16'h0000;
+
+  always @(CLAMP) begin
+    if (CLAMP !== 1'b0) q_latch = 16'h0000;
+  end
+
+  // every cycle has a number, and a later start cancels what an earlier one still has to do
+  int unsigned cycle = 0;
+
+  task automatic run_cycle(input int unsigned number, input real to_wlen, input bit write);
+    logic [3:0]  address;
+    logic [15:0] data;
+    logic [15:0] word;
+
+    #(to_wlen);
+    if (number != cycle) return;
+
+    // input latches close as WLEN rises
+    address = A;
+    data = D;
+
+    #(T_WLEN_WL_NS);
+    if (number != cycle || CLAMP !== 1'b0) return;
+    if (write) begin
+      if (rail_good && !$isunknown(address)) begin
+        mem[address] = data;
+      end else begin
+        sense_errors++;
+        if (!$isunknown(address)) mem[address] = 'x;
+      end
+      return;
+    end
+
+    #(T_WL_SAE_NS);
+    if (number != cycle || CLAMP !== 1'b0) return;
+    if (rail_good && !$isunknown(address)) begin
+      word = mem[address];
+    end else begin
+      sense_errors++;
+      word = 'x;
+    end
+
+    #(T_SAE_Q_NS);
+    if (number != cycle || CLAMP !== 1'b0) return;
+    q_latch = word;
+  endtask
+
+  // address transitions and the rises of WE and READY start a cycle; only a WE cycle writes, and
+  // only while READY is high
+  always @(A) begin
+    if (rail_good) begin
+      cycle++;
+      fork run_cycle(cycle, T_A_WLEN_NS, 1'b0); join_none
+    end
+  end
+
+  always @(posedge WE) begin
+    if (rail_good) begin
+      cycle++;
+      fork run_cycle(cycle, T_WE_WLEN_NS, READY === 1'b1); join_none
+    end
+  end
+
+  always @(posedge READY) begin
+    if (rail_good) begin
+      cycle++;
+      fork run_cycle(cycle, T_READY_WLEN_NS, 1'b0); join_none
+    end
+  end
+
+endmodule
