@@ -9,7 +9,7 @@ CROSSINGS := ss_hot ff_hot_low ff_cold sf_cold fs_hot tt_wcs tt_bcs
 MACRO_BENCHES := function wake access sensing retention sleep energy
 GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timing rowdec header dout))
 
-.PHONY: build update sim test pytest signoff cpu blocks crossings clean
+.PHONY: build update sim test pytest signoff cpu figures plots blocks crossings clean
 
 build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/layout/column.mag
 
@@ -58,6 +58,20 @@ test: pytest signoff
 
 cpu:
 	$(PYTHON) -m melwake.cputable build/signoff/melwake/spec
+
+# the datasheet's table of figures, from the last sign-off run
+figures:
+	$(PYTHON) -m melwake.figtable build/signoff/melwake/spec
+
+# the datasheet's plots, each from a run made here
+plots: build
+	$(SIGNOFF) sim signoff/melwake.toml wake --corner tt --out build/plots/wake_tt
+	$(SIGNOFF) sim signoff/melwake.toml sensing --corner ss_cold --out build/plots/sensing_ss_cold
+	$(SIGNOFF) sim signoff/melwake.toml sa_offset --corner ss_cold --samples 50 -j $(JOBS) \
+	  --out build/plots/sa_offset
+	$(PYTHON) -m melwake.plots build/plots doc
+	$(SIGNOFF) extract signoff/column.toml column
+	$${PYTHON_EXE:-python3} layout/plot_column.py build/extracted/column.gds doc/column_layout.png
 
 # block benches at one corner, and at every crossing of the specification's ranges
 blocks: build

@@ -121,7 +121,8 @@ def wake_bench():
     # power-down entry from the awake macro
     bench.power_down.set(137.0, 1)
     bench.stop_ns = 160.0
-    bench.saves += ["xdut.vvdd", "xdut.clamp", "xdut.en0", "xdut.en1", "xdut.en2", "xdut.en3", "PD"]
+    bench.saves += ["xdut.vvdd", "xdut.clamp", "xdut.en0", "xdut.en1", "xdut.en2", "xdut.en3", "PD",
+                    "WCLK", "A0", "A1", "A2", "A3"]
     bench.current_saves += ["i(vddh)"]
     bench.measures += [
         "meas tran t_ready trig v(PD) val=$&half fall=1 targ v(READY) val=$&half rise=1",
@@ -153,6 +154,17 @@ def wake_bench():
         bench.measures += [f"meas tran entry_q{bit} find v(Q{bit}) at=159n",
                            f"let entry_errors = entry_errors + (entry_q{bit} gt low_bound)"]
     bench.measures += ["echo \"entry_errors = $&entry_errors\""]
+
+    # READY's read raises every Q from its clamped low, once each; the last at 90% ends it
+    bench.measures += ["let q_settled = 0.9 * vdd_level", "let ready_access = 0"]
+    for bit in range(BITS):
+        bench.measures += [
+            f"meas tran ready_q{bit} trig v(READY) val=$&half rise=1 targ v(Q{bit}) val=$&q_settled"
+            " rise=1",
+            f"let ready_access = (ready_access + ready_q{bit} + abs(ready_access - ready_q{bit})) / 2",
+        ]
+    bench.measures += ["let ready_access_ns = ready_access * 1e9",
+                       "echo \"ready_access_ns = $&ready_access_ns\""]
     return bench
 
 

@@ -1,0 +1,103 @@
+"""The datasheet's table of figures, by corner, from the run folders of a sign-off run.
+
+Usage: python3 -m melwake.figtable SPEC_DIR
+
+SPEC_DIR is build/signoff/melwake/spec after `signoff run signoff/melwake.toml`. Every figure in
+FIGURES must be found in each corner's run of its bench, or the script stops with an error.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
+
+# bench, figure, what it is, unit, source, digits
+FIGURES = [
+    ("access", "t_access_ns", "Access, address to the last Q at 90%", "ns", "extracted column", 2),
+    ("wake", "ready_ns", "Wake-up, PD falling to READY", "ns", "extracted column", 2),
+    ("wake", "vvdd_at_ready_v", "VVDD when READY rises", "V", "extracted column", 3),
+    ("wake", "inrush_peak_ma", "Peak current from VDDH in the wake-up", "mA", "extracted column", 2),
+    ("function", "bit_errors", "Function, bit errors", "", "extracted column", 0),
+    ("wake", "first_read_errors", "First read after READY, bit errors", "", "extracted column", 0),
+    ("sensing", "bl_diff_mv", "Smallest bitline split at SAE", "mV", "extracted column", 0),
+    ("rsnm", "rsnm_mv", "Read margin of the bitcell", "mV", "schematic", 1),
+    ("sleep", "i_sleep_ua", "Sleep current, all supplies", "uA", "extracted column", 4),
+    ("sleep", "array_ua", "Sleep current from VDDA (array)", "uA", "extracted column", 4),
+    ("sleep", "header_ua", "Sleep current from VDDH (header)", "uA", "extracted column", 4),
+    ("sleep", "logic_ua", "Sleep current from VDDL (always-on logic)", "uA", "extracted column", 4),
+    ("sleep", "vvdd_sleep_mv", "VVDD in power-down", "mV", "extracted column", 1),
+    ("energy", "e_read_pj", "Energy per read", "pJ", "extracted column", 3),
+]
+
+
+class TableError(Exception):
+    pass
+
+
+def figures_of(folder):
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.is_file():
+            found.update((key, float(value)) for key, value in
+                         FIGURE.findall(path.read_text(errors="replace")))
+    return found
+
+
+def collect(spec_dir):
+    spec_dir = Path(spec_dir)
+    if not spec_dir.is_dir():
+        raise TableError(f"{spec_dir}: no such folder")
+    values = {}
+    for bench, figure, *_ in FIGURES:
+        bench_dir = spec_dir / bench
+        if not bench_dir.is_dir():
+            raise TableError(f"{bench_dir}: the bench did not run")
+        for corner in CORNERS:
+            folder = bench_dir / corner
+            if not folder.is_dir():
+                continue
+            found = figures_of(folder)
+            if figure not in found:
+                raise TableError(f"{folder}: no {figure} in its logs")
+            values[(bench, figure, corner)] = found[figure]
+        if not any((bench, figure, corner) in values for corner in CORNERS):
+            raise TableError(f"{bench_dir}: no corner folder holds {figure}")
+    return values
+
+
+def cell(value, digits):
+    if value is None:
+        return ""
+    return f"{value:.{digits}f}"
+
+
+def table(values):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Figure",
+        "     - Unit",
+        "     - Source",
+    ] + [f"     - {corner}" for corner in CORNERS]
+    for bench, figure, about, unit, source, digits in FIGURES:
+        lines += [f"   * - {about} (``{bench}.{figure}``)", f"     - {unit}", f"     - {source}"]
+        lines += [f"     - {cell(values.get((bench, figure, corner)), digits)}"
+                  for corner in CORNERS]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit(__doc__)
+    try:
+        print(table(collect(argv[1])))
+    except TableError as error:
+        sys.exit(f"figtable: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

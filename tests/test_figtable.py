@@ -1,0 +1,41 @@
+import pytest
+from melwake import figtable
+
+
+def fill(tmp_path, skip=None):
+    for bench, figure, *_ in figtable.FIGURES:
+        for corner in ("tt", "ss_cold"):
+            folder = tmp_path / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            if (bench, figure, corner) == skip:
+                continue
+            with (folder / "post.log").open("a") as log:
+                log.write(f"{figure} = 1.25\n")
+
+
+def test_figures_by_corner(tmp_path):
+    fill(tmp_path)
+    (tmp_path / "access" / "tt" / "post.log").write_text("other = 3\nt_access_ns = 2.6789\n")
+    values = figtable.collect(tmp_path)
+    assert values[("access", "t_access_ns", "tt")] == pytest.approx(2.6789)
+    assert ("access", "t_access_ns", "ff_hot") not in values
+    text = figtable.table(values)
+    assert "   * - Access, address to the last Q at 90% (``access.t_access_ns``)" in text
+    assert "     - 2.68" in text
+
+
+def test_a_missing_figure_fails(tmp_path):
+    fill(tmp_path, skip=("energy", "e_read_pj", "ss_cold"))
+    with pytest.raises(figtable.TableError, match="no e_read_pj"):
+        figtable.collect(tmp_path)
+
+
+def test_a_bench_that_did_not_run_fails(tmp_path):
+    fill(tmp_path)
+    for corner in ("tt", "ss_cold"):
+        for log in (tmp_path / "sleep" / corner).iterdir():
+            log.unlink()
+        (tmp_path / "sleep" / corner).rmdir()
+    (tmp_path / "sleep").rmdir()
+    with pytest.raises(figtable.TableError, match="did not run"):
+        figtable.collect(tmp_path)
