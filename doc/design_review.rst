@@ -138,7 +138,10 @@ Second review
        stages unequal, which later let the second stage go metastable.
      - The clock stays enabled while PD, either synchroniser stage or READY differs from the
        settled mode.
-     - the sequencer's RTL check in ``tests/test_sequencer_rtl.py``, and the sequencer block bench
+     - row ``sequencer_bench``, whose testbench around the model (Wake sequencer, section
+       Testbench) sends PD pulses of 0.4 to 42.5 ns at four phases against WCLK to the RTL and
+       the synthesised netlist in Icarus and checks the synchroniser at every rise, and the
+       sequencer block bench
        (``benches/blocks/sequencer.sp``, run outside CI) on the synthesised cells as transistors:
        28 PD pulses from 1 to 18 ns at two phases against WCLK, high pulses while awake and low
        pulses while asleep, 0 misses at tt, ss_cold and ff_hot. The sweep is not part of CI.
