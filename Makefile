@@ -9,7 +9,7 @@ CROSSINGS := ss_hot ff_hot_low ff_cold sf_cold fs_hot tt_wcs tt_bcs
 MACRO_BENCHES := function wake access sensing retention sleep energy
 GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timing rowdec header dout))
 
-.PHONY: build update sim test pytest signoff cpu blocks crossings clean
+.PHONY: build update sim test pytest signoff cpu blocks crossings flow clean
 
 build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/layout/column.mag
 
@@ -58,6 +58,11 @@ test: pytest signoff
 
 cpu:
 	$(PYTHON) -m melwake.cputable build/signoff/melwake/spec
+
+# the sequencer through ORFS, and the flow bench's figures from its reports
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) -m melwake.flow build/flow
 
 # block benches at one corner, and at every crossing of the specification's ranges
 blocks: build
