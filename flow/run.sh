@@ -27,7 +27,7 @@ done
 
 # one core by default, as a CI job gets
 cores=${NUM_CORES:-1}
-echo "flow/run.sh: ORFS into $work on $cores cores"
+echo "flow/run.sh: ORFS into $work with NUM_CORES=$cores"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES="$cores" finish
 
