@@ -13,8 +13,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# The stock grid's TopMetal straps need a core about 55 um wide. At 20 and 30% utilisation
-# pdngen stops with PDN-0185.
+# The stock grid's TopMetal straps don't fit a smaller core. At 20 and 30% utilisation pdngen
+# stops with PDN-0185.
 export CORE_UTILIZATION = 15
 export PLACE_DENSITY = 0.6
 
