@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives the symptom as it was seen, its cause and the fix. Figures name the run that gave
-them; all of them come from schematic simulations.
+them. Simulated figures come from schematic simulations, and those of the sequencer flow from its
+static timing.
 
 Pins and rails
 --------------
@@ -473,3 +474,26 @@ Initial conditions of the macro on the extracted column
    renames only the inner nets of the block under test, not those of a block two levels down. The
    scratch run went through after ``xbitN.q`` was renamed to ``xbitN_q`` in its copy of
    benches/access.sp. benches/gen_benches.py must write these names for the extracted column.
+
+Sequencer flow
+--------------
+
+The notes in this section come from scratch runs of ``flow/run.sh`` on 2026-12-25, before the
+flow's first commit, and from OpenROAD sessions on the databases that they wrote (doc/flow.rst).
+
+Clock gate enables untimed
+   The first complete run gave a worst setup slack of 1.82 ns, on the path from ``released`` to
+   CLAMP, and ``report_checks -through clock_gate/A2 -unconstrained`` on its final database showed
+   ``idle`` reaching A2 1.30 ns after the WCLK edge with no required time. The a21o ORs WCLK into
+   the gated clock, so an enable that closes the gate after WCLK falls gives the registers a
+   spurious edge, and OpenSTA infers no clock gating check on an a21o. The SDC now puts a setup data
+   check to B1's falling edge and a hold data check to its rising edge on A1 and A2, moved onto the
+   launching cycle by multicycle paths. The enable check is the worst setup path since, at 0.61 ns
+   at the slow corner.
+
+Clock gate off its supplies
+   With the gate marked do-not-touch before the floorplan, the grid step warned ODB-0383
+   ("clock_gate is marked do not touch and will be skipped in global connections"). In a session on
+   the synthesised database, the same marking followed by ``global_connect`` left clock_gate's VDD
+   and VSS without a net, while every other cell's were on VDD and VSS. ``flow/keep_gate.tcl`` now
+   connects the supplies before it marks the gate, and stops the flow if either pin has no net.

@@ -45,13 +45,15 @@ runs the function bench at the typical corner. `make test` runs the pytest suite
 figures and parts that are not met or not built yet. `.ci/run` does the same from a clean state
 with an empty HOME. `make blocks CORNER=tt` runs the block benches of `benches/blocks/` at one
 corner, `make crossings` at the crossings of the specification's ranges (`doc/crossings.rst`), and
-`make cpu` prints the CPU table of the last sign-off run (`doc/cpu.rst`).
+`make cpu` prints the CPU table of the last sign-off run (`doc/cpu.rst`). `make flow` places and
+routes the sequencer with the kit's OpenROAD flow into `build/flow` and prints its slack and
+violations (`doc/flow.rst`).
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the
-kit's OSDI models, Magic, Yosys, Icarus Verilog and Python 3 with NumPy, pytest and the KLayout
-module. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` is its verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in
-`signoff/pending`.
+kit's OSDI models, Magic, Yosys, Icarus Verilog, OpenROAD with ORFS in `$FLOW_HOME`, and Python 3
+with NumPy, pytest and the KLayout module. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last
+line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every check that failed stands in `signoff/pending`.
 
 ## Pins
 
@@ -124,9 +126,9 @@ The amplifier's offset at ss_cold over 50 fixed-seed samples is 0.46 mV mean and
 |---|---|
 | cells/ | One SPICE subcircuit a block; `cells/melwake.spice` and the netlists of atd, timing, rowdec, header and dout are typed out by the scripts in `cells/` and `cells/gen/` |
 | layout/ | `column.tcl`, the Magic script of the drawn column; `rules.py`, the project's own measurement of the LU.b and wide-line spacing rules; the layout plot script |
-| rtl/, flow/ | The wake sequencer in SystemVerilog and its Yosys script |
+| rtl/, flow/ | The wake sequencer in SystemVerilog, its Yosys script, and its OpenROAD flow script with the ORFS settings and SDC |
 | benches/ | ngspice decks of the macro (typed out by `benches/gen_benches.py`), the bitcell, the sense amplifier, the restart case and the column; `benches/blocks/` holds the block benches run outside CI |
 | melwake/ | Measurements and post scripts in Python |
 | signoff/ | The sign-off configurations (`melwake.toml`, `column.toml`), the copy of the locked limits and the pending list |
-| doc/ | Design review, design failures, the sense path, the crossing study, the read energy, the CPU table and the layout plot |
+| doc/ | Design review, design failures, the sense path, the crossing study, the read energy, the CPU table, the sequencer's flow and the layout plot |
 | tests/ | pytest suite, its inputs and the planted faults |
