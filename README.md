@@ -6,7 +6,7 @@ periphery sits behind a segmented PMOS header and is switched off in power-down.
 clock. Address transition detection (ATD) starts a self-timed cycle on every address change and on
 the rising edges of WE and READY, so the first access after a wake-up is an ordinary cycle that reads
 the word at the present address. Wordlines and outputs are clamped low from the always-on side until
-READY.
+the WCLK edge before READY.
 
 ```
  A[3:0] WE D[15:0]                                                   Q[15:0]
