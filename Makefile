@@ -11,7 +11,8 @@ GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timin
 
 .PHONY: build update sim test pytest signoff cpu figures plots blocks crossings clean
 
-build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/layout/column.mag
+build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/benches/model/.done \
+  build/layout/column.mag
 
 include flow/sequencer.mk
 
@@ -36,11 +37,18 @@ build/benches/.done: benches/gen_benches.py melwake/stimulus.py
 	$(PYTHON) benches/gen_benches.py build/benches
 	@touch $@
 
+build/benches/model/.done: benches/model/gen_decks.py benches/gen_benches.py melwake/stimulus.py \
+  melwake/model_bench.py cells/gen_melwake.py
+	@mkdir -p build/benches/model
+	$(PYTHON) benches/model/gen_decks.py build/benches/model
+	@touch $@
+
 # copies the generated netlists and decks over the committed ones, which signoff's [[rebuilt]]
 # then compares with every build
 update: build
 	cp $(GENERATED_CELLS) cells/
 	cp build/benches/*.sp build/benches/*.expect build/benches/*.windows benches/
+	cp build/benches/model/*.sp benches/model/
 
 sim: build
 	$(SIGNOFF) sim signoff/melwake.toml function --corner tt
