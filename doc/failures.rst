@@ -86,7 +86,12 @@ Old SAE pulse after a restart
 Wordline delay
    Pulse end to wordline at 50% is 0.22 ns in the timing block plus 0.23 ns in the row decoder at
    tt (block benches), against 0.3 ns in the access budget. The three gate stages from ATP to WLEN
-   were kept, because the access row is met with a wide margin.
+   were kept, because the access row is met with a wide margin. With the extracted column the model
+   bench's read deck gives 0.544 ns at tt and 0.872 ns at ss_cold from ATP's fall to the wordline,
+   against 0.3 and 0.55 ns, of which WLEN to the wordline is 0.289 and 0.454 ns (``signoff sim
+   signoff/melwake.toml model`` at each corner on 3dd5aef, doc/model.rst). The row decoder alone
+   meets its own 0.3 ns at tt in the wordline bench (0.267 ns), and the project's wordline rows
+   judge that step, not the whole span.
 
 The notes below come from schematic simulations of 2026-12-24. Where a note names a scratch run, it
 is an ngspice run of a copy of ``benches/blocks/control.sp`` with the same corner header and cells

@@ -37,7 +37,7 @@ PARAMETERS = ["VDD_V", "T_A_WLEN_NS", "T_WE_WLEN_NS", "T_READY_WLEN_NS", "T_WLEN
 
 KIT_VERILOG = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 
-# log lines that void a run, after the sign-off tool's own list
+# log lines that void a run
 SPICE_ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
     r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"

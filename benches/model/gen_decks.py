@@ -45,13 +45,13 @@ def pin_source(name, level_before, level_after, at_ns):
     return [f"V{name.lower()} {source} 0 {wave}", f"R{name.lower()} {source} {name} 1k"]
 
 
-def array_ics(prefix, contents):
+def array_ics(contents):
     cells = []
     for word in range(WORDS):
         value = contents(word)
         for bit in range(BITS):
             level = (value >> bit) & 1
-            cell = f"{prefix}xcol{bit}.xbit{word}."
+            cell = f"xcol{bit}.xbit{word}."
             cells += [f"v({cell}q)={{vdd*{level}}}", f"v({cell}qb)={{vdd*{1 - level}}}"]
     return wrap(".ic", cells)
 
@@ -109,7 +109,7 @@ def read_deck(before, after):
         lines.append(f"Cwire_{net} {net} 0 {gen.fmt(length * gen.WIRE_FF_PER_UM)}f")
     lines.append(f"Cwire_rbl rbl 0 {gen.fmt(gen.REPLICA_BITLINE_FF)}f")
     lines += ["", "* array as in the access bench"]
-    lines += array_ics("", access_word)
+    lines += array_ics(access_word)
     lines += ["", "* bitlines precharged"]
     lines += wrap(".ic", [f"v(xcol{bit}.{line})={{vdd}}" for bit in range(BITS)
                           for line in ("bl", "blb")])
@@ -213,7 +213,7 @@ def wordline_deck():
     ]
     lines += columns(pre_n="0", sae="0", wen="0", data=False)
     lines += ["", "* cells hold checkerboards, so the operating point does not leave them balanced"]
-    lines += array_ics("", checkerboard)
+    lines += array_ics(checkerboard)
     lines += [
         "",
         "* supplies",

@@ -125,8 +125,9 @@ The amplifier's offset at ss_cold over 50 fixed-seed samples is 0.46 mV mean and
 | cells/ | One SPICE subcircuit a block; `cells/melwake.spice` and the netlists of atd, timing, rowdec, header and dout are typed out by the scripts in `cells/` and `cells/gen/` |
 | layout/ | `column.tcl`, the Magic script of the drawn column; `rules.py`, the project's own measurement of the LU.b and wide-line spacing rules; the layout plot script |
 | rtl/, flow/ | The wake sequencer in SystemVerilog and its Yosys script |
-| benches/ | ngspice decks of the macro (typed out by `benches/gen_benches.py`), the bitcell, the sense amplifier, the restart case and the column; `benches/blocks/` holds the block benches run outside CI |
+| model/ | The real-number model of the macro (`melwake.sv`) and the testbench that the model bench runs in Icarus |
+| benches/ | ngspice decks of the macro (typed out by `benches/gen_benches.py`), the bitcell, the sense amplifier, the restart case and the column; `benches/model/` holds the model bench's decks and the wordline bench (typed out by `benches/model/gen_decks.py`); `benches/blocks/` holds the block benches run outside CI |
 | melwake/ | Measurements and post scripts in Python |
 | signoff/ | The sign-off configurations (`melwake.toml`, `column.toml`), the copy of the locked limits and the pending list |
-| doc/ | Design review, design failures, the sense path, the crossing study, the read energy, the CPU table and the layout plot |
+| doc/ | Design review, design failures, the sense path, the crossing study, the read energy, the model, the CPU table and the layout plot |
 | tests/ | pytest suite, its inputs and the planted faults |
