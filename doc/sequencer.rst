@@ -28,8 +28,8 @@ Testbench
 The command bench ``sequencer`` (``python3 -m melwake.sequencer_bench``) compiles two
 testbenches with Icarus Verilog and runs each on the RTL and on the netlist
 ``build/sequencer.v``, both inside the real-number model ``model/melwake.sv``. The model reads its
-stage delays from ``tests/cases/melwake_params.svh``, a test input with round figures near the
-schematic block runs at tt, and a missing file or name stops the compilation, which fails the
+stage delays from ``tests/cases/melwake_params.svh``, a test input typed in from the model bench's
+parameters at tt (doc/model.rst), and a missing file or name stops the compilation, which fails the
 bench. The figure ``failures`` adds up all four runs, ``unknown_outputs`` the two reset runs and
 ``early_q_words`` the two runs of the testbench around the model.
 
@@ -91,7 +91,9 @@ Bench ``sequencer``             0           0                2
 ==============================  ==========  ===============  =============
 
 The rows ``sequencer_bench`` and ``sequencer_reset`` are met. Each run of the testbench around the
-model checked 95 READY reads.
+model checked 95 READY reads. That run used round figures near the schematic block runs at tt. The
+same command on the merged tree, with the model bench's figures at tt in the parameter file, gave
+the same counts (2026-12-25).
 
 The planted fault ``tests/faults/ready_one_stage_early.patch`` takes READY from EN3, so READY rises
 with CLAMP's release on rise 7. In a patched copy of 9f3bb91 with ``build/sequencer.v`` rebuilt,
@@ -103,7 +105,8 @@ Open item
 
 A read fired between CLAMP's release and READY shows its word before READY. The WE pulse 0.85 ns
 after rise 7 fires a read cycle, since READY only gates the write request, and its word reaches Q
-2.5 ns later, 1.0 ns before READY. The model does here what the plan's timing block does, where only
+2.5 ns later, 1.0 ns before READY (2.7 ns later with the model bench's figures at tt, still
+before READY). The model does here what the plan's timing block does, where only
 CLAMP holds WLEN low. These words are counted as ``early_q_words`` and judged by the row
 ``sequencer_early_q``, which is missed and stands in ``signoff/pending``. The design was not
 changed.
