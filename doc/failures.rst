@@ -92,7 +92,8 @@ Wordline delay
    against 0.3 and 0.55 ns, of which WLEN to the wordline is 0.289 and 0.454 ns (``signoff sim
    signoff/melwake.toml model`` at each corner on 3dd5aef, doc/model.rst). The row decoder alone
    meets its own 0.3 ns at tt in the wordline bench (0.267 ns), and the project's wordline rows
-   judge that step, not the whole span.
+   judge that step. The whole span is judged at tt by the row ``pulse_end_wordline``, which is
+   missed and stands in ``signoff/pending``.
 
 The notes below come from schematic simulations of 2026-12-24. Where a note names a scratch run, it
 is an ngspice run of a copy of ``benches/blocks/control.sp`` with the same corner header and cells

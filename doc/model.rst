@@ -11,7 +11,8 @@ cancels an earlier cycle. The access time of the model after an address change i
 
 and READY's read uses T_READY_WLEN_NS in place of T_A_WLEN_NS. The sequencer's outputs follow each
 gated WCLK edge by T_CLK_SEQ_NS, and VVDD rises from EN0 on one time constant that reaches 95% of
-VDD_V at T_RAMP_NS. A read while VVDD is below 95% counts in ``sense_errors`` and puts 'x on Q.
+VDD_V at T_RAMP_NS. A read while VVDD is below 95%, or with SAE ahead of the split that
+T_WL_SPLIT_NS times, counts in ``sense_errors`` and puts 'x on Q.
 The rail drops to 0 V at once when every EN is low, and the model does not let it decay.
 
 The parameters are ``localparam real`` lines in ``melwake_params.svh``, which the model includes
@@ -212,6 +213,7 @@ What was tried first: the wordline driver's two series PMOS at 1.5 um each, as i
 sized as one device. That gave 0.3207 ns at tt and 0.4925 ns at ss_cold (scratch ngspice runs of the
 same deck with the header and cells of the access bench's runs, 2026-12-25). It fails the typical
 row, and at ss_cold, the slowest corner of this bench, it meets ``wordline_delay``; the other
-corners were not run with it. The access budget's own span, ATP's fall to the wordline, was not used
-for a row because the design misses it (0.5437 ns at tt and 0.8716 ns at ss_cold in the model
-bench's read deck, against 0.3 and 0.55 ns).
+corners were not run with it. The access budget's own span, ATP's fall to the wordline, could not
+be the row that catches the fault, because the design misses it (0.5437 ns at tt and 0.8716 ns at
+ss_cold in the model bench's read deck, against 0.3 and 0.55 ns). It is judged at tt by the row
+``pulse_end_wordline``, which stands in ``signoff/pending``.

@@ -101,9 +101,10 @@ module melwake (
       return;
     end
 
+    // the amplifiers decide right only if the split has reached five 3-sigma offsets at SAE
     #(T_WL_SAE_NS);
     if (number != cycle || CLAMP !== 1'b0) return;
-    if (rail_good && !$isunknown(address)) begin
+    if (rail_good && !$isunknown(address) && T_WL_SAE_NS >= T_WL_SPLIT_NS) begin
       word = mem[address];
     end else begin
       sense_errors++;
