@@ -27,13 +27,30 @@ SLOWEST = {"tt": (0, 15), "ss_cold": (0, 1)}
 # times of the decks in benches/model, in ns
 ADDRESS_NS = 6.0
 WRITE_NS = 11.0
-MACRO_ADDRESS_NS = 40.0
+FIRST_ADDRESS_NS = 39.0
+MACRO_ADDRESS_NS = 46.0
+
+# READY reads a word that differs from the clamped Q, then the address moves to the change's
+# first word
+READY_WORD = 15
+
+# the output deck's reads (benches/model/gen_decks.py)
+OUTPUT_WORDS = (3, 6)
+OUTPUT_SECOND_READ_NS = 5.5
+
+# the output deck's read window, as in benches/model/gen_decks.py
+PRE_N_LEAD_NS = 0.3
+PRECHARGE_RETURN_NS = 3.0
 
 # five times the amplifier's 3-sigma offset at ss_cold, as in the sensing bench
 SPLIT_TARGET_MV = 119.4
 
-PARAMETERS = ["VDD_V", "T_A_WLEN_NS", "T_WE_WLEN_NS", "T_READY_WLEN_NS", "T_WLEN_WL_NS",
-              "T_WL_SAE_NS", "T_WL_SPLIT_NS", "T_SAE_Q_NS", "T_RAMP_NS", "T_CLK_SEQ_NS"]
+PARAMETERS = ["VDD_V", "T_A_WLEN_NS", "T_WE_WLEN_NS", "T_READY_WLEN_NS", "T_WLEN_SAE_NS",
+              "T_WLEN_WL_NS", "T_WL_SPLIT_NS", "T_SAE_Q_RISE_NS", "T_SAE_Q_FALL_NS", "T_RAMP_NS",
+              "T_CLK_EN_NS", "T_CLK_CLAMP_NS", "T_CLK_READY_NS"]
+
+# input capacitance per column or per latch, from the loads deck, in fF
+LOADS = ["c_pre_n", "c_wlen", "c_wl0", "c_sae", "c_wen", "c_strobe", "c_ready"]
 
 KIT_VERILOG = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 
@@ -129,8 +146,42 @@ def after(table, name, level, start, before=None, direction=1):
     return first_crossing(table, name, level, after=start, before=before, direction=direction)
 
 
-def read_parameters(table, vdd, before, after_word):
-    """Stage delays of the read deck, each from the edge that ends the stage before it."""
+def printed(log, names):
+    """Figures that a deck prints as 'name = value'."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+        if len(lines) != 1:
+            raise BenchError(f"the deck printed {len(lines)} lines of {name}")
+        try:
+            found[name] = float(lines[0])
+        except ValueError:
+            raise BenchError(f"the deck printed {name} = {lines[0]}") from None
+        if not math.isfinite(found[name]) or found[name] <= 0:
+            raise BenchError(f"the deck printed {name} = {lines[0]}")
+    return found
+
+
+def load_figures(log):
+    return {name: value for name, value in
+            zip(LOADS, printed(log, [f"{name}_ff" for name in LOADS]).values())}
+
+
+def loads_file(loads):
+    names = {"c_wl0": "c_wl"}
+    return "".join(f".param {names.get(name, name)}={value:.4f}f\n" for name, value in loads.items())
+
+
+def edge_time(table, name, vdd, start, before=None, rising=True):
+    """10-90% time of the first edge after start."""
+    direction = 1 if rising else -1
+    low, high = (0.1 * vdd, 0.9 * vdd) if rising else (0.9 * vdd, 0.1 * vdd)
+    first = after(table, name, low, start, before, direction)
+    return after(table, name, high, first, before, direction) - first
+
+
+def control_parameters(table, vdd):
+    """The control deck: pins to WLEN, WLEN to SAE through the replica, and the edges it drives."""
     half = vdd / 2
     found = {}
 
@@ -143,67 +194,141 @@ def read_parameters(table, vdd, before, after_word):
         raise WaveError(f"no address edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     address = min(edges)
     wlen = after(table, "wlen", half, address, stop)
-    wordline = after(table, f"wl{after_word}", half, wlen, stop)
-    sae = after(table, "sae", half, wordline, stop)
-    pulse_end = [time for time in crossings(table, "atp", half, address, wlen, direction=-1)]
+    sae = after(table, "sae", half, wlen, stop)
+    strobe = after(table, "strobe", half, sae, stop)
+    pulse_end = crossings(table, "atp", half, address, wlen, direction=-1)
     if not pulse_end:
         raise WaveError("ATP does not fall between the address edge and WLEN")
     found["T_A_WLEN_NS"] = wlen - address
-    found["PULSE_END_WL_NS"] = wordline - pulse_end[-1]
-    found["T_WLEN_WL_NS"] = wordline - wlen
-    found["T_WL_SAE_NS"] = sae - wordline
-
-    target = SPLIT_TARGET_MV * 1e-3
-    stored = access_word(after_word)
-    split_times = []
-    for bit in range(BITS):
-        sign = 1 if (stored >> bit) & 1 else -1
-        split = sign * (table[f"xcol{bit}.bl"] - table[f"xcol{bit}.blb"])
-        column = {"time": table["time"], "split": split}
-        split_times.append(after(column, "split", target, wordline, stop))
-    found["T_WL_SPLIT_NS"] = max(split_times) - wordline
-
-    moved = access_word(before) ^ stored
-    if not moved:
-        raise BenchError(f"words {before} and {after_word} hold the same data, so Q does not move")
-    settled = [settle_time(table, bit, sae, stop, (stored >> bit) & 1 == 1, vdd)
-               for bit in range(BITS) if (moved >> bit) & 1]
-    found["T_SAE_Q_NS"] = max(settled) - sae
-    if word_errors(table, stop, stored, vdd):
-        raise WaveError(f"Q does not hold word {after_word} at {stop * 1e9:.3f} ns")
+    found["T_WLEN_SAE_NS"] = sae - wlen
+    found["ATP_WLEN_NS"] = wlen - pulse_end[-1]
+    found["WLEN_RISE_NS"] = edge_time(table, "wlen", vdd, address, stop)
+    found["SAE_RISE_NS"] = edge_time(table, "sae", vdd, wlen, stop)
+    found["STROBE_RISE_NS"] = edge_time(table, "strobe", vdd, sae, stop)
+    found["SAE_STROBE_NS"] = strobe - sae
+    found["WLEN_WIDTH_NS"] = after(table, "wlen", half, wlen, stop, direction=-1) - wlen
+    found["SAE_WIDTH_NS"] = after(table, "sae", half, sae, stop, direction=-1) - sae
+    found["STROBE_WIDTH_NS"] = after(table, "strobe", half, strobe, stop, direction=-1) - strobe
 
     write = after(table, "we", half, stop)
     found["T_WE_WLEN_NS"] = after(table, "wlen", half, write) - write
     return {name: value * 1e9 for name, value in found.items()}
 
 
+def wordline_deck(text, wlen_rise_ns):
+    lines = re.findall(r"(?m)^\.param wlen_rise=\S+$", text)
+    if len(lines) != 1:
+        raise BenchError(f"the wordline deck holds {len(lines)} lines of '.param wlen_rise='")
+    return text.replace(lines[0], f".param wlen_rise={wlen_rise_ns * 1e3:.2f}p")
+
+
+def wordline_parameters(log):
+    found = printed(log, ["wl_delay_ns", "wl_rise_ns"])
+    return {"T_WLEN_WL_NS": found["wl_delay_ns"], "WL_RISE_NS": found["wl_rise_ns"]}
+
+
+def edges_file(values):
+    """Edges and spacings of the control and wordline decks for the column and output decks."""
+    spans = {
+        "wl_rise": values["WL_RISE_NS"],
+        "wl_sae": values["T_WLEN_SAE_NS"] - values["T_WLEN_WL_NS"],
+        "wl_width": values["WLEN_WIDTH_NS"],
+        "sae_rise": values["SAE_RISE_NS"],
+        "sae_width": values["SAE_WIDTH_NS"],
+        "sae_strobe": values["SAE_STROBE_NS"],
+        "strobe_rise": values["STROBE_RISE_NS"],
+        "strobe_width": values["STROBE_WIDTH_NS"],
+    }
+    # every pulse of a read must end before its precharge returns, 3 ns after it starts
+    wordline_half = PRE_N_LEAD_NS + 0.625 * spans["wl_rise"]
+    ends = [wordline_half + spans["wl_width"] + 0.625 * spans["wl_rise"],
+            wordline_half + spans["wl_sae"] + spans["sae_width"] + 0.625 * spans["sae_rise"],
+            wordline_half + spans["wl_sae"] + spans["sae_strobe"] + spans["strobe_width"]
+            + 0.625 * spans["strobe_rise"]]
+    if spans["wl_sae"] <= 0 or max(ends) > PRECHARGE_RETURN_NS - 0.1:
+        raise BenchError(f"the output deck's read does not fit its window: {spans}")
+    return "".join(f".param {name}={value * 1e3:.2f}p\n" for name, value in spans.items())
+
+
+def column_parameters(table, vdd):
+    """Wordline at 50% to the split at its target in the stored bit's direction, both bits."""
+    half = vdd / 2
+    target = SPLIT_TARGET_MV * 1e-3
+    times = []
+    for word, stored in ((0, 1), (1, 0)):
+        start, stop = (1.0 + 2.0 * word) * 1e-9, (3.0 + 2.0 * word) * 1e-9
+        wordline = after(table, f"wl{word}", half, start, stop)
+        sign = 1 if stored else -1
+        split = {"time": table["time"], "split": sign * (table["xcol0.bl"] - table["xcol0.blb"])}
+        times.append(after(split, "split", target, wordline, stop) - wordline)
+    return {"T_WL_SPLIT_NS": max(times) * 1e9}
+
+
+def output_parameters(table, vdd):
+    """SAE to the last rising and the last falling Q in the output deck's second read."""
+    half = vdd / 2
+    first, second = (access_word(word) for word in OUTPUT_WORDS)
+    start = OUTPUT_SECOND_READ_NS * 1e-9
+    end = float(table["time"][-1])
+    if word_errors(table, start, first, vdd):
+        raise WaveError(f"Q does not hold word {OUTPUT_WORDS[0]} at {start * 1e9:.3f} ns")
+    if word_errors(table, end, second, vdd):
+        raise WaveError(f"Q does not hold word {OUTPUT_WORDS[1]} at {end * 1e9:.3f} ns")
+    sae = after(table, "sae", half, start, end)
+    rising = [settle_time(table, bit, sae, end, True, vdd) for bit in range(BITS)
+              if (second >> bit) & 1 and not (first >> bit) & 1]
+    falling = [settle_time(table, bit, sae, end, False, vdd) for bit in range(BITS)
+               if (first >> bit) & 1 and not (second >> bit) & 1]
+    if not rising or not falling:
+        raise BenchError("the output deck's second read must raise some Q bits and drop others")
+    return {"T_SAE_Q_RISE_NS": (max(rising) - sae) * 1e9,
+            "T_SAE_Q_FALL_NS": (max(falling) - sae) * 1e9}
+
+
 def wake_parameters(table, vdd):
     half = vdd / 2
-    en0 = after(table, "en0", half, 0.0)
-    ready = after(table, "ready", half, en0)
-    edges = [time for time in crossings(table, "wclk", half, 0.0, ready, direction=1)]
-    if not edges:
-        raise WaveError("no WCLK edge before READY")
+    pd = after(table, "pd", half, 0.0, direction=-1)
+    en0 = after(table, "en0", half, pd)
+    clamp = after(table, "clamp", half, en0, direction=-1)
+    ready = after(table, "ready", half, clamp)
+
+    def clock_edge(output, time):
+        edges = crossings(table, "wclk", half, 0.0, time, direction=1)
+        if not edges:
+            raise WaveError(f"no WCLK edge before {output}")
+        return time - edges[-1]
+
     return {"T_RAMP_NS": (after(table, "vvdd", 0.95 * vdd, en0) - en0) * 1e9,
-            "T_CLK_SEQ_NS": (ready - edges[-1]) * 1e9}
+            "T_CLK_EN_NS": clock_edge("EN0", en0) * 1e9,
+            "T_CLK_CLAMP_NS": clock_edge("CLAMP", clamp) * 1e9,
+            "T_CLK_READY_NS": clock_edge("READY", ready) * 1e9}
 
 
 def macro_figures(table, vdd, before, after_word):
-    """Wake time, READY's read and the access time of the macro deck."""
+    """Wake time, READY's read, the read of the change's first word and the access time."""
     half = vdd / 2
+    first = FIRST_ADDRESS_NS * 1e-9
     change = MACRO_ADDRESS_NS * 1e-9
-    pd = after(table, "pd", half, 0.0, change, direction=-1)
-    ready = after(table, "ready", half, pd, change)
-    after(table, "xdut.sae", half, ready, change)
+    pd = after(table, "pd", half, 0.0, first, direction=-1)
+    ready = after(table, "ready", half, pd, first)
+    after(table, "xdut.sae", half, ready, first)
+    if word_errors(table, first - 0.1e-9, access_word(READY_WORD), vdd):
+        raise WaveError(f"READY's read did not leave word {READY_WORD} on Q")
     if word_errors(table, change - 0.1e-9, access_word(before), vdd):
-        raise WaveError(f"READY's read did not leave word {before} on Q")
+        raise WaveError(f"the read of word {before} did not reach Q before the change")
     end = float(table["time"][-1])
     windows = [(change - 0.05e-9, end, access_word(before), access_word(after_word))]
     times = access_times(table, windows, vdd)
-    edges = [time for bit in range(4)
-             for time in crossings(table, f"a{bit}", half, windows[0][0], end)]
+
+    def address_edge(start, stop):
+        edges = [time for bit in range(4) for time in crossings(table, f"a{bit}", half, start, stop)]
+        if not edges:
+            raise WaveError(f"no address edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        return min(edges)
+
     return {"transistor_wake_ns": (ready - pd) * 1e9, "transistor_access_ns": times[0] * 1e9,
-            "pd_ns": pd * 1e9, "address_ns": min(edges) * 1e9,
+            "pd_ns": pd * 1e9, "first_ns": address_edge(first - 0.05e-9, change) * 1e9,
+            "address_ns": address_edge(change - 0.05e-9, end) * 1e9,
             "wclk_ns": after(table, "wclk", half, 0.0, direction=1) * 1e9}
 
 
@@ -257,8 +382,9 @@ def compile_model(folder):
 def run_model(program, folder, before, after_word, times):
     memory = folder / "array.hex"
     memory.write_text("".join(f"{access_word(word):04x}\n" for word in range(WORDS)))
-    arguments = [f"+array={memory}", f"+from={before}", f"+to={after_word}",
-                 f"+pd_ns={times['pd_ns']:.4f}", f"+wclk_ns={times['wclk_ns']:.4f}",
+    arguments = [f"+array={memory}", f"+ready_word={READY_WORD}", f"+from={before}",
+                 f"+to={after_word}", f"+pd_ns={times['pd_ns']:.4f}",
+                 f"+wclk_ns={times['wclk_ns']:.4f}", f"+first_ns={times['first_ns']:.4f}",
                  f"+address_ns={times['address_ns']:.4f}"]
     done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder,
                           capture_output=True, text=True)
@@ -291,25 +417,44 @@ def main(argv):
         flat = extracted_cells(Path(netlist).read_text())
         cpu = {}
 
-        def simulate(name, deck, waves):
-            log = run_deck(name, (DECKS / deck).read_text(), folder, header, netlist, flat)
+        def simulate(name, deck, text=None):
+            log = run_deck(name, text or (DECKS / deck).read_text(), folder, header, netlist, flat)
             cpu[name] = cpu_seconds(log)
-            return read_table(folder / waves)
+            return log
+
+        loads = load_figures(simulate("loads", "loads.sp"))
+        (folder / "loads.inc").write_text(loads_file(loads))
 
         values = {"VDD_V": vdd}
-        table = simulate("read", f"read_{before}_{after_word}.sp", "read.txt")
-        values |= read_parameters(table, vdd, before, after_word)
-        values |= wake_parameters(simulate("wake", "wake.sp", "wake.txt"), vdd)
+        simulate("control", f"control_{before}_{after_word}.sp")
+        values |= control_parameters(read_table(folder / "control.txt"), vdd)
+        text = wordline_deck((DECKS / "wordline.sp").read_text(), values["WLEN_RISE_NS"])
+        values |= wordline_parameters(simulate("wordline", "wordline.sp", text))
+        (folder / "edges.inc").write_text(edges_file(values))
+        simulate("column", "column.sp")
+        values |= column_parameters(read_table(folder / "column.txt"), vdd)
+        simulate("output", "output.sp")
+        values |= output_parameters(read_table(folder / "output.txt"), vdd)
+        simulate("wake", "wake.sp")
+        values |= wake_parameters(read_table(folder / "wake.txt"), vdd)
         (folder / "melwake_params.svh").write_text(parameter_file(values, corner))
         program = compile_model(folder)
 
-        table = simulate("macro", f"macro_{before}_{after_word}.sp", "waves.txt")
-        transistors = macro_figures(table, vdd, before, after_word)
+        simulate("macro", f"macro_{before}_{after_word}.sp")
+        transistors = macro_figures(read_table(folder / "waves.txt"), vdd, before, after_word)
         model = run_model(program, folder, before, after_word, transistors)
     except (BenchError, WaveError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    for name, value in report(values, loads, model, transistors).items():
+        print(f"{name} = {value:.4f}")
+    for name, seconds in cpu.items():
+        print(f"{name} analysis {seconds:.1f} s", file=sys.stderr)
+    return 0
+
+
+def report(values, loads, model, transistors):
     figures = {
         "access_error_pct": error_pct(model["model_access_ns"],
                                       transistors["transistor_access_ns"]),
@@ -317,14 +462,17 @@ def main(argv):
         "transistor_access_ns": transistors["transistor_access_ns"],
         "model_wake_ns": model["model_wake_ns"],
         "transistor_wake_ns": transistors["transistor_wake_ns"],
+        # ATP's fall to WLEN in the control deck, then WLEN to the wordline in the wordline deck
+        "pulse_end_wl_ns": values["ATP_WLEN_NS"] + values["T_WLEN_WL_NS"],
+        "sense_margin_ns": values["T_WLEN_SAE_NS"] - values["T_WLEN_WL_NS"]
+        - values["T_WL_SPLIT_NS"],
     }
-    figures |= {name.lower(): values[name] for name in PARAMETERS if name != "VDD_V"}
-    figures["pulse_end_wl_ns"] = values["PULSE_END_WL_NS"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    for name, seconds in cpu.items():
-        print(f"{name} analysis {seconds:.1f} s", file=sys.stderr)
-    return 0
+    figures |= {name.lower(): values[name] for name in PARAMETERS}
+    figures |= {name.lower(): values[name] for name in
+                ("WLEN_RISE_NS", "WL_RISE_NS", "SAE_RISE_NS", "STROBE_RISE_NS", "SAE_STROBE_NS",
+                 "WLEN_WIDTH_NS", "SAE_WIDTH_NS", "STROBE_WIDTH_NS", "ATP_WLEN_NS")}
+    figures |= {f"{name}_ff": value for name, value in loads.items()}
+    return figures
 
 
 if __name__ == "__main__":

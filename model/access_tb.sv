@@ -18,8 +18,8 @@ module access_tb;
   melwake dut (.A(A), .WE(WE), .D(D), .Q(Q), .PD(PD), .WCLK(WCLK), .RST_N(RST_N), .READY(READY));
 
   string       array;
-  int          from_word, to_word;
-  real         pd_ns, wclk_ns, address_ns;
+  int          ready_word, from_word, to_word;
+  real         pd_ns, wclk_ns, first_ns, address_ns;
   real         ready_at, settled_at;
   logic [15:0] expected;
 
@@ -30,17 +30,22 @@ module access_tb;
 
   // times are those of the macro deck's pins at half swing
   initial begin
-    if (!$value$plusargs("array=%s", array) || !$value$plusargs("from=%d", from_word)
-        || !$value$plusargs("to=%d", to_word) || !$value$plusargs("pd_ns=%f", pd_ns)
-        || !$value$plusargs("wclk_ns=%f", wclk_ns) || !$value$plusargs("address_ns=%f", address_ns))
-      fail("needs +array, +from, +to, +pd_ns, +wclk_ns and +address_ns");
-    if (pd_ns <= RESET_RELEASE_NS || address_ns <= pd_ns)
-      fail("the power-down release must follow reset, and the address change the release");
+    if (!$value$plusargs("array=%s", array) || !$value$plusargs("ready_word=%d", ready_word)
+        || !$value$plusargs("from=%d", from_word) || !$value$plusargs("to=%d", to_word)
+        || !$value$plusargs("pd_ns=%f", pd_ns) || !$value$plusargs("wclk_ns=%f", wclk_ns)
+        || !$value$plusargs("first_ns=%f", first_ns)
+        || !$value$plusargs("address_ns=%f", address_ns))
+      fail("needs +array, +ready_word, +from, +to, +pd_ns, +wclk_ns, +first_ns and +address_ns");
+    if (pd_ns <= RESET_RELEASE_NS || first_ns <= pd_ns || address_ns <= first_ns)
+      fail("reset, the power-down release and the two address changes must come in that order");
     $readmemh(array, dut.mem);
-    A = from_word[3:0];
+    A = ready_word[3:0];
     expected = dut.mem[to_word];
-    if ($isunknown(expected) || $isunknown(dut.mem[from_word]))
+    if ($isunknown(expected) || $isunknown(dut.mem[from_word]) || $isunknown(dut.mem[ready_word]))
       fail("the array file does not fill the words read");
+    // a READY read of the clamped value would pass without reaching Q
+    if (dut.mem[ready_word] === 16'h0000)
+      fail("READY's word equals the clamped Q");
 
     fork
       begin
@@ -59,7 +64,11 @@ module access_tb;
         #(pd_ns) PD = 1'b0;
       end
       begin
-        #(address_ns);
+        #(first_ns);
+        if (Q !== dut.mem[ready_word])
+          fail($sformatf("Q is %h before the first change, not READY's word %0d", Q, ready_word));
+        A = from_word[3:0];
+        #(address_ns - first_ns);
         if (Q !== dut.mem[from_word])
           fail($sformatf("Q is %h before the change, not word %0d", Q, from_word));
         A = to_word[3:0];
@@ -69,10 +78,11 @@ module access_tb;
     // wake
     @(posedge READY);
     ready_at = $realtime;
-    if (ready_at >= address_ns) fail("READY rose after the address change");
+    if (!dut.rail_good) fail("READY rose while the rail was below 95%");
+    if (ready_at >= first_ns) fail("READY rose after the first address change");
 
-    // READY's read, then the address change
-    @(A);
+    // READY's read, the read of the change's first word, then the change
+    #(address_ns - $realtime);
     fork : settle
       begin
         wait (Q === expected);

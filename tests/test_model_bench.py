@@ -66,65 +66,129 @@ def test_a_clean_log_has_no_errors():
     assert model_bench.spice_errors(log) == []
 
 
-# read deck
+# control deck
 
-def read_case(split_mv=400.0, q_rise=True, wordline_at=6.9):
-    """A read deck's waves: READY at 1.5 ns, the address change at 6 ns, WE at 11 ns."""
+def control_case(sae_at=7.4):
+    """A control deck's waves: READY at 1.5 ns, the address change at 6 ns, WE at 11 ns."""
     times = np.linspace(0, 13.5 * NS, 13501)
-    low, high = (0.0, VDD) if q_rise else (VDD, 0.0)
     table = {"time": times,
              "ready": ramp(times, 1.45 * NS, None, 0, VDD),
              "we": ramp(times, 10.95 * NS, None, 0, VDD),
              "atp": ramp(times, 2.0 * NS, 2.7 * NS, 0, VDD)
              + ramp(times, 6.3 * NS, 6.55 * NS, 0, VDD),
              "wlen": ramp(times, 2.75 * NS, 3.6 * NS, 0, VDD)
-             + ramp(times, 6.6 * NS, 7.4 * NS, 0, VDD)
+             + ramp(times, 6.6 * NS, 7.5 * NS, 0, VDD)
              + ramp(times, 12.35 * NS, None, 0, VDD),
-             "wl15": ramp(times, wordline_at * NS, 7.6 * NS, 0, VDD),
-             "sae": ramp(times, 7.35 * NS, 7.9 * NS, 0, VDD)}
+             "sae": ramp(times, sae_at * NS, 8.0 * NS, 0, VDD),
+             "strobe": ramp(times, 7.6 * NS, 7.85 * NS, 0, VDD)}
     for bit in range(4):
         table[f"a{bit}"] = ramp(times, (5.95 + 0.01 * bit) * NS, None, 0, VDD)
-    split = np.clip((times - (wordline_at + 0.05) * NS) / (0.5 * NS), 0, 1) * split_mv * 1e-3
-    for bit in range(16):
-        table[f"xcol{bit}.bl"] = np.full_like(times, VDD)
-        table[f"xcol{bit}.blb"] = VDD - split
-        table[f"q{bit}"] = ramp(times, (7.8 + 0.01 * bit) * NS, None, low, high)
     return table
 
 
-def test_read_parameters_chain_from_edge_to_edge():
-    found = model_bench.read_parameters(read_case(), VDD, 0, 15)
+def test_control_parameters():
+    found = model_bench.control_parameters(control_case(), VDD)
     assert found["T_READY_WLEN_NS"] == pytest.approx(1.3, abs=2e-3)
     assert found["T_A_WLEN_NS"] == pytest.approx(0.65, abs=2e-3)
-    assert found["T_WLEN_WL_NS"] == pytest.approx(0.3, abs=2e-3)
-    assert found["T_WL_SAE_NS"] == pytest.approx(0.45, abs=2e-3)
-    assert found["PULSE_END_WL_NS"] == pytest.approx(0.35, abs=2e-3)
-    # the split starts as WL crosses half the supply and reaches 119.4 of its 400 mV in 0.5 ns
-    assert found["T_WL_SPLIT_NS"] == pytest.approx(0.5 * 119.4 / 400, abs=2e-3)
-    # the last Q bit starts 0.55 ns after SAE's half swing and reaches 90% 0.09 ns later
-    assert found["T_SAE_Q_NS"] == pytest.approx(0.64, abs=2e-3)
+    assert found["T_WLEN_SAE_NS"] == pytest.approx(0.8, abs=2e-3)
+    assert found["ATP_WLEN_NS"] == pytest.approx(0.05, abs=2e-3)
+    # the fixture's edges are 100 ps from 0 to 100%
+    assert found["WLEN_RISE_NS"] == pytest.approx(0.08, abs=2e-3)
+    assert found["SAE_STROBE_NS"] == pytest.approx(0.2, abs=2e-3)
+    assert found["WLEN_WIDTH_NS"] == pytest.approx(0.9, abs=2e-3)
+    assert found["SAE_WIDTH_NS"] == pytest.approx(0.6, abs=2e-3)
+    assert found["STROBE_WIDTH_NS"] == pytest.approx(0.25, abs=2e-3)
     assert found["T_WE_WLEN_NS"] == pytest.approx(1.4, abs=2e-3)
-    total = sum(found[name] for name in
-                ("T_A_WLEN_NS", "T_WLEN_WL_NS", "T_WL_SAE_NS", "T_SAE_Q_NS"))
-    table = read_case()
-    last_q = max(model_bench.settle_time(table, bit, 7.0 * NS, 11 * NS, True, VDD)
-                 for bit in range(16))
-    assert total * NS == pytest.approx(last_q - 6.0 * NS, abs=2e-12)
+
+
+def test_a_read_without_its_sense_enable_fails():
+    with pytest.raises(WaveError):
+        model_bench.control_parameters(control_case(sae_at=20.0), VDD)
+
+
+# wordline, column and output decks
+
+def test_the_wordline_deck_takes_the_control_decks_edge():
+    text = "* deck\n.param wlen_rise=96.29p\nVwlen wlen 0 pwl(0 0)\n"
+    assert ".param wlen_rise=112.50p\n" in model_bench.wordline_deck(text, 0.1125)
+    with pytest.raises(BenchError):
+        model_bench.wordline_deck("* deck\n", 0.1)
+
+
+def test_wordline_figures_are_read_from_the_log():
+    log = "wl_delay_ns = 2.8598450000e-01\nwl_rise_ns = 1.7127100000e-01\n"
+    found = model_bench.wordline_parameters(log)
+    assert found == {"T_WLEN_WL_NS": 0.2859845, "WL_RISE_NS": 0.171271}
+    with pytest.raises(BenchError):
+        model_bench.wordline_parameters("wl_delay_ns = failed\n")
+
+
+def edges():
+    return {"WL_RISE_NS": 0.17, "T_WLEN_SAE_NS": 0.81, "T_WLEN_WL_NS": 0.29, "WLEN_WIDTH_NS": 0.88,
+            "SAE_RISE_NS": 0.14, "SAE_WIDTH_NS": 0.67, "SAE_STROBE_NS": 0.24,
+            "STROBE_RISE_NS": 0.09, "STROBE_WIDTH_NS": 0.22}
+
+
+def test_edges_file():
+    text = model_bench.edges_file(edges())
+    assert ".param wl_sae=520.00p\n" in text
+    assert ".param wl_rise=170.00p\n" in text
+    assert len(text.strip().split("\n")) == 8
+
+
+def test_a_read_that_outlasts_its_window_fails():
+    late = edges() | {"SAE_WIDTH_NS": 3.0}
+    with pytest.raises(BenchError):
+        model_bench.edges_file(late)
+
+
+def column_case(split_mv=400.0):
+    """Word 0 (a stored 1) read at 1.3 ns, word 1 (a stored 0) at 3.3 ns."""
+    times = np.linspace(0, 5 * NS, 5001)
+    table = {"time": times, "wl0": ramp(times, 1.3 * NS, 2.1 * NS, 0, VDD),
+             "wl1": ramp(times, 3.3 * NS, 4.1 * NS, 0, VDD)}
+    first = np.clip((times - 1.35 * NS) / (0.5 * NS), 0, 1) * split_mv * 1e-3 * (times < 3 * NS)
+    second = np.clip((times - 3.35 * NS) / (0.4 * NS), 0, 1) * split_mv * 1e-3
+    table["xcol0.bl"] = VDD - second
+    table["xcol0.blb"] = VDD - first
+    return table
+
+
+def test_column_split_is_the_slower_direction():
+    found = model_bench.column_parameters(column_case(), VDD)
+    # the stored 1 splits in 0.5 ns to 400 mV, the stored 0 in 0.4 ns
+    assert found["T_WL_SPLIT_NS"] == pytest.approx(0.5 * 119.4 / 400, abs=2e-3)
 
 
 def test_a_split_that_never_reaches_the_target_fails():
     with pytest.raises(WaveError):
-        model_bench.read_parameters(read_case(split_mv=100.0), VDD, 0, 15)
+        model_bench.column_parameters(column_case(split_mv=100.0), VDD)
 
 
-def test_q_left_at_the_old_word_fails():
+def output_case():
+    """Word 3 (0x5555) read at 1 ns, then word 6 from 5.5 ns, SAE at 6.4 ns."""
+    times = np.linspace(0, 10 * NS, 10001)
+    table = {"time": times, "sae": ramp(times, 1.9 * NS, 2.6 * NS, 0, VDD)
+             + ramp(times, 6.35 * NS, 7.0 * NS, 0, VDD)}
+    for bit in range(16):
+        one, two = VDD * (bit % 2 == 0), VDD * (bit % 2 == 1)
+        table[f"q{bit}"] = (ramp(times, 2.4 * NS, None, 0, one)
+                            + ramp(times, (6.8 + 0.01 * bit) * NS, None, 0, two - one))
+    return table
+
+
+def test_output_parameters_take_each_direction():
+    found = model_bench.output_parameters(output_case(), VDD)
+    # rising bits are the odd ones, the last at 6.95 ns; falling the even ones, the last at 6.94
+    assert found["T_SAE_Q_RISE_NS"] == pytest.approx(6.95 + 0.09 - 6.4, abs=2e-3)
+    assert found["T_SAE_Q_FALL_NS"] == pytest.approx(6.94 + 0.09 - 6.4, abs=2e-3)
+
+
+def test_an_output_read_that_misses_its_word_fails():
+    table = output_case()
+    table["q1"] = np.zeros_like(table["time"])
     with pytest.raises(WaveError):
-        model_bench.read_parameters(read_case(q_rise=False), VDD, 0, 15)
-
-
-def test_a_read_without_its_wordline_fails():
-    with pytest.raises(WaveError):
-        model_bench.read_parameters(read_case(wordline_at=20.0), VDD, 0, 15)
+        model_bench.output_parameters(table, VDD)
 
 
 # wake deck and macro deck
@@ -134,7 +198,9 @@ def wake_case():
     wclk = np.zeros_like(times)
     for start in np.arange(1.0, 36.0, 4.0):
         wclk += ramp(times, start * NS, (start + 2.0) * NS, 0, VDD)
-    return {"time": times, "wclk": wclk, "en0": ramp(times, 13.4 * NS, None, 0, VDD),
+    return {"time": times, "wclk": wclk, "pd": ramp(times, 3.0 * NS, None, VDD, 0),
+            "en0": ramp(times, 13.4 * NS, None, 0, VDD),
+            "clamp": ramp(times, 0, 29.8 * NS, 0, VDD),
             "vvdd": np.clip((times - 13.45 * NS) / (4.0 * NS), 0, 1) * VDD,
             "ready": ramp(times, 33.35 * NS, None, 0, VDD)}
 
@@ -142,7 +208,9 @@ def wake_case():
 def test_wake_parameters():
     found = model_bench.wake_parameters(wake_case(), VDD)
     assert found["T_RAMP_NS"] == pytest.approx(4.0 * 0.95, abs=2e-3)
-    assert found["T_CLK_SEQ_NS"] == pytest.approx(0.35, abs=2e-3)
+    assert found["T_CLK_EN_NS"] == pytest.approx(0.4, abs=2e-3)
+    assert found["T_CLK_CLAMP_NS"] == pytest.approx(0.8, abs=2e-3)
+    assert found["T_CLK_READY_NS"] == pytest.approx(0.35, abs=2e-3)
 
 
 def test_a_rail_that_stops_short_fails():
@@ -152,27 +220,30 @@ def test_a_rail_that_stops_short_fails():
         model_bench.wake_parameters(table, VDD)
 
 
-def macro_case(sae=True, ready_word=0x0000):
-    times = np.linspace(0, 46 * NS, 46001)
+def macro_case(sae=True, ready_word=0xFFFF):
+    """READY's read of word 15, word 0 from 39 ns and word 15 from 46 ns."""
+    times = np.linspace(0, 52 * NS, 52001)
     table = {"time": times, "pd": ramp(times, 3.0 * NS, None, VDD, 0),
              "wclk": ramp(times, 1.0 * NS, 3.0 * NS, 0, VDD),
              "ready": ramp(times, 33.35 * NS, None, 0, VDD),
              "xdut.sae": ramp(times, 35.0 * NS, 35.5 * NS, 0, VDD) if sae
              else np.zeros_like(times)}
     for bit in range(4):
-        table[f"a{bit}"] = ramp(times, 39.95 * NS, None, 0, VDD)
+        table[f"a{bit}"] = ramp(times, 38.95 * NS, 45.95 * NS, VDD, 0)
     for bit in range(16):
-        start = VDD * ((ready_word >> bit) & 1)
-        table[f"q{bit}"] = ramp(times, (42.5 + 0.01 * bit) * NS, None, start, VDD)
+        level = VDD * ((ready_word >> bit) & 1)
+        table[f"q{bit}"] = (ramp(times, 36.0 * NS, 41.5 * NS, 0, level)
+                            + ramp(times, (48.5 + 0.01 * bit) * NS, None, 0, VDD))
     return table
 
 
 def test_macro_figures():
     found = model_bench.macro_figures(macro_case(), VDD, 0, 15)
     assert found["transistor_wake_ns"] == pytest.approx(30.35, abs=2e-3)
-    assert found["transistor_access_ns"] == pytest.approx(42.65 + 0.09 - 40.0, abs=2e-3)
+    assert found["transistor_access_ns"] == pytest.approx(48.65 + 0.09 - 46.0, abs=2e-3)
     assert found["pd_ns"] == pytest.approx(3.05, abs=2e-3)
-    assert found["address_ns"] == pytest.approx(40.0, abs=2e-3)
+    assert found["first_ns"] == pytest.approx(39.0, abs=2e-3)
+    assert found["address_ns"] == pytest.approx(46.0, abs=2e-3)
     assert found["wclk_ns"] == pytest.approx(1.05, abs=2e-3)
 
 
@@ -181,12 +252,31 @@ def test_a_wake_without_its_ready_read_fails():
         model_bench.macro_figures(macro_case(sae=False), VDD, 0, 15)
 
 
-def test_a_ready_read_that_leaves_the_wrong_word_fails():
+def test_a_ready_read_that_leaves_the_clamped_word_fails():
+    with pytest.raises(WaveError):
+        model_bench.macro_figures(macro_case(ready_word=0x0000), VDD, 0, 15)
+
+
+def test_a_first_word_that_does_not_reach_q_fails():
     table = macro_case()
     for bit in range(16):
-        table[f"q{bit}"][table["time"] < 40 * NS] = VDD
+        table[f"q{bit}"][table["time"] > 41 * NS] = VDD
     with pytest.raises(WaveError):
         model_bench.macro_figures(table, VDD, 0, 15)
+
+
+# loads deck
+
+def test_loads_are_read_and_written_as_parameters():
+    log = "".join(f"{name}_ff = {index + 1.5}e+00\n" for index, name in
+                  enumerate(model_bench.LOADS))
+    loads = model_bench.load_figures(log)
+    assert list(loads) == model_bench.LOADS
+    text = model_bench.loads_file(loads)
+    assert ".param c_wl=3.5000f\n" in text
+    assert ".param c_ready=7.5000f\n" in text
+    with pytest.raises(BenchError):
+        model_bench.load_figures(log.replace("c_sae_ff = 4.5e+00", "c_sae_ff = nan"))
 
 
 # parameter file, model output and the error
@@ -209,7 +299,7 @@ def test_parameter_file_refuses_a_missing_or_unread_value():
     with pytest.raises(BenchError):
         model_bench.parameter_file(partial, "tt")
     broken = values()
-    broken["T_SAE_Q_NS"] = math.nan
+    broken["T_SAE_Q_FALL_NS"] = math.nan
     with pytest.raises(BenchError):
         model_bench.parameter_file(broken, "tt")
 
@@ -251,9 +341,21 @@ def test_array_contents_match_the_access_bench():
 def test_every_corner_has_its_decks():
     decks = load_generator(ROOT / "benches" / "model" / "gen_decks.py", "gen_decks").decks()
     for before, after in model_bench.SLOWEST.values():
-        assert f"read_{before}_{after}.sp" in decks
+        assert f"control_{before}_{after}.sp" in decks
         assert f"macro_{before}_{after}.sp" in decks
         assert model_bench.access_word(before) ^ model_bench.access_word(after) == 0xFFFF
+    assert model_bench.access_word(model_bench.READY_WORD) != 0x0000
+    assert {"loads.sp", "column.sp", "output.sp", "wake.sp", "wordline.sp"} <= set(decks)
+
+
+def test_the_output_decks_reads_match_the_bench():
+    decks = load_generator(ROOT / "benches" / "model" / "gen_decks.py", "gen_decks")
+    assert decks.OUTPUT_WORDS == model_bench.OUTPUT_WORDS
+    assert decks.PRE_N_LEAD_NS == model_bench.PRE_N_LEAD_NS
+    assert decks.PRECHARGE_RETURN_NS == model_bench.PRECHARGE_RETURN_NS
+    assert 1.0 + decks.READ_PERIOD_NS == model_bench.OUTPUT_SECOND_READ_NS
+    first, second = (model_bench.access_word(word) for word in decks.OUTPUT_WORDS)
+    assert first & ~second and second & ~first
 
 
 def test_main_needs_the_bench_environment(monkeypatch, capsys):
