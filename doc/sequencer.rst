@@ -28,9 +28,12 @@ Testbench
 The command bench ``sequencer`` (``python3 -m melwake.sequencer_bench``) compiles two
 testbenches with Icarus Verilog and runs each on the RTL and on the netlist
 ``build/sequencer.v``, both inside the real-number model ``model/melwake.sv``. The model reads its
-stage delays from ``tests/cases/melwake_params.svh``, a test input typed in from the model bench's
-parameters at tt (doc/model.rst), and a missing file or name stops the compilation, which fails the
-bench. The figure ``failures`` adds up all four runs, ``unknown_outputs`` the two reset runs and
+stage delays from ``tests/cases/melwake_params.svh``, a test input with figures near the model
+bench's parameters at tt (its first comment says which), and a missing file or name stops the
+compilation, which fails the bench. Each output of the sequencer has its own clock-to-output delay
+in the model (T_CLK_EN_NS, T_CLK_CLAMP_NS, T_CLK_READY_NS), and the testbench checks each change
+against its own. Both testbenches stop with a failure if they have not finished within a bound on
+simulated time (40 us and 5 us). The figure ``failures`` adds up all four runs, ``unknown_outputs`` the two reset runs and
 ``early_q_words`` the two runs of the testbench around the model.
 
 The testbench around the model (``tests/cases/sequencer_model_tb.sv``) steps a reference of the

@@ -14,15 +14,18 @@ module melwake (
   // stage delays and the rail ramp, measured on the blocks at one corner
   `include "melwake_params.svh"
 
-  localparam real T_ACCESS_NS = T_A_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS;
-  localparam real T_READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS;
+  // SAE comes from the replica path, which runs beside the selected wordline from WLEN
+  localparam real T_SAE_Q_MAX_NS = T_SAE_Q_RISE_NS > T_SAE_Q_FALL_NS ? T_SAE_Q_RISE_NS : T_SAE_Q_FALL_NS;
+  localparam real T_ACCESS_NS = T_A_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_MAX_NS;
+  localparam real T_READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_MAX_NS;
+  localparam real SENSE_MARGIN_NS = T_WLEN_SAE_NS - T_WLEN_WL_NS - T_WL_SPLIT_NS;
 
   // 95% of the supply at T_RAMP_NS after EN0, on a single time constant
   localparam real RAIL_TAU_NS = T_RAMP_NS / $ln(20.0);
   localparam real RAIL_STEP_NS = 0.05;
   localparam real RAIL_GOOD = 0.95;
 
-  // sequencer, its outputs delayed by the cells' clock to output
+  // sequencer, each output delayed by its own clock to output
   logic [3:0] en_seq;
   logic       clamp_seq, ready_seq;
 
@@ -38,9 +41,9 @@ module melwake (
   logic [3:0] EN;
   logic       CLAMP;
 
-  assign #(T_CLK_SEQ_NS) EN = en_seq;
-  assign #(T_CLK_SEQ_NS) CLAMP = clamp_seq;
-  assign #(T_CLK_SEQ_NS) READY = ready_seq;
+  assign #(T_CLK_EN_NS) EN = en_seq;
+  assign #(T_CLK_CLAMP_NS) CLAMP = clamp_seq;
+  assign #(T_CLK_READY_NS) READY = ready_seq;
 
   // gated rail
   real vvdd = 0.0;
@@ -81,62 +84,67 @@ module melwake (
     logic [3:0]  address;
     logic [15:0] data;
     logic [15:0] word;
+    logic [15:0] rising, falling;
 
     #(to_wlen);
-    if (number != cycle) return;
+    if (number != cycle || CLAMP !== 1'b0) return;
 
-    // input latches close as WLEN rises
+    // input latches close as WLEN rises, and a rail below 95% spoils the cycle
     address = A;
     data = D;
-
-    #(T_WLEN_WL_NS);
-    if (number != cycle || CLAMP !== 1'b0) return;
-    if (write) begin
-      if (rail_good && !$isunknown(address)) begin
-        mem[address] = data;
-      end else begin
-        sense_errors++;
-        if (!$isunknown(address)) mem[address] = 'x;
+    if (!rail_good || $isunknown(address)) begin
+      sense_errors++;
+      if (write && !$isunknown(address)) mem[address] = 'x;
+      if (!write) begin
+        #(T_WLEN_SAE_NS + T_SAE_Q_MAX_NS);
+        if (CLAMP === 1'b0) q_latch = 'x;
       end
       return;
     end
 
+    if (write) begin
+      #(T_WLEN_WL_NS);
+      if (number != cycle || CLAMP !== 1'b0) return;
+      mem[address] = data;
+      return;
+    end
+
     // the amplifiers decide right only if the split has reached five 3-sigma offsets at SAE
-    #(T_WL_SAE_NS);
+    #(T_WLEN_SAE_NS);
     if (number != cycle || CLAMP !== 1'b0) return;
-    if (rail_good && !$isunknown(address) && T_WL_SAE_NS >= T_WL_SPLIT_NS) begin
+    if (SENSE_MARGIN_NS >= 0.0) begin
       word = mem[address];
     end else begin
       sense_errors++;
       word = 'x;
     end
 
-    #(T_SAE_Q_NS);
-    if (number != cycle || CLAMP !== 1'b0) return;
+    // Once SAE has fired the output latches take the decision even if a new cycle has started.
+    // The whole word moves at the delay of the slower direction among the bits that change.
+    rising = word & ~q_latch;
+    falling = ~word & q_latch;
+    if (rising != 0 && falling != 0) #(T_SAE_Q_MAX_NS);
+    else if (rising != 0 || $isunknown(word)) #(T_SAE_Q_RISE_NS);
+    else #(T_SAE_Q_FALL_NS);
+    if (CLAMP !== 1'b0) return;
     q_latch = word;
   endtask
 
-  // address transitions and the rises of WE and READY start a cycle; only a WE cycle writes, and
-  // only while READY is high
+  // Address transitions and the rises of WE and READY start a cycle. Only a WE cycle writes, and
+  // only while READY is high.
   always @(A) begin
-    if (rail_good) begin
-      cycle++;
-      fork run_cycle(cycle, T_A_WLEN_NS, 1'b0); join_none
-    end
+    cycle++;
+    fork run_cycle(cycle, T_A_WLEN_NS, 1'b0); join_none
   end
 
   always @(posedge WE) begin
-    if (rail_good) begin
-      cycle++;
-      fork run_cycle(cycle, T_WE_WLEN_NS, READY === 1'b1); join_none
-    end
+    cycle++;
+    fork run_cycle(cycle, T_WE_WLEN_NS, READY === 1'b1); join_none
   end
 
   always @(posedge READY) begin
-    if (rail_good) begin
-      cycle++;
-      fork run_cycle(cycle, T_READY_WLEN_NS, 1'b0); join_none
-    end
+    cycle++;
+    fork run_cycle(cycle, T_READY_WLEN_NS, 1'b0); join_none
   end
 
 endmodule

@@ -4,10 +4,15 @@ module sequencer_model_tb;
 
   `include "melwake_params.svh"
 
+  localparam real T_SAE_Q_NS = T_SAE_Q_RISE_NS > T_SAE_Q_FALL_NS ? T_SAE_Q_RISE_NS : T_SAE_Q_FALL_NS;
+  localparam real T_CLK_EN_CLAMP_NS = T_CLK_EN_NS > T_CLK_CLAMP_NS ? T_CLK_EN_NS : T_CLK_CLAMP_NS;
+  // the latest of the sequencer's outputs after its edge
+  localparam real T_CLK_SEQ_NS = T_CLK_EN_CLAMP_NS > T_CLK_READY_NS ? T_CLK_EN_CLAMP_NS : T_CLK_READY_NS;
+
   localparam real PERIOD_NS = 4.0;
   localparam real FIRST_RISE_NS = 1.0;
-  localparam real ACCESS_NS = T_A_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS;
-  localparam real READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS;
+  localparam real ACCESS_NS = T_A_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_NS;
+  localparam real READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_NS;
   localparam real SETTLED_NS = T_CLK_SEQ_NS + 0.5;
   localparam real EXACT_NS = 0.002;
   localparam real LOW_PHASE_NS = 3.0;
@@ -151,12 +156,16 @@ module sequencer_model_tb;
     if (checking && near_rise(0.05)) fail("stimulus: PD moved within 50 ps of a WCLK rise");
   end
 
-  // sequencer outputs move only a clock-to-output delay after a WCLK rise or a reset
-  always @(dut.EN or dut.CLAMP or READY) begin
-    if (checking && !near(last_rise + T_CLK_SEQ_NS) && !near(last_reset + T_CLK_SEQ_NS))
-      fail($sformatf("output moved off its edge: EN=%b CLAMP=%b READY=%b, %0.3f ns after a rise",
+  // sequencer outputs move only their clock-to-output delay after a WCLK rise or a reset
+  task automatic check_edge(input string name, input real delay);
+    if (checking && !near(last_rise + delay) && !near(last_reset + delay))
+      fail($sformatf("%s moved off its edge: EN=%b CLAMP=%b READY=%b, %0.3f ns after a rise", name,
                      dut.EN, dut.CLAMP, READY, $realtime - last_rise));
-  end
+  endtask
+
+  always @(dut.EN) check_edge("EN", T_CLK_EN_NS);
+  always @(dut.CLAMP) check_edge("CLAMP", T_CLK_CLAMP_NS);
+  always @(READY) check_edge("READY", T_CLK_READY_NS);
 
   // A gated edge on a WCLK rise is wrong at rest. A runt edge is only expected where PD returns to
   // the settled level in the low phase, and the output check above catches it if it moves anything.
@@ -373,7 +382,7 @@ module sequencer_model_tb;
         WE = 1'b1;
       end
     end
-    #(READY_ACCESS_NS - SETTLED_NS + T_CLK_SEQ_NS + 0.3);
+    #(READY_ACCESS_NS - SETTLED_NS + T_CLK_READY_NS + 0.3);
     WE = 1'b0;
     last_read_address = A;
     if (Q !== stored[A]) fail($sformatf("%s: first read of word %0d gave %h, stored %h", label, A, Q,

@@ -4,8 +4,13 @@ module sequencer_reset_tb;
 
   `include "melwake_params.svh"
 
+  localparam real T_SAE_Q_NS = T_SAE_Q_RISE_NS > T_SAE_Q_FALL_NS ? T_SAE_Q_RISE_NS : T_SAE_Q_FALL_NS;
+  localparam real T_CLK_EN_CLAMP_NS = T_CLK_EN_NS > T_CLK_CLAMP_NS ? T_CLK_EN_NS : T_CLK_CLAMP_NS;
+  // the latest of the sequencer's outputs after its edge
+  localparam real T_CLK_SEQ_NS = T_CLK_EN_CLAMP_NS > T_CLK_READY_NS ? T_CLK_EN_CLAMP_NS : T_CLK_READY_NS;
+
   localparam real PERIOD_NS = 4.0;
-  localparam real READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS;
+  localparam real READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_NS;
 
   logic [3:0]  A = 4'd3;
   logic        WE = 1'b0;
@@ -37,6 +42,17 @@ module sequencer_reset_tb;
     failures++;
     $display("%0.3f ns FAIL %s", $realtime, what);
   endtask
+
+  // a wait that never ends fails the run rather than hanging it
+  localparam real END_NS = 5000.0;
+
+  initial begin
+    #(END_NS);
+    fail("the testbench did not finish within its simulated time");
+    $display("failures %0d", failures);
+    $display("unknown_outputs %0d", unknown_outputs);
+    $finish;
+  end
 
   initial begin
     #1.0;
@@ -88,10 +104,18 @@ module sequencer_reset_tb;
     @(posedge WCLK);
     #(offset);
     RST_N = 1'b0;
-    #(T_CLK_SEQ_NS + 0.01);
-    expect_down(label);
-    #(width - T_CLK_SEQ_NS - 0.01);
-    RST_N = 1'b1;
+    if (width > T_CLK_SEQ_NS + 0.01) begin
+      #(T_CLK_SEQ_NS + 0.01);
+      expect_down(label);
+      #(width - T_CLK_SEQ_NS - 0.01);
+      RST_N = 1'b1;
+    end else begin
+      // a reset shorter than the outputs' delay: they still go down, after RST_N is back
+      #(width);
+      RST_N = 1'b1;
+      #(T_CLK_SEQ_NS + 0.01 - width);
+      expect_down(label);
+    end
   endtask
 
   // rises from PD's fall to READY, with READY's read
