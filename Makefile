@@ -73,6 +73,8 @@ figures:
 
 # the datasheet's plots, each from a run made here
 plots: build
+	@mkdir -p build/plots
+	git describe --always --dirty > build/plots/commit
 	$(SIGNOFF) sim signoff/melwake.toml wake --corner tt --out build/plots/wake_tt
 	$(SIGNOFF) sim signoff/melwake.toml sensing --corner ss_cold --out build/plots/sensing_ss_cold
 	$(SIGNOFF) sim signoff/melwake.toml sa_offset --corner ss_cold --samples 50 -j $(JOBS) \

@@ -9,7 +9,6 @@ run's log.
 
 import datetime
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,15 +25,12 @@ BITS = 16
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise WaveError("the commit of the runs cannot be read") from None
-    return head + (" with local changes" if dirty else "")
+def commit(runs):
+    """The commit that `make plots` recorded when it started the runs."""
+    path = Path(runs) / "commit"
+    if not path.is_file():
+        raise WaveError(f"{path} is missing; run `make plots`")
+    return path.read_text().strip()
 
 
 def run_folder(runs, folder, bench, corner):
@@ -44,10 +40,10 @@ def run_folder(runs, folder, bench, corner):
     return path
 
 
-def stamp(path, bench, corner, source):
+def stamp(runs, path, bench, corner, source):
     when = datetime.datetime.fromtimestamp((path / "run.log").stat().st_mtime,
                                            datetime.timezone.utc)
-    return (f"{bench} bench, {corner}, {source}, commit {commit()}, "
+    return (f"{bench} bench, {corner}, {source}, commit {commit(runs)}, "
             f"run {when:%Y-%m-%d %H:%M} UTC")
 
 
@@ -101,7 +97,7 @@ def wake_plot(runs, doc):
             axis.spines[side].set_visible(False)
     axes[-1].set_xlabel("time (ns)")
     figure.suptitle("Wake-up from a collapsed rail, PD to READY and the first read", fontsize=10)
-    figure.text(0.5, 0.01, stamp(path, "wake", "tt", "transistors with the extracted column"),
+    figure.text(0.5, 0.01, stamp(runs, path, "wake", "tt", "transistors with the extracted column"),
                 ha="center", fontsize=7)
     figure.tight_layout(rect=(0, 0.02, 1, 0.97))
     figure.savefig(Path(doc) / "wake_diagram.png", dpi=90)
@@ -128,7 +124,7 @@ def read_plot(runs, doc):
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
     figure.suptitle("Read of word 1 after word 0 at ss_cold: A0 rises at 40 ns", fontsize=10)
-    figure.text(0.5, 0.01, stamp(path, "sensing", "ss_cold",
+    figure.text(0.5, 0.01, stamp(runs, path, "sensing", "ss_cold",
                                  "transistors with the extracted column"),
                 ha="center", fontsize=7)
     figure.tight_layout(rect=(0, 0.02, 1, 0.97))
@@ -155,10 +151,10 @@ def offset_plot(runs, doc):
     axis.hist(values, bins=12, color="#9ab", edgecolor="#345")
     axis.set_xlabel("input offset (mV)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Sense amplifier offset, {len(values)} fixed-seed samples at ss_cold: "
+    axis.set_title(f"Sense amplifier offset, {len(values)} fixed-seed samples at ss_cold\n"
                    f"mean {values.mean():.2f} mV, sigma {values.std(ddof=1):.2f} mV", fontsize=9)
     first = next(folder.glob("spec/sa_offset/ss_cold_sample_*"))
-    figure.text(0.5, 0.01, stamp(first, "sa_offset", "ss_cold", "schematic"), ha="center",
+    figure.text(0.5, 0.01, stamp(runs, first, "sa_offset", "ss_cold", "schematic"), ha="center",
                 fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(Path(doc) / "sa_offset_ss_cold.png", dpi=90)

@@ -28,3 +28,10 @@ def test_a_sample_without_its_figure_fails(tmp_path):
 def test_no_samples_fails(tmp_path):
     with pytest.raises(WaveError, match="no sample runs"):
         plots.offsets(tmp_path)
+
+
+def test_the_runs_name_their_commit(tmp_path):
+    with pytest.raises(WaveError, match="commit is missing"):
+        plots.commit(tmp_path)
+    (tmp_path / "commit").write_text("1e63d5f\n")
+    assert plots.commit(tmp_path) == "1e63d5f"
