@@ -34,6 +34,9 @@ MACRO_ADDRESS_NS = 46.0
 # first word
 READY_WORD = 15
 
+# the wordlines that the wordline deck selects
+WORDLINE_NETS = ["wl0", "wl15", "wl5", "wl10"]
+
 # the output deck's reads (benches/model/gen_decks.py)
 OUTPUT_WORDS = (3, 6)
 OUTPUT_SECOND_READ_NS = 5.5
@@ -222,9 +225,11 @@ def wordline_deck(text, wlen_rise_ns):
     return text.replace(lines[0], f".param wlen_rise={wlen_rise_ns * 1e3:.2f}p")
 
 
-def wordline_parameters(log):
-    found = printed(log, ["wl_delay_ns", "wl_rise_ns"])
-    return {"T_WLEN_WL_NS": found["wl_delay_ns"], "WL_RISE_NS": found["wl_rise_ns"]}
+def wordline_parameters(log, table, vdd):
+    """WLEN to the slowest wordline from the deck's print, and the slowest wordline's 10-90% rise."""
+    rises = [edge_time(table, name, vdd, 0.0) for name in WORDLINE_NETS]
+    return {"T_WLEN_WL_NS": printed(log, ["wl_delay_ns"])["wl_delay_ns"],
+            "WL_RISE_NS": max(rises) * 1e9}
 
 
 def edges_file(values):
@@ -429,7 +434,8 @@ def main(argv):
         simulate("control", f"control_{before}_{after_word}.sp")
         values |= control_parameters(read_table(folder / "control.txt"), vdd)
         text = wordline_deck((DECKS / "wordline.sp").read_text(), values["WLEN_RISE_NS"])
-        values |= wordline_parameters(simulate("wordline", "wordline.sp", text))
+        log = simulate("wordline", "wordline.sp", text)
+        values |= wordline_parameters(log, read_table(folder / "wordline.txt"), vdd)
         (folder / "edges.inc").write_text(edges_file(values))
         simulate("column", "column.sp")
         values |= column_parameters(read_table(folder / "column.txt"), vdd)

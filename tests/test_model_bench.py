@@ -115,12 +115,20 @@ def test_the_wordline_deck_takes_the_control_decks_edge():
         model_bench.wordline_deck("* deck\n", 0.1)
 
 
-def test_wordline_figures_are_read_from_the_log():
-    log = "wl_delay_ns = 2.8598450000e-01\nwl_rise_ns = 1.7127100000e-01\n"
-    found = model_bench.wordline_parameters(log)
-    assert found == {"T_WLEN_WL_NS": 0.2859845, "WL_RISE_NS": 0.171271}
+def test_wordline_figures():
+    times = np.linspace(0, 8 * NS, 8001)
+    table = {"time": times}
+    for index, name in enumerate(model_bench.WORDLINE_NETS):
+        table[name] = ramp(times, (1.3 + 2 * index) * NS, (2.0 + 2 * index) * NS, 0, VDD,
+                           edge=(0.2 + 0.01 * index) * NS)
+    found = model_bench.wordline_parameters("wl_delay_ns = 2.8598450000e-01\n", table, VDD)
+    assert found["T_WLEN_WL_NS"] == 0.2859845
+    assert found["WL_RISE_NS"] == pytest.approx(0.8 * 0.23, abs=2e-3)
     with pytest.raises(BenchError):
-        model_bench.wordline_parameters("wl_delay_ns = failed\n")
+        model_bench.wordline_parameters("wl_delay_ns = failed\n", table, VDD)
+    table["wl5"] = np.minimum(table["wl5"], 0.8 * VDD)
+    with pytest.raises(WaveError):
+        model_bench.wordline_parameters("wl_delay_ns = 2.8598450000e-01\n", table, VDD)
 
 
 def edges():
@@ -352,6 +360,8 @@ def test_the_output_decks_reads_match_the_bench():
     decks = load_generator(ROOT / "benches" / "model" / "gen_decks.py", "gen_decks")
     assert decks.OUTPUT_WORDS == model_bench.OUTPUT_WORDS
     assert decks.PRE_N_LEAD_NS == model_bench.PRE_N_LEAD_NS
+    assert "wrdata wordline.txt v(wlen) v(vvdd) " + " ".join(
+        f"v({name})" for name in model_bench.WORDLINE_NETS) in decks.wordline_deck()
     assert decks.PRECHARGE_RETURN_NS == model_bench.PRECHARGE_RETURN_NS
     assert 1.0 + decks.READ_PERIOD_NS == model_bench.OUTPUT_SECOND_READ_NS
     first, second = (model_bench.access_word(word) for word in decks.OUTPUT_WORDS)

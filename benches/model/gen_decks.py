@@ -413,39 +413,29 @@ def wordline_deck():
         f"tran 10p {ns(2.0 * len(words))}n 0 50p",
         "let half = 0.5*v(vvdd)[0]",
         "",
-        "* WLEN at 50% to each selected wordline at 50%, the slowest of the four, and the",
-        "* slowest wordline's 10-90% rise, which the column deck's wordline copies",
+        "* WLEN at 50% to each selected wordline at 50%, the slowest of the four",
         "* A measure that finds nothing keeps its -1, and the figure prints as failed.",
-        "let low = 0.1*v(vvdd)[0]",
-        "let high = 0.9*v(vvdd)[0]",
         f"let delays = vector({len(words)})",
-        f"let rises = vector({len(words)})",
     ]
     for index, word in enumerate(words):
         lines += [
-            f"let delay{index} = -1",
-            f"let edge{index} = -1",
-            f"meas tran delay{index} trig v(wlen) val=$&half rise={index + 1} "
+            f"let rise{index} = -1",
+            f"meas tran rise{index} trig v(wlen) val=$&half rise={index + 1} "
             f"targ v(wl{word}) val=$&half rise=1",
-            f"meas tran edge{index} trig v(wl{word}) val=$&low rise=1 "
-            f"targ v(wl{word}) val=$&high rise=1",
-            f"let delays[{index}] = delay{index}",
-            f"let rises[{index}] = edge{index}",
+            f"let delays[{index}] = rise{index}",
         ]
     lines += [
         "let wl_delay_ns = 1e9*vecmax(delays)",
-        "let wl_rise_ns = 1e9*vecmax(rises)",
         "if vecmin(delays) le 0",
         "  echo \"wl_delay_ns = failed\"",
         "else",
         "  print wl_delay_ns",
         "end",
-        "* a wordline that does not reach 90% within its window leaves only the rise unmeasured",
-        "if vecmin(rises) le 0",
-        "  echo \"wl_rise_ns = failed\"",
-        "else",
-        "  print wl_rise_ns",
-        "end",
+        "",
+        "* the wordlines' edges, which the model bench copies into its column deck",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wordline.txt v(wlen) v(vvdd) " + " ".join(f"v(wl{word})" for word in words),
         "rusage everything",
         ".endc",
         "",
