@@ -3,217 +3,275 @@ Real-number model
 
 ``model/melwake.sv`` is a SystemVerilog model of the macro with the macro's logic pins. It holds
 the array, the output latches and a real-valued VVDD, instantiates the RTL sequencer
-(``rtl/sequencer.sv``), and delays each cycle by stage delays that a bench measures on the blocks
-at one corner. An address transition, WE's rise and READY's rise start a cycle, and a later start
-cancels an earlier cycle. The access time of the model after an address change is
+(``rtl/sequencer.sv``), and delays each cycle by stage delays that the model bench measures on
+separate block decks at one corner. An address transition, WE's rise and READY's rise start a
+cycle. SAE follows WLEN by T_WLEN_SAE_NS, the replica path, which runs beside the selected
+wordline's own T_WLEN_WL_NS, so the access time after an address change is
 
-   T_A_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS
+   T_A_WLEN_NS + T_WLEN_SAE_NS + the SAE-to-Q delay of the slower direction among the bits that change
 
-and READY's read uses T_READY_WLEN_NS in place of T_A_WLEN_NS. The sequencer's outputs follow each
-gated WCLK edge by T_CLK_SEQ_NS, and VVDD rises from EN0 on one time constant that reaches 95% of
-VDD_V at T_RAMP_NS. A read while VVDD is below 95%, or with SAE ahead of the split that
-T_WL_SPLIT_NS times, counts in ``sense_errors`` and puts 'x on Q.
-The rail drops to 0 V at once when every EN is low, and the model does not let it decay.
-
-The parameters are ``localparam real`` lines in ``melwake_params.svh``, which the model includes
-from iverilog's -I path and which has no defaults. The model bench writes it in its run folder.
+and a read returns the stored word only if T_WLEN_SAE_NS - T_WLEN_WL_NS >= T_WL_SPLIT_NS. Otherwise
+it counts in ``sense_errors`` and puts 'x on Q, as does a cycle that starts on a rail below 95%.
+The parameters are ``localparam real`` lines in ``melwake_params.svh``, which the model bench
+writes in its run folder and which has no defaults.
 
 Parameters
 ----------
 
-Each stage is timed from the edge that ends the stage before it, so the four delays of an access
-add up to the read deck's own time from the address pin to the last Q bit, with nothing counted
-twice. Edges are taken at half the supply unless the table says otherwise.
+Edges are taken at half the supply unless the table says otherwise. The tt column comes from
+``signoff sim signoff/melwake.toml model --corner tt`` on c142fe1 (extracted column, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 40 12 10 10
+   :widths: 20 46 12 10
 
    * - Name
      - From, to
      - Deck
      - tt (ns)
-     - ss_cold (ns)
    * - T_A_WLEN_NS
      - first address pin, WLEN rising
-     - read
-     - 1.2715
-     - 1.8086
+     - control
+     - 1.2817
    * - T_WE_WLEN_NS
      - WE rising, WLEN rising
-     - read
-     - 1.3223
-     - 1.8047
+     - control
+     - 1.3293
    * - T_READY_WLEN_NS
      - READY rising, WLEN rising
-     - read
-     - 1.3013
-     - 1.7827
+     - control
+     - 1.3081
+   * - T_WLEN_SAE_NS
+     - WLEN rising, SAE rising, through RWL, the replica bitline and TRIP
+     - control
+     - 0.8116
    * - T_WLEN_WL_NS
-     - WLEN rising, selected wordline rising
-     - read
-     - 0.2892
-     - 0.4539
-   * - T_WL_SAE_NS
-     - wordline rising, SAE rising
-     - read
-     - 0.5084
-     - 0.8172
+     - WLEN rising, the slowest of four selected wordlines rising
+     - wordline
+     - 0.2860
    * - T_WL_SPLIT_NS
-     - wordline rising, the slowest column's split at 119.4 mV in the stored bit's direction
-     - read
-     - 0.1003
-     - 0.1966
-   * - T_SAE_Q_NS
-     - SAE rising, last Q bit at 90% of its swing
-     - read
-     - 0.5477
-     - 0.8736
+     - wordline rising, a 119.4 mV split in the stored bit's direction, slower of both bits
+     - column
+     - 0.1078
+   * - T_SAE_Q_RISE_NS
+     - SAE rising, the last rising Q at 90%
+     - output
+     - 0.5579
+   * - T_SAE_Q_FALL_NS
+     - SAE rising, the last falling Q at 10%
+     - output
+     - 0.4669
    * - T_RAMP_NS
      - EN0 rising, VVDD at 95% of the supply
      - wake
      - 3.0977
-     - 4.1020
-   * - T_CLK_SEQ_NS
+   * - T_CLK_EN_NS
+     - WCLK rising, EN0 rising
+     - wake
+     - 0.3726
+   * - T_CLK_CLAMP_NS
+     - WCLK rising, CLAMP falling
+     - wake
+     - 0.8073
+   * - T_CLK_READY_NS
      - WCLK rising, READY rising
      - wake
-     - 0.3978
-     - 0.6242
+     - 0.3815
 
 VDD_V is the corner's supply. The split target is five times the amplifier's 3-sigma offset of
-23.9 mV at ss_cold, the figure that the sensing bench uses at every corner. The bench also prints
-``pulse_end_wl_ns``, ATP's fall to the wordline, which is no parameter of the model (see
-doc/failures.rst, "Wordline delay").
+23.9 mV at ss_cold, the figure that the sensing bench uses at every corner.
 
 The model bench
 ---------------
 
 The bench ``model`` in ``signoff/melwake.toml`` is a command bench (``python3 -m
 melwake.model_bench``) on the cells sequencer, header, atd, timing, rowdec, replica, column and
-dout, so the column is its Magic extraction as in the macro benches. At its corner it runs three
-decks of ``benches/model/``, one after another, each behind ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``. The decks are typed out by ``benches/model/gen_decks.py`` and checked by
-``[[rebuilt]]``.
+dout, so the column is its Magic extraction. It runs the decks of ``benches/model/`` one after
+another, each behind ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The decks are typed out by
+``benches/model/gen_decks.py`` and checked by ``[[rebuilt]]``. Every block deck except the loads
+deck feeds VVDD through the header with every EN high and carries the periphery's 2.3 pF on VVDD,
+as in the header block bench. Pins are driven through 1 kohm with 100 ps edges. Internal edges
+come from ideal sources whose 10-90% time and spacing are those measured in an earlier deck of the
+same run, which the bench writes as ``loads.inc`` and ``edges.inc`` and prints.
 
-read_F_T.sp
-   The read path: detector, timing block, row decoder, replica column, sixteen columns and sixteen
-   output latches with 10 fF on each Q, the top level's wire estimates, and the array loaded as in
-   the access bench. VVDD is ideal. CLAMP falls at 0.5 ns and READY rises at 1.5 ns, which fires a
-   read of word F. The address moves to word T at 6 ns, and WE rises at 11 ns with the address
-   held. The inputs are driven through 1 kohm with 100 ps edges. 13.5 ns are simulated with a
-   50 ps step limit, as in the macro benches.
+loads.sp
+   One extracted column and one output latch, whose PRE_N, WLEN, WL0, SAE, WEN and STROBE rise
+   in turn, and READY into the detector and the timing block. The charge each source delivers
+   gives the pin's capacitance over a full swing (``c_*_ff``; at tt PRE_N 3.01, WLEN 2.33, WL0
+   1.84, SAE 12.61, WEN 8.83, STROBE 3.74 and READY 3.11 fF).
+
+control_F_T.sp
+   The detector, timing block, row decoder and replica column, with sixteen times the column's
+   and the latch's capacitance on PRE_N, WLEN, SAE, WEN, STROBE and each wordline, and the top
+   level's wire estimates. CLAMP falls at 0.5 ns, READY rises at 1.5 ns, the address moves from
+   word F to word T at 6 ns and WE rises at 11 ns. It gives the three times to WLEN,
+   T_WLEN_SAE_NS and the edges of WLEN (96 ps 10-90% at tt), SAE and STROBE, their widths and the
+   SAE-to-STROBE spacing (244 ps).
+
+wordline.sp
+   The row decoder into sixteen extracted columns, with precharge off from 0.3 ns before each
+   WLEN pulse. WLEN is a 0.75 ns pulse whose rise is the control deck's at the bench's corner.
+   The deck as committed holds the tt figure, which the wordline bench uses at every corner. At
+ss_cold the control deck's WLEN rises in 122 ps, so the bench's figure there is slightly
+optimistic. The
+   bench also takes the slowest wordline's 10-90% rise (171 ps at tt).
+
+column.sp
+   One extracted column from precharge, with wordline 0 (a stored 1) and then wordline 1 (a
+   stored 0) driven with the wordline deck's edge.
+
+output.sp
+   Sixteen extracted columns and sixteen output latches with 10 fF on each Q. Word 3 (0x5555) is
+   read and then word 6 (0xAAAA), so in the second read eight bits rise and eight fall. Each
+   read raises the wordline with the wordline deck's edge, then SAE at the control and wordline
+   decks' spacing T_WLEN_SAE_NS - T_WLEN_WL_NS, and STROBE at its spacing from SAE, each with its
+   measured edge and width, so that the split at SAE is the one the bitlines build in that time.
 
 wake.sp
-   The synthesised sequencer and the header from a collapsed rail, with the always-on nodes held
-   by initial conditions and WCLK, RST_N and PD as in the macro benches. VVDD carries 2.3 pF for
-   the periphery, as in the header block bench, and CLAMP and READY carry the sequencer block
-   bench's 150 fF and 10 fF.
+   The synthesised sequencer and the header from a collapsed rail, with WCLK, RST_N and PD as in
+   the macro benches. CLAMP carries the sequencer block bench's 150 fF and READY the loads deck's
+   3.11 fF.
 
 macro_F_T.sp
    The macro with the extracted column, typed out with the macro benches' harness
-   (``melwake.stimulus``): a wake from a collapsed rail with every always-on node's initial
-   condition, READY's read of word F, and the change to word T at 40 ns. It simulates 46 ns and
-   saves the pins, PD, WCLK and SAE. The bench checks that SAE fired after READY and that Q held
-   word F before the change, and takes the access time as the access bench does, from the first
-   address pin at half swing to the last Q bit at 90%.
+   (``melwake.stimulus``). It wakes with the address at word 15 (0xFFFF), so READY's read must
+   move every Q bit off the clamped 0x0000. The address moves to word F at 39 ns and to word T at
+   46 ns, and 52 ns are simulated. The bench checks that SAE fired after READY, that Q held word
+   15 before 39 ns and word F before 46 ns, and takes the access time as the access bench does,
+   from the first address pin at half swing to the last Q bit at 90%.
 
 F and T are the access bench's slowest address change at the corner, each with every Q bit
-rising:
+rising: word 0 to 15 at tt and word 0 to 1 at ss_cold (``signoff sim signoff/melwake.toml access
+--corner NAME`` on 52f5319, extracted column). The bench refuses a corner for which no change is
+recorded.
 
-======== ================ ====================================================
-Corner   Change           Access bench
-======== ================ ====================================================
-tt       word 0 to 15     2.6757 ns, all four address bits
-ss_cold  word 0 to 1      4.0404 ns, A0 alone
-======== ================ ====================================================
+The bench then compiles ``model/access_tb.sv``, the model and the RTL sequencer with the kit's
+cell models in Icarus, and runs the testbench with the macro deck's stimulus (PD's fall, the first
+WCLK edge and both address edges at half swing). The testbench fails if READY rises while the
+model's rail is below 95%, if Q does not hold word 15 before the first change or word F before the
+second, if word T does not appear within 20 ns, or if the model counted a sense error. A failed
+measure, a missing file, an ngspice error, or a failed Icarus run ends the bench with a non-zero
+exit and no figures.
 
-Both come from ``signoff sim signoff/melwake.toml access --corner NAME`` on 52f5319 (extracted
-column, 2026-12-25). The bench refuses a corner for which no change is recorded.
-
-The bench then writes ``melwake_params.svh`` in ``$SIGNOFF_DIR``, compiles ``model/access_tb.sv``,
-the model and the RTL sequencer with the kit's cell models in Icarus, and runs the testbench with
-the macro deck's PD fall, first WCLK edge and address edge at half swing. The testbench prints the
-model's wake time (PD falling to READY rising) and its access time (the address change to Q showing
-the new word), and fails if Q does not hold word F before the change, if the new word does not
-appear within 20 ns, or if the model counted a sense error. The bench prints
-``access_error_pct = 100 * |model - transistors| / transistors``, the four times and every
-parameter. A failed measure, a missing file, an ngspice error or warning of a missing initial
-condition node, or a failed Icarus run ends the bench with a non-zero exit and no figures.
-
-The row ``model_agreement`` judges ``access_error_pct``, at most 15% at tt.
+The bench prints every parameter, the edges and loads above, ``model_access_ns``,
+``transistor_access_ns``, ``access_error_pct = 100 * |model - transistors| / transistors``,
+``model_wake_ns``, ``transistor_wake_ns``, ``sense_margin_ns = T_WLEN_SAE_NS - T_WLEN_WL_NS -
+T_WL_SPLIT_NS`` and ``pulse_end_wl_ns``, ATP's fall to WLEN in the control deck plus
+T_WLEN_WL_NS. The transistor access time is the macro deck's own end-to-end figure, and no stage
+delay is taken from that deck. Three rows judge the bench at tt: ``model_agreement`` (at most
+15%), ``model_sense_margin`` (at least 0 ns) and ``pulse_end_wordline`` (at most 0.3 ns).
 
 Model against transistors
 -------------------------
 
-Runs of ``signoff sim signoff/melwake.toml model --corner tt`` and of the same command with
-``--corner ss_cold``, on 3dd5aef, 2026-12-25 between 07:21 and 07:27 UTC, with two or three other
-runs on the machine. The transistor figures are from the macro deck with the extracted column, the
-model figures from Icarus.
+======================  ==========  ===========
+Figure                  tt          ss_cold
+======================  ==========  ===========
+Model access (ns)       2.6518      4.0041
+Transistor access (ns)  2.6753      4.0398
+Access error (%)        0.88        0.88
+Model wake (ns)         30.372      30.586
+Transistor wake (ns)    30.372      30.585
+Sense margin (ns)       0.4178      0.6358
+Pulse end to WL (ns)    0.5443      0.8671
+======================  ==========  ===========
 
-======================  =========  =========
-Figure                  tt         ss_cold
-======================  =========  =========
-Model access (ns)       2.6168     3.9541
-Transistor access (ns)  2.6761     4.0404
-Access error (%)        2.21       2.14
-Model wake (ns)         30.389     30.616
-Transistor wake (ns)    30.372     30.585
-======================  =========  =========
+The tt column is from the run named above, and the ss_cold column from the same command with
+``--corner ss_cold`` on e8f4151, which differs only in how the wordline deck hands its rise to
+the bench. The
+transistor figures are from the macro deck, the model figures from Icarus. The model is 24 ps fast at tt and
+36 ps fast at ss_cold. The sum of stages (1.2817 + 0.8116 + 0.5579 ns) is now made of three decks, each with
+its own source and load, so the agreement is no longer forced. How the 24 ps divide among the
+decks was not measured. The control deck's stage to SAE and the output deck's SAE to Q each
+differ from the macro by the lumped loads and by a rail that carries only its own deck's current.
 
-The model is 59 ps fast at tt and 86 ps fast at ss_cold, and its wake time 17 and 31 ps long. The
-read deck differs from the macro in its ideal VVDD, and the wake deck in its lumped VVDD, CLAMP and
-READY loads; how much of the difference each accounts for was not measured. The transistor access at
-ss_cold equals the access bench's, 4.0404 ns. At tt it is 2.6761 ns against the access bench's
-2.6757 ns, whose slowest change comes 48 ns later in its run.
-
-CPU time at tt, from the ngspice logs of the run above: 86 s of analysis for the read deck, 6 s
-for the wake deck and 112 s for the macro deck, and 217 s of elapsed ngspice time in all. The
-ss_cold run took 88, 6 and 110 s.
+CPU time at tt, from the ngspice logs of that run: loads 3.3 s, control 9.1 s, wordline 32.1 s,
+column 1.5 s, output 19.7 s, wake 5.4 s and macro 128.4 s, 199 s of analysis in all.
+The ss_cold run took 243 s.
 
 Wordline bench and the planted fault
 ------------------------------------
 
-The deck bench ``wordline`` (``benches/model/wordline.sp``) drives WLEN with 50 ps edges into the
-row decoder, loaded by sixteen extracted columns with precharge on, and selects words 0, 15, 5 and
-10 in turn. It prints ``wl_delay_ns``, the slowest of the four from WLEN at half swing to the
-selected wordline at half swing. Two rows judge it. ``wordline_delay`` bounds every corner by
-0.55 ns, the access budget's worst-corner figure for the pulse end to the wordline, which holds
-this step. ``wordline_delay_typical`` bounds tt by 0.3 ns, the row decoder's budget in the plan.
+The deck bench ``wordline`` runs ``benches/model/wordline.sp`` and prints ``wl_delay_ns``, the
+slowest of words 0, 15, 5 and 10 from WLEN at half swing to the selected wordline at half swing.
+Two rows judge it. ``wordline_delay`` bounds every corner by 0.55 ns, the access budget's
+worst-corner figure for the pulse end to the wordline, which holds this step.
+``wordline_delay_typical`` bounds tt by 0.3 ns, the row decoder's budget in the plan.
 
 The planted fault ``tests/faults/wordline_driver_decimal_slip.patch`` draws the wordline driver's
-upper pull-up at 0.3 um instead of 3.0 um in ``cells/gen/rowdec.py``, and its build regenerates
-``cells/rowdec.spice``. The row ``wordline_delay`` alone, run by ``signoff run
-signoff/melwake.toml --only =spec --items=wordline_delay`` on 3dd5aef and by the faults check of
-``signoff run signoff/melwake.toml --only faults`` on its patched copy, 2026-12-25, gave these
-delays in ns (extracted column); each run took 27 to 31 s of analysis. Outside a whole run the
-faults check then reruns every row of the spec check on the clean project, and that part was
-stopped, so the check itself gave no verdict here.
+upper pull-up at 0.3 um instead of 3.0 um in ``cells/gen/rowdec.py``. The table gives
+``signoff sim signoff/melwake.toml wordline --corner NAME`` on the clean tree (c46b429, whose
+wordline deck measures the same delays as e8f4151) and on a copy of e8f4151 with the patch
+applied and the fault's build run, 2026-12-25, extracted column, in ns. The earlier deck (ideal
+50 ps WLEN edge, precharge on) is beside them.
 
-============  =========  ==========  =========
-Corner        Design     With fault  Limit
-============  =========  ==========  =========
-tt            0.2665     0.5102      0.55, 0.3
-ss_cold       0.4126     0.8039      0.55
-ff_hot        0.2021     0.3674      0.55
-sf_hot        0.3291     0.5855      0.55
-fs_cold       0.2212     0.4340      0.55
-============  =========  ==========  =========
+============  =============  =========  ==========  =========
+Corner        Earlier deck   Design     With fault  Limit
+============  =============  =========  ==========  =========
+tt            0.2665         0.2860     0.5287      0.55, 0.3
+ss_cold       0.4126         0.4329     0.8320      0.55
+ff_hot        0.2021         0.2152     not run     0.55
+sf_hot        0.3291         0.3456     0.6006      0.55
+fs_cold       0.2212         0.2364     not run     0.55
+============  =============  =========  ==========  =========
 
-The design meets ``wordline_delay`` at every corner and ``wordline_delay_typical`` at tt. The fault
-fails ``wordline_delay`` at ss_cold and sf_hot and ``wordline_delay_typical`` at tt, and it is
-listed with ``fails = "spec:wordline_delay"``. In the model bench at tt (``signoff sim
-signoff/melwake.toml model --corner tt`` on a clone of 3dd5aef with the patch applied and the
-fault's build run, 2026-12-25) the fault moves T_WLEN_WL_NS from 0.2892 to 0.5330 ns and
-T_WL_SPLIT_NS from 0.1003 to 0.1953 ns. T_WL_SAE_NS falls from 0.5084 to 0.2653 ns, because the
-replica wordline keeps its own driver and SAE comes at the same time, so the model's access time
-moves only from 2.6168 to 2.6178 ns and the macro's from 2.6761 to 2.6784 ns. ``access_error_pct``
-is 2.26 with the fault.
+The timing block's WLEN edge and the bitlines left floating add 13 to 20 ps at every corner. The
+design still meets both rows, and the fault still fails ``wordline_delay`` at ss_cold and sf_hot,
+and ``wordline_delay_typical`` at tt, so it stays listed with ``fails = "spec:wordline_delay"``.
+The faults check itself was not run.
+The access budget's whole step, ATP's fall to the wordline, is 0.5443 ns at tt against 0.3 ns,
+and the row ``pulse_end_wordline`` stays in ``signoff/pending``.
 
-What was tried first: the wordline driver's two series PMOS at 1.5 um each, as if the stack were
-sized as one device. That gave 0.3207 ns at tt and 0.4925 ns at ss_cold (scratch ngspice runs of the
-same deck with the header and cells of the access bench's runs, 2026-12-25). It fails the typical
-row, and at ss_cold, the slowest corner of this bench, it meets ``wordline_delay``; the other
-corners were not run with it. The access budget's own span, ATP's fall to the wordline, could not
-be the row that catches the fault, because the design misses it (0.5437 ns at tt and 0.8716 ns at
-ss_cold in the model bench's read deck, against 0.3 and 0.55 ns). It is judged at tt by the row
-``pulse_end_wordline``, which stands in ``signoff/pending``.
+Review findings
+---------------
+
+A review of the model against the transistors found that the model agreed with them for the wrong
+reasons. Each finding and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Done
+   * - 1
+     - Every stage was timed in one read deck that was the macro's top level, so the sum was that
+       deck's own access time.
+     - The read deck is gone. Each stage comes from its own deck with a real source and its next
+       stage's load, and the macro deck's end-to-end time is printed beside the model's.
+   * - 2
+     - SAE was modelled as following the wordline, although the replica path times it beside
+       the wordline, and the split was never checked.
+     - T_WLEN_SAE_NS is measured through the replica path, the model runs it beside
+       T_WLEN_WL_NS and checks the split, and ``model_sense_margin`` judges the margin.
+   * - 3
+     - The read deck's VVDD was ideal.
+     - Every block deck that times a stage feeds VVDD through the header with every EN high.
+   * - 4
+     - READY's read returned the clamp value, so it was never checked.
+     - READY reads word 15 (0xFFFF) in the macro deck and in the testbench, and both fail if it
+       does not reach Q.
+   * - 5
+     - A low rail suppressed cycles instead of spoiling them.
+     - The model starts every cycle and counts a sense error on a low rail, and the testbench
+       fails if READY rises on a rail below 95%.
+   * - 6
+     - One clock-to-output delay stood for EN, CLAMP and READY, and READY was loaded by 10 fF.
+     - Each output has its own delay, and READY carries the detector's and the timing block's
+       measured gates.
+   * - 7
+     - Only rising Q was timed.
+     - The output deck times both directions, and the model takes the slower one among the bits
+       that change.
+   * - 8
+     - A cycle past SAE was dropped by a later start.
+     - The model lets it finish. No restart delay is modelled.
+   * - 9
+     - The wordline deck drove WLEN with an ideal 50 ps edge with precharge on.
+     - WLEN has the control deck's edge and precharge is off while the wordline is up.
+       ``pulse_end_wl_ns`` is judged by ``pulse_end_wordline``.
+   * - 10
+     - The split target was questioned against the offset of 24.3 mV.
+     - No change. 119.4 mV is five times the recorded 3-sigma offset of 23.9 mV, which the
+       sensing bench also uses.
