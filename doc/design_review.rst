@@ -299,3 +299,141 @@ review. Its findings and what was done with each:
      - Leakage of unselected cells
      - Nothing needed. The replica's idle cells hold 1 and draw no current from RBL.
 
+Cases of the model, the sequencer and the flow
+----------------------------------------------
+
+The model, the sequencer's benches and its flow brought the cases below. Each names the row, fault
+or check that covers it. The cases of the model's review follow in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Covered by
+   * - The model's access time against the transistors' at typical, for the access bench's
+       slowest address change
+     - ``model_agreement`` (model bench at tt, at most 15%)
+   * - A slip in a block whose run feeds the model: the wordline driver's upper pull-up drawn at
+       0.3 um instead of 3.0 um
+     - ``[[fault]]`` ``wordline_driver_decimal_slip``, caught by ``wordline_delay`` at ss_cold and
+       sf_hot; it moves the model's T_WLEN_WL_NS from 0.289 to 0.533 ns at tt (doc/model.rst)
+   * - The whole step from ATP's fall to the wordline against the plan's 0.3 ns at tt
+     - ``pulse_end_wordline``, missed (0.544 ns) and listed in ``signoff/pending``
+   * - Wake and sleep, the exact WCLK edge of every EN, CLAMP and READY change, with PD moving in
+       either phase of WCLK
+     - ``sequencer_bench`` (testbench around the model, RTL and netlist)
+   * - PD pulses of 0.4 to 42.5 ns at four phases, asleep and awake, among them the runt first
+       pulse of the second review's S5
+     - ``sequencer_bench``
+   * - RST_N in every state of a wake and of a sleep, with A moving during the reset
+     - ``sequencer_bench``
+   * - WE and address activity before READY: no write, and the word of the opposite pattern at A
+       through the power-down so that a stale Q cannot pass the first read
+     - ``sequencer_bench``
+   * - A read fired between CLAMP's release and READY reaches Q before READY
+     - ``sequencer_early_q``, missed (2 words) and listed in ``signoff/pending``
+   * - X or Z on EN, CLAMP, READY or Q after reset, on the RTL and on the synthesised netlist
+     - ``sequencer_reset``
+   * - A logic slip: READY taken from EN3, one stage early
+     - ``[[fault]]`` ``ready_one_stage_early``, caught by ``sequencer_bench``
+   * - The sequencer placed and routed at a 4 ns WCLK with a 5% derate at the slow and fast
+       corners, the enables of the clock gate timed against WCLK
+     - ``flow_period``, ``flow_derate``, ``flow_setup_slack``, ``flow_hold_slack``,
+       ``flow_violations``
+   * - The hand-placed clock gate left as an sg13g2_a21o_1 on WCLK through the flow
+     - ``flow/run.sh`` stops the flow bench if the final netlist lacks it or WCLK reaches any
+       other pin
+   * - Q valid one access time after READY, as the datasheet states
+     - ``wake_ready_access`` (at most 6 ns, every corner)
+
+Review of the model
+-------------------
+
+One reviewer, given only the specification and the model (``model/melwake.sv``, its testbench
+``model/access_tb.sv``, the bench ``melwake/model_bench.py`` and its decks), looked for a case where
+model and transistors agree at typical for the wrong reason. It read those files, ran the model
+bench once at tt on the extracted column (2.21% error, model 2.6168 ns against 2.6761 ns), read that
+run's waveforms and recompiled the model with edited parameter files. It did not run ss_cold, the
+wordline bench or the planted faults. Its findings, and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 38 49
+
+   * - No.
+     - Severity
+     - Failing case
+     - Done, and covered by
+   * - M1
+     - serious
+     - Every stage was timed edge to edge in one read deck that was the macro's top level with an
+       ideal rail and sequencer, so the four stages added up to that deck's own address-to-Q time
+       (2.6168 ns against 2.6169 ns). The row compared the transistors with themselves, and moving
+       delay between stages left the model unchanged.
+     - Each stage has its own deck (doc/model.rst): a control deck (detector, timing block, row
+       decoder and replica column, loaded by the columns' and output latches' input capacitance that
+       a loads deck measures), a wordline deck, a column deck, an output deck and a wake deck, each
+       driven with the measured edge of the stage before. The macro deck stays the transistor
+       figure. ``model_agreement``: 0.88% at tt (2.6518 against 2.6753 ns) and 0.88% at ss_cold
+       outside CI (4.0041 against 4.0398 ns). Where the remaining 24 and 36 ps go was not measured.
+   * - M2
+     - serious
+     - SAE comes from the replica path beside the wordline, but the model added wordline-to-SAE
+       after WLEN-to-wordline. A slower wordline lowered the measured wordline-to-SAE by as much,
+       so the sum did not move, and T_WL_SPLIT_NS was never read.
+     - The model times SAE as T_WLEN_SAE_NS from WLEN, beside T_WLEN_WL_NS, and a read gives X
+       and a sense error unless T_WLEN_SAE_NS - T_WLEN_WL_NS >= T_WL_SPLIT_NS. The bench prints that
+       margin as ``sense_margin_ns``, judged by the own row ``model_sense_margin`` (min 0, tt).
+   * - M3
+     - moderate
+     - The read deck held VVDD on an ideal source, while the macro's rail sags to 1.159 V at SAE
+       and STROBE; SAE to Q was 0.548 ns in the deck against 0.585 ns in the macro, which made the
+       whole 2.2% difference.
+     - Every stage deck is fed from VVDD through the header with every segment on, loaded by the
+       periphery's 2.3 pF.
+   * - M4
+     - serious
+     - READY's read was never checked: the word it read, 0x0000, equals the clamp value, and the
+       model testbench passed with T_READY_WLEN_NS set to 1000 ns.
+     - READY reads word 15 (0xFFFF) in the macro deck, then the address moves to word 0 and makes
+       the slowest change. The bench and the model testbench fail if word 15 or word 0 does not
+       reach Q, and the testbench fails if READY rises while the model's rail is below 95%.
+   * - M5
+     - moderate
+     - A cycle started only while the rail was good, so a READY on a rail at 91% started no read
+       and counted no error, and T_RAMP_NS moved no figure.
+     - Every trigger starts a cycle, and a rail below 95% at WLEN or at SAE gives a sense error
+       and X. The model testbench fails on any sense error.
+   * - M6
+     - minor
+     - One clock-to-output delay, measured on READY (0.398 ns), was applied to EN and CLAMP too;
+       CLAMP falls 0.807 ns after its edge in the wake deck.
+     - One delay per output, T_CLK_EN_NS, T_CLK_CLAMP_NS and T_CLK_READY_NS, each measured in the
+       wake deck; the sequencer testbench checks each change against its own.
+   * - M7
+     - minor
+     - Only rising Q was measured, and the model used it for falling Q.
+     - T_SAE_Q_RISE_NS and T_SAE_Q_FALL_NS from the output deck; the whole word moves at the delay
+       of the slower direction among the bits that change.
+   * - M8
+     - minor
+     - A cycle cut between SAE and Q dropped its Q update, where the transistors' output latches
+       take the decision once STROBE has fired.
+     - A cycle past SAE now finishes. The model still restarts a cut cycle at once, without the
+       restart's wait for precharge, so its restart timing is not the transistors'. It is meant for
+       isolated cycles.
+   * - M9
+     - minor
+     - The wordline deck drove WLEN with an ideal 50 ps edge with precharge on, and the row's comment
+       quoted the budget of the whole step from ATP's fall.
+     - The wordline deck drives WLEN with the control deck's measured rise (96 ps at tt in the
+       committed deck; the model bench puts in its own corner's figure) and keeps precharge off
+       while the wordline is up. ``wl_delay_ns`` came out 13 to 20 ps slower at every corner and
+       meets both wordline rows. The whole step from ATP's fall is judged by ``pulse_end_wordline``.
+   * - M10
+     - minor
+     - The split target, 119.4 mV, seemed to disagree with the 24.3 mV offset in the sensing row's
+       comment.
+     - No change: 119.4 mV is five times the 3-sigma offset (23.9 mV), as in the sensing bench;
+       the row's 24.3 mV adds the mean's magnitude to 3 sigma.

@@ -114,7 +114,8 @@ wordline.sp
    The deck as committed holds the tt figure, which the wordline bench uses at every corner. At
 ss_cold the control deck's WLEN rises in 122 ps, so the bench's figure there is slightly
 optimistic. The
-   bench also takes the slowest wordline's 10-90% rise (171 ps at tt).
+   bench also takes the slowest wordline's rise as twice its 10-50% time, so that a wordline cut
+   before 90% still gets a figure.
 
 column.sp
    One extracted column from precharge, with wordline 0 (a stored 1) and then wordline 1 (a

@@ -97,7 +97,7 @@ module melwake (
       if (write && !$isunknown(address)) mem[address] = 'x;
       if (!write) begin
         #(T_WLEN_SAE_NS + T_SAE_Q_MAX_NS);
-        if (CLAMP === 1'b0) q_latch = 'x;
+        if (number == cycle && CLAMP === 1'b0) q_latch = 'x;
       end
       return;
     end
@@ -112,7 +112,7 @@ module melwake (
     // the amplifiers decide right only if the split has reached five 3-sigma offsets at SAE
     #(T_WLEN_SAE_NS);
     if (number != cycle || CLAMP !== 1'b0) return;
-    if (SENSE_MARGIN_NS >= 0.0) begin
+    if (rail_good && SENSE_MARGIN_NS >= 0.0) begin
       word = mem[address];
     end else begin
       sense_errors++;

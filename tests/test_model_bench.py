@@ -126,7 +126,11 @@ def test_wordline_figures():
     assert found["WL_RISE_NS"] == pytest.approx(0.8 * 0.23, abs=2e-3)
     with pytest.raises(BenchError):
         model_bench.wordline_parameters("wl_delay_ns = failed\n", table, VDD)
+    # a wordline cut short of 90% is still timed, one that stays below half fails
     table["wl5"] = np.minimum(table["wl5"], 0.8 * VDD)
+    found = model_bench.wordline_parameters("wl_delay_ns = 2.8598450000e-01\n", table, VDD)
+    assert found["WL_RISE_NS"] == pytest.approx(0.8 * 0.23, abs=2e-3)
+    table["wl5"] = np.minimum(table["wl5"], 0.4 * VDD)
     with pytest.raises(WaveError):
         model_bench.wordline_parameters("wl_delay_ns = 2.8598450000e-01\n", table, VDD)
 

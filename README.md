@@ -47,11 +47,14 @@ with an empty HOME. `make blocks CORNER=tt` runs the block benches of `benches/b
 corner, `make crossings` at the crossings of the specification's ranges (`doc/crossings.rst`), and
 `make cpu` prints the CPU table of the last sign-off run (`doc/cpu.rst`). `make flow` places and
 routes the sequencer with the kit's OpenROAD flow into `build/flow` and prints its slack and
-violations (`doc/flow.rst`).
+violations (`doc/flow.rst`). `make plots` runs the wake bench at tt, the sensing bench at ss_cold
+and the amplifier's offset run and draws the datasheet's plots into `doc/`, and `make figures`
+prints the datasheet's table of figures from the last sign-off run. The datasheet is
+`doc/datasheet.rst`.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the
 kit's OSDI models, Magic, Yosys, Icarus Verilog, OpenROAD with ORFS in `$FLOW_HOME`, and Python 3
-with NumPy, pytest and the KLayout module. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last
+with NumPy, pytest, Matplotlib (for the plots) and the KLayout module. The kit is read from `$PDK_ROOT/ihp-sg13g2`. The last
 line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every check that failed stands in `signoff/pending`.
 
