@@ -553,18 +553,22 @@ Real-number model
 
 ``model/melwake.sv`` is a real-number SystemVerilog view of the macro for system simulation, with
 the macro's logic pins. It holds the array, the output latches and a real-valued VVDD, runs the RTL
-sequencer, and delays each cycle by stage delays that its bench measures on the transistor blocks
-at one corner and writes into ``melwake_params.svh``, which the model includes at elaboration. The
-model's access time after an address change is the sum of four stages:
+sequencer, and delays each cycle by stage delays that its bench measures on separate transistor
+block decks at one corner and writes into ``melwake_params.svh``, which the model includes at
+elaboration. SAE is timed from WLEN through the replica path, beside the selected wordline, so the
+model's access time after an address change is
 
-   T_A_WLEN_NS + T_WLEN_WL_NS + T_WL_SAE_NS + T_SAE_Q_NS
+   T_A_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_NS
 
-A read counts a sense error and puts X on Q if VVDD is below 95% of the supply or if SAE comes
-ahead of a split of five 3-sigma offsets. The rail drops to 0 V as soon as every header segment is
-off, so the model does not show the slow decay of VVDD in power-down. A read fired between CLAMP's
-release and READY reaches Q, as it does in the transistors (``doc/sequencer.rst``).
+with the SAE-to-Q delay of the slower direction among the Q bits that change. A read counts a sense
+error and puts X on Q if VVDD is below 95% of the supply, or if the split has not reached five
+3-sigma offsets at SAE (T_WLEN_SAE_NS - T_WLEN_WL_NS < T_WL_SPLIT_NS). The rail drops to 0 V as
+soon as every header segment is off, so the model does not show the slow decay of VVDD in
+power-down, and a cut cycle restarts at once, without the transistors' wait for precharge. A read
+fired between CLAMP's release and READY reaches Q, as it does in the transistors
+(``doc/sequencer.rst``).
 
-.. list-table:: Model against transistors (``signoff sim signoff/melwake.toml model``, 3dd5aef, 2026-12-25)
+.. list-table:: Model against transistors, slowest address change (``signoff sim signoff/melwake.toml model``, 2026-12-25)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -573,16 +577,18 @@ release and READY reaches Q, as it does in the transistors (``doc/sequencer.rst`
      - tt, extracted column
      - ss_cold, model
      - ss_cold, extracted column
-   * - Access, slowest address change (ns)
-     - 2.617
-     - 2.676
-     - 3.954
+   * - Access (ns)
+     - 2.651
+     - 2.675
+     - 4.004
      - 4.040
    * - Wake-up, PD falling to READY (ns)
-     - 30.389
      - 30.372
-     - 30.616
+     - 30.372
+     - 30.586
      - 30.585
 
-The access error is 2.21% at tt (row ``model_agreement``, at most 15%) and 2.14% at ss_cold,
-which is run outside CI. ``doc/model.rst`` lists every parameter and how each is measured.
+The access error is 0.92% at tt (row ``model_agreement``, at most 15%, run in CI; these tt
+figures are from d640c8a) and 0.88% at ss_cold (run outside CI on e8f4151, before the wordline's
+rise was taken from its lower half, doc/model.rst).
+``doc/model.rst`` lists every parameter, the deck it comes from and how it is measured.

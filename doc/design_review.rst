@@ -317,7 +317,8 @@ or check that covers it. The cases of the model's review follow in the next sect
    * - A slip in a block whose run feeds the model: the wordline driver's upper pull-up drawn at
        0.3 um instead of 3.0 um
      - ``[[fault]]`` ``wordline_driver_decimal_slip``, caught by ``wordline_delay`` at ss_cold and
-       sf_hot; it moves the model's T_WLEN_WL_NS from 0.289 to 0.533 ns at tt (doc/model.rst)
+       sf_hot; it moves the model's T_WLEN_WL_NS from 0.286 to 0.529 ns and its sense margin from
+       0.429 to 0.092 ns at tt (doc/model.rst)
    * - The whole step from ATP's fall to the wordline against the plan's 0.3 ns at tt
      - ``pulse_end_wordline``, missed (0.544 ns) and listed in ``signoff/pending``
    * - Wake and sleep, the exact WCLK edge of every EN, CLAMP and READY change, with PD moving in
@@ -375,8 +376,8 @@ wordline bench or the planted faults. Its findings, and what was done with each:
        decoder and replica column, loaded by the columns' and output latches' input capacitance that
        a loads deck measures), a wordline deck, a column deck, an output deck and a wake deck, each
        driven with the measured edge of the stage before. The macro deck stays the transistor
-       figure. ``model_agreement``: 0.88% at tt (2.6518 against 2.6753 ns) and 0.88% at ss_cold
-       outside CI (4.0041 against 4.0398 ns). Where the remaining 24 and 36 ps go was not measured.
+       figure. ``model_agreement``: 0.92% at tt (2.6508 against 2.6753 ns, d640c8a) and 0.88% at
+       ss_cold outside CI (4.0041 against 4.0398 ns, e8f4151). Where the remaining 24 and 36 ps go was not measured.
    * - M2
      - serious
      - SAE comes from the replica path beside the wordline, but the model added wordline-to-SAE

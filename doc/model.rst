@@ -190,6 +190,20 @@ CPU time at tt, from the ngspice logs of that run: loads 3.3 s, control 9.1 s, w
 column 1.5 s, output 19.7 s, wake 5.4 s and macro 128.4 s, 199 s of analysis in all.
 The ss_cold run took 243 s.
 
+Two changes followed that run: the model checks the rail at SAE as well as at WLEN, and the bench
+takes the wordline's rise as twice its 10-50% time, so that a wordline which a weak driver cuts
+before 90% still gets a figure. The same command at tt on d640c8a (2026-12-25) gave a model access
+of 2.6508 ns against 2.6753 ns, 0.916%, with T_WL_SPLIT_NS 0.0970 ns (from 0.1078), the wordline
+rise 138 ps (from 171), T_SAE_Q_RISE_NS 0.5569 ns, T_SAE_Q_FALL_NS 0.4646 ns and a sense margin
+of 0.4286 ns. Every other parameter was unchanged.
+
+On a copy of d640c8a with the planted fault applied and its build run, the same command moved
+T_WLEN_WL_NS from 0.2860 to 0.5287 ns, T_WL_SPLIT_NS to 0.1905 ns, the wordline rise to 518 ps,
+``sense_margin_ns`` to 0.0920 ns and ``pulse_end_wl_ns`` to 0.7870 ns. T_WLEN_SAE_NS stayed at
+0.8113 ns, because the replica wordline keeps its own driver, so the model's access moved only to
+2.6538 ns (transistors 2.6773 ns, 0.88%). The fault is a figure of the model that moves, and the
+wordline rows catch it.
+
 Wordline bench and the planted fault
 ------------------------------------
 
