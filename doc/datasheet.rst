@@ -232,7 +232,7 @@ WCLK edges are counted from the first rising edge that samples PD in its new sta
    * - Q low from CLAMP's release until READY's read
      - 0
      - bit errors
-     - extracted column, wake and retention benches
+     - extracted column, wake and retention benches, with no access in that window
    * - PD pulses of 0.4 to 42.5 ns, at four phases of WCLK
      - 0
      - failures
@@ -243,7 +243,9 @@ WCLK edges are counted from the first rising edge that samples PD in its new sta
      - extracted column, wake bench
 
 Q is invalid from CLAMP's release until the READY cycle's access time has passed. The output latches
-are cleared while CLAMP is high, so Q stays low until READY's read sets it. A write may start as
+are cleared while CLAMP is high, so Q stays low until READY's read sets it, unless the host fires
+a read between CLAMP's release and READY's rise. That read's word then reaches Q before READY
+(sequencer bench, the own row ``sequencer_early_q``, missed and listed in ``signoff/pending``). A write may start as
 soon as READY is high, and a write started inside READY's own read reaches only its own word
 (wake bench, ``ready_overlap_errors``). WE may be left high through a power-down: READY's cycle
 still reads.

@@ -17,6 +17,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
 FIGURES = [
     ("access", "t_access_ns", "Access, address to the last Q at 90%", "ns", "extracted column", 2),
     ("wake", "ready_ns", "Wake-up, PD falling to READY", "ns", "extracted column", 2),
+    ("wake", "ready_access_ns", "First read, READY to the last Q at 90%", "ns", "extracted column",
+     2),
     ("wake", "vvdd_at_ready_v", "VVDD when READY rises", "V", "extracted column", 3),
     ("wake", "inrush_peak_ma", "Peak current from VDDH in the wake-up", "mA", "extracted column", 2),
     ("function", "bit_errors", "Function, bit errors", "", "extracted column", 0),
