@@ -1,20 +1,19 @@
 CPU time of the sign-off run
 ============================
 
-The figures below come from the ngspice logs of a clean ``.ci/run`` of 1e89d87 in a fresh clone,
-with nothing else running on the eight cores of the build machine, from 05:34 to 06:05 UTC on
-2026-12-25. ``make cpu`` prints the table of every run from ``build/signoff/melwake/spec``, and the
-table here sums it by bench. Every macro bench simulates the extracted column.
+The figures below come from the logs of a clean ``.ci/run`` of ddd0220 in a fresh clone, with
+nothing else running on the eight cores of the build machine, from 09:02 to 09:36 UTC on
+2026-12-25. ``make cpu`` prints the table of every ngspice run from ``build/signoff/melwake/spec``,
+and the table here sums it by bench. The model bench's figure is the sum of its seven ngspice logs,
+and the flow's the wall time of its one run. Every macro bench simulates the extracted column.
 
-The run took 1874 s (31 min 14 s), of which ``make test`` took 1866 s: pytest 14 s, the column's
-configuration and the rest about 20 s, and the macro's sign-off 1730 s in its spec check and 102 s
-in its planted fault, which reruns the sleep bench at tt and ff_hot (100 and 61 s). The runs of the
-spec check took 12,229 s of ngspice in all. That is more than the 30 minutes that CI aims at, and
-stands in ``signoff/pending``. The macro benches and cells of 1e89d87 are those of c61b2ac and
-404cb00. The clean run of c61b2ac at 04:54 UTC the same night took 1924 s with 12,465 s of ngspice,
-and that of 404cb00 at 00:43 UTC 2045 s (34 min 5 s) with 13,650 s, all three with the same figures.
-The decks are the same, so the difference lies with the machine, which was restarted between the run
-of 404cb00 and the other two. The clean run of e033d66 took 2013 s and that of 11258e4 37 min 41 s.
+The run took 1997 s (33 min 17 s), of which ``make test`` took 1991 s: pytest 17 s, the column's
+configuration about 25 s, and the macro's sign-off 1811 s in its spec check and 144 s in its three
+planted faults. The runs of the spec check took 12,959 s of ngspice in the deck benches, 286 s in
+the model bench and 56 s in the flow. That is more than the 30 minutes that CI aims at, and stands
+in ``signoff/pending``. Against the run of 1e89d87 below (1874 s), ddd0220 adds the model, flow,
+sequencer and wordline benches and two planted faults, about 560 s of CPU; the deck benches that
+both runs share took 12,740 s here against 12,229 s.
 
 .. list-table::
    :header-rows: 1
@@ -28,69 +27,109 @@ of 404cb00 and the other two. The clean run of e033d66 took 2013 s and that of 1
    * - ``function``
      - 236.8
      - 5 corners
-     - 4582
-     - 1035 (fs_cold)
+     - 4535
+     - 1016 (fs_cold)
    * - ``wake``
      - 160
      - 5 corners
-     - 1802
-     - 394 (tt)
-   * - ``access``
-     - 100
-     - 5 corners
-     - 1601
-     - 338 (fs_cold)
+     - 1810
+     - 395 (fs_cold)
    * - ``sensing``
      - 100
      - 5 corners
-     - 1538
-     - 353 (fs_cold)
+     - 1780
+     - 387 (fs_cold)
+   * - ``access``
+     - 100
+     - 5 corners
+     - 1741
+     - 394 (fs_cold)
    * - ``retention``
      - 662.5
      - ff_hot, inverse 0 and 1
-     - 1510
-     - 768 (ff_hot_inverse_1)
+     - 1488
+     - 748 (ff_hot_inverse_1)
    * - ``restart``
      - 317
      - tt and ss_cold
-     - 601
-     - 332 (tt)
-   * - ``sleep``
-     - 60
-     - tt and ff_hot, inputs low and high
-     - 196
-     - 52 (tt)
+     - 719
+     - 391 (tt)
+   * - ``model``
+     - 52 in the macro deck
+     - tt
+     - 286
+     - 286 (tt), 173 of it the macro deck
+   * - ``wordline``
+     - 8
+     - 5 corners
+     - 219
+     - 53 (fs_cold)
    * - ``sa_offset``
      - 2 a trial, 14 trials
      - ss_cold, 50 samples
-     - 183
-     - 5.7 (ss_cold_sample_13)
+     - 216
+     - 6.9 (ss_cold_sample_46)
    * - ``energy``
      - 80
      - tt
-     - 182
-     - 182 (tt)
+     - 213
+     - 213 (tt)
+   * - ``sleep``
+     - 60
+     - tt and ff_hot, inputs low and high
+     - 204
+     - 54 (tt_inputs_1)
+   * - ``flow``
+     - ORFS, one run
+     - no corner
+     - 56
+     - 56
    * - ``rsnm``
      - dc
      - 5 corners and 50 samples
-     - 19
-     - 0.6 (ff_hot_sample_43)
+     - 21
+     - 0.6 (ff_hot_sample_29)
    * - ``write_margin``
      - dc
      - ss_cold, 50 samples
-     - 16
-     - 0.4 (ss_cold_sample_1)
+     - 13
+     - 0.4 (ss_cold_sample_11)
+   * - ``sequencer``
+     - Icarus
+     - no corner
+     - under 1
+     -
 
-Eight runs are busy until 1465 s into the spec check, fewer until its end at 1728 s, and a single
-run, the sensing bench at fs_cold (started at 1375 s), for the last 183 s. The two restart runs,
-first among the project's rows, started at 1205 s and ended by 1537 s. With every core busy
-throughout, 12,229 s on eight cores would take 1529 s. In the run of 404cb00 eight runs were busy
-until 1630 s, and the same sensing run ended the spec check at 1893 s.
+Eight runs are busy until 1611 s into the spec check, fewer until its end at 1809 s, and a single
+run, the sensing bench at fs_cold (started at 1422 s), for the last 83 s. The sensing runs of every
+corner but ss_cold are asked for only by the project's row ``sensing_split``, and they started
+between 1266 and 1422 s. The model, flow and sequencer benches started at 1209 s. With every core
+busy throughout, the 13,301 s of the spec check on eight cores would take 1663 s, and with the
+faults and the rest of CI about 31 minutes.
+
+The run of 1e89d87
+------------------
+
+The clean ``.ci/run`` of 1e89d87, from 05:34 to 06:05 UTC on 2026-12-25, took 1874 s (31 min
+14 s), of which ``make test`` took 1866 s: pytest 14 s, the column's configuration and the rest
+about 20 s, and the macro's sign-off 1730 s in its spec check and 102 s in its planted fault, which
+reruns the sleep bench at tt and ff_hot (100 and 61 s). The runs of the spec check took 12,229 s of
+ngspice in all. The macro benches and cells of 1e89d87 are those of c61b2ac and 404cb00. The clean
+run of c61b2ac at 04:54 UTC the same night took 1924 s with 12,465 s of ngspice, and that of
+404cb00 at 00:43 UTC 2045 s (34 min 5 s) with 13,650 s, all three with the same figures. The decks
+are the same, so the difference lies with the machine, which was restarted between the run of
+404cb00 and the other two. The clean run of e033d66 took 2013 s and that of 11258e4 37 min 41 s.
+
+In the run of 1e89d87, eight runs were busy until 1465 s into the spec check, fewer until its end at
+1728 s, and a single run, the sensing bench at fs_cold (started at 1375 s), for the last 183 s. The
+two restart runs, first among the project's rows, started at 1205 s and ended by 1537 s. With every
+core busy throughout, 12,229 s on eight cores would take 1529 s. In the run of 404cb00 eight runs
+were busy until 1630 s, and the same sensing run ended the spec check at 1893 s.
 
 What was tried
 --------------
 
-Five rounds of changes were measured against the 30 minutes. Each figure below, other than those of
+Five rounds of changes were measured against the 30 minutes, and a sixth follows them. Each figure below, other than those of
 the CI runs, comes from a ``signoff sim signoff/melwake.toml BENCH --corner NAME`` run, or from an
 ngspice run of a copy of such a run's deck, on 2026-12-24 between 23:02 and 23:58 UTC, on clones of
 15ce45c with the change named, except for the fifth, whose runs are named with it. Where two runs
@@ -146,6 +185,12 @@ macro with the extracted column.
    The gain is 5 to 8% on the benches with a 50 ps limit, about 4% of the spec check's ngspice
    time, which leaves it above 30 minutes, and the smooth source needs its own trial at every
    corner of every bench, and a pulse source kept in the retention bench. It was not applied.
+
+6. After the run of ddd0220: the row ``sensing_split``, the only row that asks for the sensing
+   bench at tt, ff_hot, sf_hot and fs_cold, moved up to follow the restart row, so that those four
+   runs of 313 to 387 s start with the project's first rows rather than after a dozen of them, and
+   the wordline and sleep runs of under a minute end the spec check. No deck changed. In the run of ddd0220 the sensing run at fs_cold started at 1422 s and
+   ended the spec check at 1809 s, 198 s after the last moment that all eight cores were busy.
 
 Why the benches cost what they cost
 -----------------------------------

@@ -255,7 +255,8 @@ Characteristics
 
 The table below was printed by ``make figures`` (``python3 -m melwake.figtable``) from the run
 folders of ``signoff run signoff/melwake.toml -j 8`` inside ``.ci/run`` on a clean clone of
-1e89d87 (2026-12-25, 05:34 to 06:05 UTC). The circuits have not changed since that run. The
+ddd0220 (2026-12-25, 09:02 to 09:36 UTC), and the sleep, sense and energy figures below come from
+the same run. Its figures equal those of the clean run of 1e89d87 earlier that day. The
 specification's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C),
 sf_hot (1.08 V, 125 C) and fs_cold (1.32 V, -40 C). The sleep and energy benches run only at the
 corners that their rows name.
@@ -287,6 +288,14 @@ corners that their rows name.
      - 30.26
      - 30.43
      - 30.31
+   * - First read, READY to the last Q at 90% (``wake.ready_access_ns``)
+     - ns
+     - extracted column
+     - 2.71
+     - 4.06
+     - 2.20
+     - 3.56
+     - 2.14
    * - VVDD when READY rises (``wake.vvdd_at_ready_v``)
      - V
      - extracted column
@@ -500,7 +509,7 @@ Area
 ----
 
 Only the column is drawn. Its area is the sign-off figure ``column.area_um2`` of
-``signoff/column.toml`` (clean CI run of 1e89d87, 2026-12-25); the rest of the macro is estimated
+``signoff/column.toml`` (clean CI run of ddd0220, 2026-12-25); the rest of the macro is estimated
 from its schematics, as below. The periphery's small devices are counted at the drawn column's
 area per device (578.98 um2 over its 130 devices, 4.45 um2), the header's wide devices at their
 own width and length with 0.5 um added on every side, and the sequencer at the standard-cell
@@ -590,7 +599,7 @@ fired between CLAMP's release and READY reaches Q, as it does in the transistors
      - 30.586
      - 30.585
 
-The access error is 0.92% at tt (row ``model_agreement``, at most 15%, run in CI; these tt
-figures are from d640c8a) and 0.88% at ss_cold (run outside CI on e8f4151, before the wordline's
+The access error is 0.92% at tt (row ``model_agreement``, at most 15%; these tt figures are
+from d640c8a, and the clean CI run of ddd0220 gave the same) and 0.88% at ss_cold (run outside CI on e8f4151, before the wordline's
 rise was taken from its lower half, doc/model.rst).
 ``doc/model.rst`` lists every parameter, the deck it comes from and how it is measured.

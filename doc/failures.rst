@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each note gives the symptom as it was seen, its cause and the fix. Figures name the run that gave
-them. Simulated figures come from schematic simulations, and those of the sequencer flow from its
-static timing.
+them. Simulated figures come from schematic simulations unless a note names the extracted column,
+and those of the sequencer flow from its static timing.
 
 Pins and rails
 --------------

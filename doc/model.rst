@@ -112,10 +112,9 @@ wordline.sp
    The row decoder into sixteen extracted columns, with precharge off from 0.3 ns before each
    WLEN pulse. WLEN is a 0.75 ns pulse whose rise is the control deck's at the bench's corner.
    The deck as committed holds the tt figure, which the wordline bench uses at every corner. At
-ss_cold the control deck's WLEN rises in 122 ps, so the bench's figure there is slightly
-optimistic. The
-   bench also takes the slowest wordline's rise as twice its 10-50% time, so that a wordline cut
-   before 90% still gets a figure.
+   ss_cold the control deck's WLEN rises in 122 ps, so the bench's figure there is slightly
+   optimistic. The bench also takes the slowest wordline's rise as twice its 10-50% time, so that
+   a wordline cut before 90% still gets a figure.
 
 column.sp
    One extracted column from precharge, with wordline 0 (a stored 1) and then wordline 1 (a

@@ -97,31 +97,44 @@ latches are cleared while CLAMP is high, so Q stays low until READY's read sets 
 ## Results
 
 These figures come from `signoff run signoff/melwake.toml -j 8` inside `.ci/run` on a clean clone of
-1e89d87, 2026-12-25, 05:34 to 06:05 UTC (`build/signoff/melwake/spec/table.md`), which ended
-`SIGNOFF OPEN`. Clean runs of c61b2ac, 404cb00 and e033d66 earlier that night gave the same figures.
+ddd0220, 2026-12-25, 09:02 to 09:36 UTC (`build/signoff/melwake/spec/table.md`), which ended
+`SIGNOFF OPEN` with 48 of 51 spec items met and the three planted faults of the macro and the one of
+the column caught. Its transistor figures equal those of the clean run of 1e89d87 earlier that day.
 Every macro bench simulates the column extracted by Magic, with the other blocks as schematics,
 although signoff labels the figures "on the schematic" (see `signoff/pending`); these are marked
 "extracted column" below. The bitcell's rows and the amplifier's offset come from the schematic
-cells and are marked "schematic". The goal `sense_ratio` came out at 31.05, the bitcell's read
-margin less 3 sigma with mismatch at ff_hot at 132.7 mV against the 120 mV read limit (mean 173.8
-mV, sigma 13.7 mV), and its write margin less 3 sigma at ss_cold at 199.9 mV (mean 290.0 mV, sigma
-30.0 mV), all schematic.
+cells and are marked "schematic". The model's figures come from the real-number model in Icarus,
+the sequencer's from logic simulation of its RTL and synthesised netlist, and the flow's from
+OpenROAD's static timing of the routed sequencer. The goal `sense_ratio` came out at 31.05, the
+bitcell's read margin less 3 sigma with mismatch at ff_hot at 132.7 mV against the 120 mV read limit
+(mean 173.8 mV, sigma 13.7 mV), and its write margin less 3 sigma at ss_cold at 199.9 mV (mean
+290.0 mV, sigma 30.0 mV), all schematic. The datasheet (`doc/datasheet.rst`) has every figure by
+corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.68 | 4.04, stretch missed | 2.12 | 3.41 | 2.12 |
 | Wake, PD to READY (ns) | at most 40 | extracted column | 30.37 | 30.59 | 30.26 | 30.43 | 30.31 |
+| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.71 | 4.06 | 2.20 | 3.56 | 2.14 |
 | Function, first read after wake, review cases (bit errors) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
 | Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 813 | 757 | 756 | 587 | 977 |
 | Retention, checkerboard and inverse (bit errors) | 0 | extracted column | | | 0 | | |
 | Sleep current (uA), every input low / high | at most 0.5 at tt, stretch 5 at ff_hot | extracted column | 0.0227 / 0.0226 | | 3.62 / 3.61 | | |
 | Energy per read (pJ) | at most 4 | extracted column | 4.355, unmet | | | | |
 | Read margin of the bitcell (mV) | at least 120 | schematic | 227.7 | 236.6 | 183.9 | 214.3 | 235.4 |
+| WLEN to the wordline (ns) | at most 0.55, 0.3 at tt (own) | extracted column | 0.286 | 0.433 | 0.215 | 0.346 | 0.236 |
+| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.92 (2.651 against 2.675 ns) | | | | |
+| Model's sense margin at SAE (ns) | at least 0 (own) | model | 0.429 | | | | |
+| ATP's fall to the wordline (ns) | at most 0.3 at tt (own) | extracted column | 0.544, unmet | | | | |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | logic simulation | 0, 0 | | | | |
+| Reads before READY that reach Q (words) | 0 (own) | logic simulation | 2, unmet | | | | |
+| Sequencer flow: period, derate, setup and hold slack, violations | 4 ns, 5%, 0, 0, 0 | static timing | 4 ns, 5%, 0.606 ns, 0.053 ns, 0 | | | | |
 
 The amplifier's offset at ss_cold over 50 fixed-seed samples is 0.46 mV mean and 7.97 mV sigma
 (schematic). The access time at ss_cold misses the 4 ns stretch goal, which gates nothing, by
-40 ps (doc/failures.rst). The unmet energy row, the CI time and every part not built yet stand in
-`signoff/pending`.
+40 ps (doc/failures.rst). The flow's slacks are the worst of its slow and fast corners, and the
+sequencer takes 689.5 um2 of standard cells. The unmet rows and the CI time stand in
+`signoff/pending`, each with its reason.
 
 ## Layout of the repository
 
