@@ -9,7 +9,7 @@ CROSSINGS := ss_hot ff_hot_low ff_cold sf_cold fs_hot tt_wcs tt_bcs
 MACRO_BENCHES := function wake access sensing retention sleep energy
 GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timing rowdec header dout))
 
-.PHONY: build update sim test pytest signoff cpu figures plots flow blocks crossings clean
+.PHONY: build update sim test pytest signoff cpu figures plots flow model blocks crossings clean
 
 build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/benches/model/.done \
   build/layout/column.mag
@@ -87,6 +87,10 @@ plots: build
 flow:
 	flow/run.sh build/flow
 	$(PYTHON) -m melwake.flow build/flow
+
+# the model bench at one corner (CI runs it at tt)
+model: build
+	$(SIGNOFF) sim signoff/melwake.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
 # block benches at one corner, and at every crossing of the specification's ranges
 blocks: build

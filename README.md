@@ -49,7 +49,8 @@ corner, `make crossings` at the crossings of the specification's ranges (`doc/cr
 routes the sequencer with the kit's OpenROAD flow into `build/flow` and prints its slack and
 violations (`doc/flow.rst`). `make plots` runs the wake bench at tt, the sensing bench at ss_cold
 and the amplifier's offset run and draws the datasheet's plots into `doc/`, and `make figures`
-prints the datasheet's table of figures from the last sign-off run. The datasheet is
+prints the datasheet's table of figures from the last sign-off run. `make model CORNER=ss_cold`
+runs the model bench at one corner (`doc/model.rst`). The datasheet is
 `doc/datasheet.rst`.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the
