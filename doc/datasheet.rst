@@ -591,7 +591,7 @@ fired between CLAMP's release and READY reaches Q, as it does in the transistors
    * - Access (ns)
      - 2.651
      - 2.675
-     - 4.004
+     - 4.002
      - 4.040
    * - Wake-up, PD falling to READY (ns)
      - 30.372

@@ -376,8 +376,8 @@ wordline bench or the planted faults. Its findings, and what was done with each:
        decoder and replica column, loaded by the columns' and output latches' input capacitance that
        a loads deck measures), a wordline deck, a column deck, an output deck and a wake deck, each
        driven with the measured edge of the stage before. The macro deck stays the transistor
-       figure. ``model_agreement``: 0.92% at tt (2.6508 against 2.6753 ns, d640c8a) and 0.88% at
-       ss_cold outside CI (4.0041 against 4.0398 ns, e8f4151). Where the remaining 24 and 36 ps go was not measured.
+       figure. ``model_agreement``: 0.92% at tt (2.6508 against 2.6753 ns, d640c8a) and 0.93% at
+       ss_cold outside CI (4.0021 against 4.0398 ns, 276d8fc). Where the remaining 24 and 36 ps go was not measured.
    * - M2
      - serious
      - SAE comes from the replica path beside the wordline, but the model added wordline-to-SAE

@@ -194,7 +194,11 @@ takes the wordline's rise as twice its 10-50% time, so that a wordline which a w
 before 90% still gets a figure. The same command at tt on d640c8a (2026-12-25) gave a model access
 of 2.6508 ns against 2.6753 ns, 0.916%, with T_WL_SPLIT_NS 0.0970 ns (from 0.1078), the wordline
 rise 138 ps (from 171), T_SAE_Q_RISE_NS 0.5569 ns, T_SAE_Q_FALL_NS 0.4646 ns and a sense margin
-of 0.4286 ns. Every other parameter was unchanged.
+of 0.4286 ns. Every other parameter was unchanged. ``make model CORNER=ss_cold`` on 276d8fc
+(2026-12-25) gave a model access of 4.0021 ns against 4.0398 ns, 0.93%, with T_WL_SPLIT_NS
+0.1938 ns, T_SAE_Q_RISE_NS 0.8922 ns, T_SAE_Q_FALL_NS 0.7534 ns and a sense margin of 0.6498 ns, the
+other parameters as on e8f4151. The command ends with an error there, because it holds
+``pulse_end_wordline``, a row of tt alone, to ss_cold as well (0.8671 ns against 0.3 ns).
 
 On a copy of d640c8a with the planted fault applied and its build run, the same command moved
 T_WLEN_WL_NS from 0.2860 to 0.5287 ns, T_WL_SPLIT_NS to 0.1905 ns, the wordline rise to 518 ps,
