@@ -600,6 +600,6 @@ fired between CLAMP's release and READY reaches Q, as it does in the transistors
      - 30.585
 
 The access error is 0.92% at tt (row ``model_agreement``, at most 15%; these tt figures are
-from d640c8a, and the clean CI run of ddd0220 gave the same) and 0.88% at ss_cold (run outside CI on e8f4151, before the wordline's
-rise was taken from its lower half, doc/model.rst).
+from d640c8a, and the clean CI run of ddd0220 gave the same) and 0.93% at ss_cold, which runs
+outside CI (``make model CORNER=ss_cold`` on 276d8fc).
 ``doc/model.rst`` lists every parameter, the deck it comes from and how it is measured.
