@@ -188,9 +188,16 @@ macro with the extracted column.
 
 6. After the run of ddd0220: the row ``sensing_split``, the only row that asks for the sensing
    bench at tt, ff_hot, sf_hot and fs_cold, moved up to follow the restart row, so that those four
-   runs of 313 to 387 s start with the project's first rows rather than after a dozen of them, and
-   the wordline and sleep runs of under a minute end the spec check. No deck changed. In the run of ddd0220 the sensing run at fs_cold started at 1422 s and
-   ended the spec check at 1809 s, 198 s after the last moment that all eight cores were busy.
+   runs of 313 to 387 s would start with the project's first rows rather than after a dozen of
+   them. No deck changed. In the run of ddd0220 the sensing run at fs_cold started at 1422 s and
+   ended the spec check at 1809 s, 198 s after the last moment that all eight cores were busy. The
+   clean ``.ci/run`` of 0957253, which carries the change, from 09:47 to 10:21 UTC on 2026-12-25,
+   took 1988 s (33 min 8 s): its spec check took 1802 s and its faults 143 s, with 13,019 s of
+   ngspice in the deck benches and the same figures. The four sensing runs still started from
+   1243 s, once the runs of the locked rows had all started, and the one at fs_cold, started at
+   1437 s, ended the spec check at 1801 s. The order of the project's own rows therefore gains
+   nothing while the locked rows' runs fill the first 1200 s. The change was kept, since it costs
+   nothing.
 
 Why the benches cost what they cost
 -----------------------------------

@@ -256,7 +256,7 @@ Characteristics
 The table below was printed by ``make figures`` (``python3 -m melwake.figtable``) from the run
 folders of ``signoff run signoff/melwake.toml -j 8`` inside ``.ci/run`` on a clean clone of
 ddd0220 (2026-12-25, 09:02 to 09:36 UTC), and the sleep, sense and energy figures below come from
-the same run. Its figures equal those of the clean run of 1e89d87 earlier that day. The
+the same run. Its figures equal those of the clean runs of 1e89d87 before it and 0957253 after it. The
 specification's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C),
 sf_hot (1.08 V, 125 C) and fs_cold (1.32 V, -40 C). The sleep and energy benches run only at the
 corners that their rows name.

@@ -100,7 +100,8 @@ latches are cleared while CLAMP is high, so Q stays low until READY's read sets 
 These figures come from `signoff run signoff/melwake.toml -j 8` inside `.ci/run` on a clean clone of
 ddd0220, 2026-12-25, 09:02 to 09:36 UTC (`build/signoff/melwake/spec/table.md`), which ended
 `SIGNOFF OPEN` with 48 of 51 spec items met and the three planted faults of the macro and the one of
-the column caught. Its transistor figures equal those of the clean run of 1e89d87 earlier that day.
+the column caught. Its transistor figures equal those of the clean run of 1e89d87 earlier that day,
+and the clean run of 0957253 after it gave every figure the same.
 Every macro bench simulates the column extracted by Magic, with the other blocks as schematics,
 although signoff labels the figures "on the schematic" (see `signoff/pending`); these are marked
 "extracted column" below. The bitcell's rows and the amplifier's offset come from the schematic
