@@ -347,6 +347,8 @@ or check that covers it. The cases of the model's review follow in the next sect
        other pin
    * - Q valid one access time after READY, as the datasheet states
      - ``wake_ready_access`` (at most 6 ns, every corner)
+   * - The model bench's macro deck wakes from a collapsed rail, as the other macro benches do
+     - ``model_release_rail`` (VVDD at PD's fall, at most 50 mV, tt)
 
 Review of the model
 -------------------

@@ -157,9 +157,11 @@ The bench prints every parameter, the edges and loads above, ``model_access_ns``
 ``transistor_access_ns``, ``access_error_pct = 100 * |model - transistors| / transistors``,
 ``model_wake_ns``, ``transistor_wake_ns``, ``sense_margin_ns = T_WLEN_SAE_NS - T_WLEN_WL_NS -
 T_WL_SPLIT_NS`` and ``pulse_end_wl_ns``, ATP's fall to WLEN in the control deck plus
-T_WLEN_WL_NS. The transistor access time is the macro deck's own end-to-end figure, and no stage
-delay is taken from that deck. Three rows judge the bench at tt: ``model_agreement`` (at most
-15%), ``model_sense_margin`` (at least 0 ns) and ``pulse_end_wordline`` (at most 0.3 ns).
+T_WLEN_WL_NS, and ``transistor_vvdd_release_mv``, VVDD in the macro deck when PD falls, so that a
+wake that did not start from a collapsed rail shows. The transistor access time is the macro
+deck's own end-to-end figure, and no stage delay is taken from that deck. Four rows judge the bench
+at tt: ``model_agreement`` (at most 15%), ``model_sense_margin`` (at least 0 ns),
+``pulse_end_wordline`` (at most 0.3 ns) and ``model_release_rail`` (at most 50 mV).
 
 Model against transistors
 -------------------------

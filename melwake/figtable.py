@@ -43,8 +43,11 @@ def figures_of(folder):
     for name in ("run.log", "post.log"):
         path = folder / name
         if path.is_file():
-            found.update((key, float(value)) for key, value in
-                         FIGURE.findall(path.read_text(errors="replace")))
+            for key, value in FIGURE.findall(path.read_text(errors="replace")):
+                try:
+                    found[key] = float(value)
+                except ValueError:
+                    raise TableError(f"{path}: unreadable {key} = {value}") from None
     return found
 
 

@@ -12,7 +12,8 @@ from pathlib import Path
 
 from melwake.access import access_times, settle_time
 from melwake.readback import word_errors
-from melwake.waves import WaveError, crossings, first_crossing, read_table, run_dir, supply
+from melwake.waves import (WaveError, crossings, first_crossing, read_table, run_dir, supply,
+                           value_at)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -341,6 +342,8 @@ def macro_figures(table, vdd, before, after_word):
         return min(edges)
 
     return {"transistor_wake_ns": (ready - pd) * 1e9, "transistor_access_ns": times[0] * 1e9,
+            # the rail the wake starts from, which must have collapsed
+            "transistor_vvdd_release_mv": abs(value_at(table, "xdut.vvdd", pd)) * 1e3,
             "pd_ns": pd * 1e9, "first_ns": address_edge(first - 0.05e-9, change) * 1e9,
             "address_ns": address_edge(change - 0.05e-9, end) * 1e9,
             "wclk_ns": after(table, "wclk", half, 0.0, direction=1) * 1e9}
@@ -477,6 +480,7 @@ def report(values, loads, model, transistors):
         "transistor_access_ns": transistors["transistor_access_ns"],
         "model_wake_ns": model["model_wake_ns"],
         "transistor_wake_ns": transistors["transistor_wake_ns"],
+        "transistor_vvdd_release_mv": transistors["transistor_vvdd_release_mv"],
         # ATP's fall to WLEN in the control deck, then WLEN to the wordline in the wordline deck
         "pulse_end_wl_ns": values["ATP_WLEN_NS"] + values["T_WLEN_WL_NS"],
         "sense_margin_ns": values["T_WLEN_SAE_NS"] - values["T_WLEN_WL_NS"]

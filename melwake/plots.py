@@ -138,7 +138,10 @@ def offsets(folder):
         found = dict(FIGURE.findall(log.read_text(errors="replace")))
         if "offset_mv" not in found:
             raise WaveError(f"{log}: no offset_mv")
-        values.append(float(found["offset_mv"]))
+        try:
+            values.append(float(found["offset_mv"]))
+        except ValueError:
+            raise WaveError(f"{log}: unreadable offset_mv {found['offset_mv']!r}") from None
     if not values:
         raise WaveError(f"{folder}: no sample runs of sa_offset")
     return np.array(values)

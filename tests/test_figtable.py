@@ -39,3 +39,17 @@ def test_a_bench_that_did_not_run_fails(tmp_path):
     (tmp_path / "sleep").rmdir()
     with pytest.raises(figtable.TableError, match="did not run"):
         figtable.collect(tmp_path)
+
+
+def test_a_garbled_figure_fails(tmp_path):
+    fill(tmp_path)
+    (tmp_path / "access" / "tt" / "post.log").write_text("t_access_ns = 2.6x8\n")
+    with pytest.raises(figtable.TableError, match="no t_access_ns"):
+        figtable.collect(tmp_path)
+
+
+def test_an_unreadable_number_fails(tmp_path):
+    fill(tmp_path)
+    (tmp_path / "access" / "tt" / "post.log").write_text("t_access_ns = 2.6.8\n")
+    with pytest.raises(figtable.TableError, match="unreadable t_access_ns"):
+        figtable.collect(tmp_path)

@@ -154,13 +154,14 @@ def test_a_read_that_outlasts_its_window_fails():
         model_bench.edges_file(late)
 
 
-def column_case(split_mv=400.0):
+def column_case(split_mv=400.0, first_ns=0.5, second_ns=0.4):
     """Word 0 (a stored 1) read at 1.3 ns, word 1 (a stored 0) at 3.3 ns."""
     times = np.linspace(0, 5 * NS, 5001)
     table = {"time": times, "wl0": ramp(times, 1.3 * NS, 2.1 * NS, 0, VDD),
              "wl1": ramp(times, 3.3 * NS, 4.1 * NS, 0, VDD)}
-    first = np.clip((times - 1.35 * NS) / (0.5 * NS), 0, 1) * split_mv * 1e-3 * (times < 3 * NS)
-    second = np.clip((times - 3.35 * NS) / (0.4 * NS), 0, 1) * split_mv * 1e-3
+    first = (np.clip((times - 1.35 * NS) / (first_ns * NS), 0, 1) * split_mv * 1e-3
+             * (times < 3 * NS))
+    second = np.clip((times - 3.35 * NS) / (second_ns * NS), 0, 1) * split_mv * 1e-3
     table["xcol0.bl"] = VDD - second
     table["xcol0.blb"] = VDD - first
     return table
@@ -170,6 +171,22 @@ def test_column_split_is_the_slower_direction():
     found = model_bench.column_parameters(column_case(), VDD)
     # the stored 1 splits in 0.5 ns to 400 mV, the stored 0 in 0.4 ns
     assert found["T_WL_SPLIT_NS"] == pytest.approx(0.5 * 119.4 / 400, abs=2e-3)
+
+
+def test_column_split_is_the_slower_direction_in_the_other_order():
+    found = model_bench.column_parameters(column_case(first_ns=0.4, second_ns=0.5), VDD)
+    assert found["T_WL_SPLIT_NS"] == pytest.approx(0.5 * 119.4 / 400, abs=2e-3)
+
+
+def test_wordline_rise_is_the_slowest_in_either_order():
+    times = np.linspace(0, 8 * NS, 8001)
+    table = {"time": times}
+    count = len(model_bench.WORDLINE_NETS)
+    for index, name in enumerate(model_bench.WORDLINE_NETS):
+        table[name] = ramp(times, (1.3 + 2 * index) * NS, (2.0 + 2 * index) * NS, 0, VDD,
+                           edge=(0.2 + 0.01 * (count - 1 - index)) * NS)
+    found = model_bench.wordline_parameters("wl_delay_ns = 0.25\n", table, VDD)
+    assert found["WL_RISE_NS"] == pytest.approx(0.8 * (0.2 + 0.01 * (count - 1)), abs=2e-3)
 
 
 def test_a_split_that_never_reaches_the_target_fails():
@@ -236,6 +253,7 @@ def macro_case(sae=True, ready_word=0xFFFF):
     """READY's read of word 15, word 0 from 39 ns and word 15 from 46 ns."""
     times = np.linspace(0, 52 * NS, 52001)
     table = {"time": times, "pd": ramp(times, 3.0 * NS, None, VDD, 0),
+             "xdut.vvdd": ramp(times, 14.0 * NS, None, 0.002, VDD),
              "wclk": ramp(times, 1.0 * NS, 3.0 * NS, 0, VDD),
              "ready": ramp(times, 33.35 * NS, None, 0, VDD),
              "xdut.sae": ramp(times, 35.0 * NS, 35.5 * NS, 0, VDD) if sae
@@ -254,6 +272,7 @@ def test_macro_figures():
     assert found["transistor_wake_ns"] == pytest.approx(30.35, abs=2e-3)
     assert found["transistor_access_ns"] == pytest.approx(48.65 + 0.09 - 46.0, abs=2e-3)
     assert found["pd_ns"] == pytest.approx(3.05, abs=2e-3)
+    assert found["transistor_vvdd_release_mv"] == pytest.approx(2.0, abs=0.01)
     assert found["first_ns"] == pytest.approx(39.0, abs=2e-3)
     assert found["address_ns"] == pytest.approx(46.0, abs=2e-3)
     assert found["wclk_ns"] == pytest.approx(1.05, abs=2e-3)

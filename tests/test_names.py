@@ -6,7 +6,10 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 NETLISTS = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice"))) + [
-    os.path.join(ROOT, "build", "sequencer.spice")]
+    os.path.join(ROOT, "build", "sequencer.spice")] + sorted(
+    glob.glob(os.path.join(ROOT, "benches", "*.sp"))
+    + glob.glob(os.path.join(ROOT, "benches", "model", "*.sp"))
+    + glob.glob(os.path.join(ROOT, "benches", "blocks", "*.sp")))
 
 
 def joined_lines(text):

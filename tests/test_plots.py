@@ -35,3 +35,11 @@ def test_the_runs_name_their_commit(tmp_path):
         plots.commit(tmp_path)
     (tmp_path / "commit").write_text("1e63d5f\n")
     assert plots.commit(tmp_path) == "1e63d5f"
+
+
+def test_a_garbled_offset_fails(tmp_path):
+    folder = tmp_path / "spec" / "sa_offset" / "ss_cold_sample_0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("offset_mv = -1.2.5\n")
+    with pytest.raises(WaveError, match="unreadable offset_mv"):
+        plots.offsets(tmp_path)

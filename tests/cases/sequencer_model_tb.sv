@@ -4,15 +4,10 @@ module sequencer_model_tb;
 
   `include "melwake_params.svh"
 
-  localparam real T_SAE_Q_NS = T_SAE_Q_RISE_NS > T_SAE_Q_FALL_NS ? T_SAE_Q_RISE_NS : T_SAE_Q_FALL_NS;
-  localparam real T_CLK_EN_CLAMP_NS = T_CLK_EN_NS > T_CLK_CLAMP_NS ? T_CLK_EN_NS : T_CLK_CLAMP_NS;
-  // the latest of the sequencer's outputs after its edge
-  localparam real T_CLK_SEQ_NS = T_CLK_EN_CLAMP_NS > T_CLK_READY_NS ? T_CLK_EN_CLAMP_NS : T_CLK_READY_NS;
+  `include "sequencer_derived.svh"
 
-  localparam real PERIOD_NS = 4.0;
   localparam real FIRST_RISE_NS = 1.0;
   localparam real ACCESS_NS = T_A_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_NS;
-  localparam real READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_NS;
   localparam real SETTLED_NS = T_CLK_SEQ_NS + 0.5;
   localparam real EXACT_NS = 0.002;
   localparam real LOW_PHASE_NS = 3.0;

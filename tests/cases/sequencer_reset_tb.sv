@@ -4,13 +4,8 @@ module sequencer_reset_tb;
 
   `include "melwake_params.svh"
 
-  localparam real T_SAE_Q_NS = T_SAE_Q_RISE_NS > T_SAE_Q_FALL_NS ? T_SAE_Q_RISE_NS : T_SAE_Q_FALL_NS;
-  localparam real T_CLK_EN_CLAMP_NS = T_CLK_EN_NS > T_CLK_CLAMP_NS ? T_CLK_EN_NS : T_CLK_CLAMP_NS;
-  // the latest of the sequencer's outputs after its edge
-  localparam real T_CLK_SEQ_NS = T_CLK_EN_CLAMP_NS > T_CLK_READY_NS ? T_CLK_EN_CLAMP_NS : T_CLK_READY_NS;
+  `include "sequencer_derived.svh"
 
-  localparam real PERIOD_NS = 4.0;
-  localparam real READY_ACCESS_NS = T_READY_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_NS;
 
   logic [3:0]  A = 4'd3;
   logic        WE = 1'b0;
