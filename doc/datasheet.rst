@@ -100,6 +100,9 @@ Pins
      -
      -
 
+VDDH must never be above VDDL, because the header's gates are driven from VDDL. Every figure was
+taken with VDDA, VDDH and VDDL at the same level.
+
 All benches drive every input through 1 kohm with 100 ps edges and load every Q with 10 fF.
 
 Read

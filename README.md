@@ -73,6 +73,9 @@ that every check that failed stands in `signoff/pending`.
 | READY | out | VDDL | The macro can be accessed |
 | VDDA, VDDH, VDDL, VSS | supply | | Array, header source, always-on logic and ground |
 
+VDDH must never be above VDDL, because the header's gates are driven from VDDL. Every figure was
+taken with VDDA, VDDH and VDDL at the same level.
+
 A, D and WE meet only gates in the periphery, so a level left on them by the always-on host in
 power-down does not feed the collapsed rail.
 
