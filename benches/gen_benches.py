@@ -309,6 +309,88 @@ def energy():
     return bench
 
 
+# Cycles cut short. A late write: WE rises 2.3 to 2.9 ns after its address, inside that
+# address's read window, and the next address and new D arrive exactly at the hold, so the
+# write must take its own address and data. The read at the hold is timed. A restart: a second
+# address change 0.9 to 3.5 ns after the first, timed from the second. Every word holds 0000 or
+# FFFF, and each case moves Q to the other value from a first address whose word equals Q, so
+# every bit must move after the last change whatever the cut read did. Timed reads get 7.5 ns
+# before the next change, so that a read slower than 6 ns is still measured.
+CUT_WE_DELAYS_NS = [2.3, 2.5, 2.7, 2.9]
+CUT_RESTART_NS = [round(0.9 + 0.2 * step, 1) for step in range(14)]
+CUT_SLOT_NS = 7.5
+CUT_SAMPLE_NS = 7.3
+# the late-written words, each read back by a restart, and the words that follow them at the hold
+CUT_WRITES = [(14, 6), (3, 12), (9, 5), (10, 1)]
+CUT_ONES = {2, 3, 5, 6, 7, 8, 10, 13}
+
+
+CUT_ORDER = [5, 10, 3, 12, 9, 6, 15, 0, 11, 4, 13, 2, 7, 8, 1, 14]
+
+
+def take(wanted, turn):
+    """The next word of CUT_ORDER from turn on that is wanted, and the turn after it."""
+    for step in range(WORDS):
+        word = CUT_ORDER[(turn + step) % WORDS]
+        if wanted(word):
+            return word, (turn + step + 1) % WORDS
+    raise ValueError("no word fits")
+
+
+def cut_cycle():
+    bench = Bench("cut_cycle", "melwake cut cycles: late writes with the next address at the hold, "
+                  "and restarts", 0)
+    contents = {word: 0xFFFF if word in CUT_ONES else 0x0000 for word in range(WORDS)}
+    load(bench, lambda word, bit: (contents[word] >> bit) & 1)
+    wake(bench)
+    q = contents[0]
+    windows = []
+    time = 40.0
+    targeted = set()
+
+    for we_delay, (word, following) in zip(CUT_WE_DELAYS_NS, CUT_WRITES):
+        if contents[word] != q or contents[following] == q:
+            raise ValueError(f"late write to {word}: its word must equal Q, the next one differ")
+        written = q ^ 0xFFFF
+        bench.write(time, word, written, we_delay=we_delay)
+        contents[word] = written
+        targeted |= {word, following}
+        hold = time + we_delay + WE_HOLD_NS
+        bench.set_data(hold, q)
+        bench.read(hold, following, contents[following], "write_errors", CUT_SAMPLE_NS)
+        windows.append((hold - 0.05, hold + CUT_SAMPLE_NS, q, contents[following]))
+        q = contents[following]
+        time = hold + CUT_SLOT_NS
+
+    # each late-written word is read back first, then words taken in turn from CUT_ORDER
+    address = CUT_WRITES[-1][1]
+    readback = [word for word, _ in CUT_WRITES]
+    turn = 0
+    for delay in CUT_RESTART_NS:
+        pending = [word for word in readback if contents[word] != q]
+        if pending:
+            last = pending[0]
+            readback.remove(last)
+        else:
+            last, turn = take(lambda word: contents[word] != q and word != address, turn)
+        first, turn = take(lambda word: contents[word] == q and word != address, turn)
+        bench.set_address(time, first)
+        second = time + delay
+        label = "write_errors" if last in targeted else "read_errors"
+        bench.read(second, last, contents[last], label, CUT_SAMPLE_NS)
+        windows.append((second - 0.05, second + CUT_SAMPLE_NS, q, contents[last]))
+        q = contents[last]
+        address = last
+        time = second + CUT_SLOT_NS
+    if readback:
+        raise ValueError(f"words {readback} were written but never read back")
+
+    bench.windows = windows
+    bench.saves += [f"A{bit}" for bit in range(4)]
+    bench.stop_ns = round(time - CUT_SLOT_NS + CUT_SAMPLE_NS + 0.2, 1)
+    return bench
+
+
 def write(bench, folder=HERE):
     (folder / f"{bench.name}.sp").write_text(bench.deck())
     if bench.checks:
@@ -329,7 +411,8 @@ def main(argv):
         print("usage: benches/gen_benches.py [FOLDER]", file=sys.stderr)
         return 2
     folder = Path(argv[1]) if len(argv) == 2 else HERE
-    for bench in [function(), wake_bench(), access(), sensing(), retention(), sleep(), energy()]:
+    for bench in [function(), wake_bench(), access(), sensing(), retention(), sleep(), energy(),
+                  cut_cycle()]:
         write(bench, folder)
     return 0
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from melwake import access, clamped, readback, sensing
 
-MEASURES = {"access": access.main, "sensing": sensing.main}
+MEASURES = {"access": access.main, "sensing": sensing.main, "cut_cycle": access.main}
 # benches that wake from power-down and must keep Q low until READY
 WAKES = ("wake", "retention")
 
