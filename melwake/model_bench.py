@@ -28,6 +28,8 @@ SLOWEST = {"tt": (0, 15), "ss_cold": (0, 1)}
 # times of the decks in benches/model, in ns
 ADDRESS_NS = 6.0
 WRITE_NS = 11.0
+CUT_ADDRESS_NS = 6.0
+CUT_WRITE_NS = 15.0
 FIRST_ADDRESS_NS = 39.0
 MACRO_ADDRESS_NS = 46.0
 
@@ -46,12 +48,16 @@ OUTPUT_SECOND_READ_NS = 5.5
 PRE_N_LEAD_NS = 0.3
 PRECHARGE_RETURN_NS = 3.0
 
+# the cut deck's edges come this long after the WLEN rise of the change whose window they cut
+CUT_AFTER_WLEN_NS = 0.1
+
 # five times the amplifier's 3-sigma offset at ss_cold, as in the sensing bench
 SPLIT_TARGET_MV = 119.4
 
 PARAMETERS = ["VDD_V", "T_A_WLEN_NS", "T_WE_WLEN_NS", "T_READY_WLEN_NS", "T_WLEN_SAE_NS",
               "T_WLEN_WL_NS", "T_WL_SPLIT_NS", "T_SAE_Q_RISE_NS", "T_SAE_Q_FALL_NS", "T_RAMP_NS",
-              "T_CLK_EN_NS", "T_CLK_CLAMP_NS", "T_CLK_READY_NS"]
+              "T_CLK_EN_NS", "T_CLK_CLAMP_NS", "T_CLK_READY_NS", "T_CUT_A_WLEN_NS",
+              "T_CUT_WE_WLEN_NS", "T_WRITE_WINDOW_NS"]
 
 # input capacitance per column or per latch, from the loads deck, in fF
 LOADS = ["c_pre_n", "c_wlen", "c_wl0", "c_sae", "c_wen", "c_strobe", "c_ready"]
@@ -184,6 +190,13 @@ def edge_time(table, name, vdd, start, before=None, rising=True):
     return after(table, name, high, first, before, direction) - first
 
 
+def address_edge(table, half, start, stop):
+    edges = [time for bit in range(4) for time in crossings(table, f"a{bit}", half, start, stop)]
+    if not edges:
+        raise WaveError(f"no address edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return min(edges)
+
+
 def control_parameters(table, vdd):
     """The control deck: pins to WLEN, WLEN to SAE through the replica, and the edges it drives."""
     half = vdd / 2
@@ -193,10 +206,7 @@ def control_parameters(table, vdd):
     found["T_READY_WLEN_NS"] = after(table, "wlen", half, ready, ADDRESS_NS * 1e-9) - ready
 
     start, stop = (ADDRESS_NS - 0.05) * 1e-9, WRITE_NS * 1e-9
-    edges = [time for bit in range(4) for time in crossings(table, f"a{bit}", half, start, stop)]
-    if not edges:
-        raise WaveError(f"no address edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    address = min(edges)
+    address = address_edge(table, half, start, stop)
     wlen = after(table, "wlen", half, address, stop)
     sae = after(table, "sae", half, wlen, stop)
     strobe = after(table, "strobe", half, sae, stop)
@@ -215,8 +225,46 @@ def control_parameters(table, vdd):
     found["STROBE_WIDTH_NS"] = after(table, "strobe", half, strobe, stop, direction=-1) - strobe
 
     write = after(table, "we", half, stop)
-    found["T_WE_WLEN_NS"] = after(table, "wlen", half, write) - write
+    window = after(table, "wlen", half, write)
+    close = after(table, "wlen", half, window, direction=-1)
+    after(table, "wen", half, window, close)
+    found["T_WE_WLEN_NS"] = window - write
+    found["T_WRITE_WINDOW_NS"] = close - window
     return {name: value * 1e9 for name, value in found.items()}
+
+
+def cut_delay(table, half, start, stop, write):
+    """From the edge that cuts the window opened by the address change after start, to the next
+    WLEN rise, which must be a read's (SAE) or a write's (WEN)."""
+    change = address_edge(table, half, start, stop)
+    window = after(table, "wlen", half, change, stop)
+    if write:
+        cut = after(table, "we", half, window, stop)
+    else:
+        cut = address_edge(table, half, window, stop)
+    if crossings(table, "wlen", half, window, cut, direction=-1):
+        raise WaveError(f"WLEN fell before the cut at {cut * 1e9:.3f} ns")
+    if crossings(table, "sae", half, window, cut):
+        raise WaveError(f"SAE fired before the cut at {cut * 1e9:.3f} ns")
+    close = after(table, "wlen", half, cut, stop, direction=-1)
+    restart = after(table, "wlen", half, close, stop)
+    after(table, "wen" if write else "sae", half, restart, stop)
+    return restart - cut
+
+
+def cut_parameters(table, vdd):
+    """The cut deck: an address change and WE each cut a read window just after it opens."""
+    half = vdd / 2
+    start = (CUT_ADDRESS_NS - 0.05) * 1e-9
+    write = (CUT_WRITE_NS - 0.05) * 1e-9
+    end = float(table["time"][-1])
+    return {"T_CUT_A_WLEN_NS": cut_delay(table, half, start, write, False) * 1e9,
+            "T_CUT_WE_WLEN_NS": cut_delay(table, half, write, end, True) * 1e9}
+
+
+def cuts_file(values):
+    """The time from the cut deck's address changes to the edges that cut their windows."""
+    return f".param cut_at={(values['T_A_WLEN_NS'] + CUT_AFTER_WLEN_NS) * 1e3:.2f}p\n"
 
 
 def wordline_deck(text, wlen_rise_ns):
@@ -335,17 +383,11 @@ def macro_figures(table, vdd, before, after_word):
     windows = [(change - 0.05e-9, end, access_word(before), access_word(after_word))]
     times = access_times(table, windows, vdd)
 
-    def address_edge(start, stop):
-        edges = [time for bit in range(4) for time in crossings(table, f"a{bit}", half, start, stop)]
-        if not edges:
-            raise WaveError(f"no address edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-        return min(edges)
-
     return {"transistor_wake_ns": (ready - pd) * 1e9, "transistor_access_ns": times[0] * 1e9,
             # the rail the wake starts from, which must have collapsed
             "transistor_vvdd_release_mv": abs(value_at(table, "xdut.vvdd", pd)) * 1e3,
-            "pd_ns": pd * 1e9, "first_ns": address_edge(first - 0.05e-9, change) * 1e9,
-            "address_ns": address_edge(change - 0.05e-9, end) * 1e9,
+            "pd_ns": pd * 1e9, "first_ns": address_edge(table, half, first - 0.05e-9, change) * 1e9,
+            "address_ns": address_edge(table, half, change - 0.05e-9, end) * 1e9,
             "wclk_ns": after(table, "wclk", half, 0.0, direction=1) * 1e9}
 
 
@@ -445,6 +487,9 @@ def main(argv):
         values = {"VDD_V": vdd}
         simulate("control", f"control_{before}_{after_word}.sp")
         values |= control_parameters(read_table(folder / "control.txt"), vdd)
+        (folder / "cuts.inc").write_text(cuts_file(values))
+        simulate("cut", f"cut_{before}_{after_word}.sp")
+        values |= cut_parameters(read_table(folder / "cut.txt"), vdd)
         text = wordline_deck((DECKS / "wordline.sp").read_text(), values["WLEN_RISE_NS"])
         log = simulate("wordline", "wordline.sp", text)
         values |= wordline_parameters(log, read_table(folder / "wordline.txt"), vdd)

@@ -73,21 +73,45 @@ module melwake (
 
   assign Q = (CLAMP === 1'b0) ? q_latch : 16'h0000;
 
+  // A window is open from a read's WLEN to its SAE, and from a write's WLEN for T_WRITE_WINDOW_NS.
+  // A start while one is open closes it, and no window opens until that start's restart delay has
+  // run, because the timing block waits for the old wordline to fall and for precharge.
+  realtime window_opened = -1.0e9;
+  realtime window_closes = -1.0e9;
+  realtime restart_at = -1.0e9;
+
+  function automatic real wlen_delay(input real ordinary, input real cut);
+    if ($realtime >= window_opened && $realtime < window_closes) begin
+      window_closes = $realtime;
+      restart_at = $realtime + cut;
+    end
+    return restart_at - $realtime > ordinary ? restart_at - $realtime : ordinary;
+  endfunction
+
   always @(CLAMP) begin
-    if (CLAMP !== 1'b0) q_latch = 16'h0000;
+    if (CLAMP !== 1'b0) begin
+      q_latch = 16'h0000;
+      window_closes = $realtime;
+    end
   end
 
   // every cycle has a number, and a later start cancels what an earlier one still has to do
   int unsigned cycle = 0;
 
-  task automatic run_cycle(input int unsigned number, input real to_wlen, input bit write);
+  task automatic run_cycle(input int unsigned number, input real to_wlen, input real to_cut_wlen,
+                           input bit write);
     logic [3:0]  address;
     logic [15:0] data;
     logic [15:0] word;
     logic [15:0] rising, falling;
 
-    #(to_wlen);
+    // CLAMP holds the cycle latch clear, so a start under CLAMP is dropped. The transistors would
+    // still run one whose pulse outlasts CLAMP's release.
+    if (CLAMP !== 1'b0) return;
+    #(wlen_delay(to_wlen, to_cut_wlen));
     if (number != cycle || CLAMP !== 1'b0) return;
+    window_opened = $realtime;
+    window_closes = $realtime + (write ? T_WRITE_WINDOW_NS : T_WLEN_SAE_NS);
 
     // input latches close as WLEN rises, and a rail below 95% spoils the cycle
     address = A;
@@ -131,20 +155,20 @@ module melwake (
   endtask
 
   // Address transitions and the rises of WE and READY start a cycle. Only a WE cycle writes, and
-  // only while READY is high.
+  // only while READY is high. A cut READY cycle restarts as a read, with the address's delay.
   always @(A) begin
     cycle++;
-    fork run_cycle(cycle, T_A_WLEN_NS, 1'b0); join_none
+    fork run_cycle(cycle, T_A_WLEN_NS, T_CUT_A_WLEN_NS, 1'b0); join_none
   end
 
   always @(posedge WE) begin
     cycle++;
-    fork run_cycle(cycle, T_WE_WLEN_NS, READY === 1'b1); join_none
+    fork run_cycle(cycle, T_WE_WLEN_NS, T_CUT_WE_WLEN_NS, READY === 1'b1); join_none
   end
 
   always @(posedge READY) begin
     cycle++;
-    fork run_cycle(cycle, T_READY_WLEN_NS, 1'b0); join_none
+    fork run_cycle(cycle, T_READY_WLEN_NS, T_CUT_A_WLEN_NS, 1'b0); join_none
   end
 
 endmodule

@@ -68,9 +68,9 @@ def test_a_clean_log_has_no_errors():
 
 # control deck
 
-def control_case(sae_at=7.4):
+def control_case(sae_at=7.4, write_end=13.6):
     """A control deck's waves: READY at 1.5 ns, the address change at 6 ns, WE at 11 ns."""
-    times = np.linspace(0, 13.5 * NS, 13501)
+    times = np.linspace(0, 16 * NS, 16001)
     table = {"time": times,
              "ready": ramp(times, 1.45 * NS, None, 0, VDD),
              "we": ramp(times, 10.95 * NS, None, 0, VDD),
@@ -78,9 +78,10 @@ def control_case(sae_at=7.4):
              + ramp(times, 6.3 * NS, 6.55 * NS, 0, VDD),
              "wlen": ramp(times, 2.75 * NS, 3.6 * NS, 0, VDD)
              + ramp(times, 6.6 * NS, 7.5 * NS, 0, VDD)
-             + ramp(times, 12.35 * NS, None, 0, VDD),
+             + ramp(times, 12.35 * NS, write_end * NS if write_end else None, 0, VDD),
              "sae": ramp(times, sae_at * NS, 8.0 * NS, 0, VDD),
-             "strobe": ramp(times, 7.6 * NS, 7.85 * NS, 0, VDD)}
+             "strobe": ramp(times, 7.6 * NS, 7.85 * NS, 0, VDD),
+             "wen": ramp(times, 12.55 * NS, 13.65 * NS, 0, VDD)}
     for bit in range(4):
         table[f"a{bit}"] = ramp(times, (5.95 + 0.01 * bit) * NS, None, 0, VDD)
     return table
@@ -99,11 +100,94 @@ def test_control_parameters():
     assert found["SAE_WIDTH_NS"] == pytest.approx(0.6, abs=2e-3)
     assert found["STROBE_WIDTH_NS"] == pytest.approx(0.25, abs=2e-3)
     assert found["T_WE_WLEN_NS"] == pytest.approx(1.4, abs=2e-3)
+    assert found["T_WRITE_WINDOW_NS"] == pytest.approx(1.25, abs=2e-3)
 
 
 def test_a_read_without_its_sense_enable_fails():
     with pytest.raises(WaveError):
         model_bench.control_parameters(control_case(sae_at=20.0), VDD)
+
+
+def test_a_write_window_without_its_end_or_its_write_enable_fails():
+    with pytest.raises(WaveError):
+        model_bench.control_parameters(control_case(write_end=None), VDD)
+    table = control_case()
+    table["wen"] = np.zeros_like(table["time"])
+    with pytest.raises(WaveError):
+        model_bench.control_parameters(table, VDD)
+
+
+# cut deck
+
+def cut_case(address_cut=7.35, restart=10.1, write_cut=16.35, write_restart=19.2, close=None):
+    """A cut deck's waves: the address at 6 ns cut 0.1 ns after its WLEN by the next change, and
+    the address at 15 ns cut by WE. The cut windows close 0.5 ns after their cuts, and each
+    restart rises at its own time."""
+    times = np.linspace(0, 23 * NS, 23001)
+    wlen = (ramp(times, 7.25 * NS, (close or address_cut + 0.5) * NS, 0, VDD)
+            + ramp(times, 16.25 * NS, (write_cut + 0.5) * NS, 0, VDD))
+    sae = np.zeros_like(times)
+    wen = np.zeros_like(times)
+    if restart is not None:
+        wlen += ramp(times, restart * NS, (restart + 0.9) * NS, 0, VDD)
+        sae = ramp(times, (restart + 0.8) * NS, (restart + 1.4) * NS, 0, VDD)
+    if write_restart is not None:
+        wlen += ramp(times, write_restart * NS, (write_restart + 1.2) * NS, 0, VDD)
+        wen = ramp(times, (write_restart + 0.2) * NS, (write_restart + 1.25) * NS, 0, VDD)
+    table = {"time": times, "wlen": wlen, "sae": sae, "wen": wen,
+             "we": ramp(times, write_cut * NS, None, 0, VDD)}
+    for bit in range(4):
+        table[f"a{bit}"] = (ramp(times, (5.95 + 0.01 * bit) * NS, address_cut * NS, 0, VDD)
+                            + ramp(times, (14.95 + 0.01 * bit) * NS, None, 0, VDD))
+    return table
+
+
+def test_cut_parameters():
+    found = model_bench.cut_parameters(cut_case(), VDD)
+    # the cutting edges reach half at 7.40 and 16.40 ns, the restarts at 10.15 and 19.25 ns
+    assert found["T_CUT_A_WLEN_NS"] == pytest.approx(2.75, abs=2e-3)
+    assert found["T_CUT_WE_WLEN_NS"] == pytest.approx(2.85, abs=2e-3)
+
+
+def test_cut_parameters_follow_each_restart():
+    found = model_bench.cut_parameters(cut_case(restart=9.6, write_restart=20.0), VDD)
+    assert found["T_CUT_A_WLEN_NS"] == pytest.approx(2.25, abs=2e-3)
+    assert found["T_CUT_WE_WLEN_NS"] == pytest.approx(3.65, abs=2e-3)
+
+
+@pytest.mark.parametrize("case", [
+    {"restart": None},
+    {"write_restart": None},
+    # the cutting edges come before the window has opened, or after it has closed
+    {"address_cut": 7.0},
+    {"write_cut": 16.0},
+    {"address_cut": 8.2, "close": 7.85},
+])
+def test_a_cut_without_its_edges_fails(case):
+    with pytest.raises(WaveError):
+        model_bench.cut_parameters(cut_case(**case), VDD)
+
+
+def test_a_restart_of_the_wrong_kind_fails():
+    table = cut_case()
+    table["sae"] = np.zeros_like(table["time"])
+    with pytest.raises(WaveError):
+        model_bench.cut_parameters(table, VDD)
+    table = cut_case()
+    table["wen"] = np.zeros_like(table["time"])
+    with pytest.raises(WaveError):
+        model_bench.cut_parameters(table, VDD)
+
+
+def test_a_cut_after_sae_fails():
+    table = cut_case()
+    table["sae"] = table["sae"] + ramp(table["time"], 7.3 * NS, 7.35 * NS, 0, VDD, edge=0.02 * NS)
+    with pytest.raises(WaveError):
+        model_bench.cut_parameters(table, VDD)
+
+
+def test_the_cut_deck_takes_the_control_decks_delay():
+    assert model_bench.cuts_file({"T_A_WLEN_NS": 1.2817}) == ".param cut_at=1381.70p\n"
 
 
 # wordline, column and output decks
@@ -374,9 +458,20 @@ def test_every_corner_has_its_decks():
     for before, after in model_bench.SLOWEST.values():
         assert f"control_{before}_{after}.sp" in decks
         assert f"macro_{before}_{after}.sp" in decks
+        assert f"cut_{before}_{after}.sp" in decks
         assert model_bench.access_word(before) ^ model_bench.access_word(after) == 0xFFFF
     assert model_bench.access_word(model_bench.READY_WORD) != 0x0000
     assert {"loads.sp", "column.sp", "output.sp", "wake.sp", "wordline.sp"} <= set(decks)
+
+
+def test_the_cut_deck_matches_the_bench():
+    decks = load_generator(ROOT / "benches" / "model" / "gen_decks.py", "gen_decks")
+    text = decks.cut_deck(0, 15)
+    assert ".include cuts.inc" in text
+    assert "{6e-09+cut_at}" in text and "{1.5e-08+cut_at}" in text
+    assert "wrdata cut.txt " in text and " v(wen) " in text
+    assert model_bench.CUT_ADDRESS_NS < model_bench.CUT_WRITE_NS < decks.CUT_STOP_NS
+    assert " v(wen) " in decks.control_deck(0, 15)
 
 
 def test_the_output_decks_reads_match_the_bench():

@@ -17,3 +17,6 @@ localparam real T_RAMP_NS = 3.0977;
 localparam real T_CLK_EN_NS = 0.3978;
 localparam real T_CLK_CLAMP_NS = 0.807;
 localparam real T_CLK_READY_NS = 0.3978;
+localparam real T_CUT_A_WLEN_NS = 2.7129;
+localparam real T_CUT_WE_WLEN_NS = 2.8231;
+localparam real T_WRITE_WINDOW_NS = 1.2349;
