@@ -386,7 +386,7 @@ def cut_cycle():
         raise ValueError(f"words {readback} were written but never read back")
 
     bench.windows = windows
-    bench.saves += [f"A{bit}" for bit in range(4)]
+    bench.saves += [f"A{bit}" for bit in range(4)] + ["WE", "xdut.wlen", "xdut.wen"]
     bench.stop_ns = round(time - CUT_SLOT_NS + CUT_SAMPLE_NS + 0.2, 1)
     return bench
 

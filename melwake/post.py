@@ -1,16 +1,19 @@
 """Post script of the macro benches: python3 -m melwake.post BENCH
 
 Counts the bit errors of the reads in benches/BENCH.expect and, where the bench has them, the
-access times or bitline differentials of the windows in benches/BENCH.windows, and the outputs
-that are not low between CLAMP's release and READY in the benches that wake.
+access times or bitline differentials of the windows in benches/BENCH.windows, WE's rise to its
+write window where the bench times its writes, and the outputs that are not low between CLAMP's
+release and READY in the benches that wake.
 """
 
 import sys
 from pathlib import Path
 
-from melwake import access, clamped, readback, sensing
+from melwake import access, clamped, latewrite, readback, sensing
 
 MEASURES = {"access": access.main, "sensing": sensing.main, "cut_cycle": access.main}
+# benches whose every WE rise is a write to be timed to its window
+WRITES = ("cut_cycle",)
 # benches that wake from power-down and must keep Q low until READY
 WAKES = ("wake", "retention")
 
@@ -24,6 +27,8 @@ def main(argv):
     status = readback.main(["readback", str(expectations)])
     if bench in MEASURES:
         status = MEASURES[bench](["post", str(Path("benches") / f"{bench}.windows")]) or status
+    if bench in WRITES:
+        status = latewrite.main(["latewrite"]) or status
     if bench in WAKES:
         status = clamped.main(["clamped"]) or status
     return status

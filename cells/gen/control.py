@@ -156,34 +156,32 @@ tim.note('it is nearly down')
 tim.inv('RL', 'RWL', 'rwl_low', 1.0, 0.3, 0.13, 'strong nmos, trips low on the falling wordline', 'weak pmos, trips low on the falling wordline')
 tim.inv('RD', 'rwl_low', 'rwl_late', 0.6, 1.2, 0.13, 'light load')
 tim.note('a window cut short can still send a wordline pulse through the decoder, so precharge also')
-tim.note('waits for WLEN and for a copy of it whose fall is stretched by about the decoder delay')
-prev = 'WLEN'
-for k in range(1, 5):
-    node = f'wlen_tail{k}'
-    if k % 2:
-        tim.inv(f'WT{k}', prev, node, 1.0, 0.3, 0.13, 'quick to pass a rising WLEN', 'slow to pass a falling WLEN', lp=g('tail_l', 0.5))
-    else:
-        tim.dev(f'WT{k}N', 'n', node, prev, 'VSS', 0.3, g('tail_l', 0.5), 'slow to pass a falling WLEN')
-        tim.dev(f'WT{k}P', 'p', node, prev, 'VVDD', 1.2, 0.13, 'quick to pass a rising WLEN')
-    prev = node
+tim.note('waits for a copy of WLEN whose fall is stretched by more than the decoder delay; two')
+tim.note('long-channel stages make the stretch and two plain ones give the predriver a sharp edge')
+tim.inv('WT1', 'WLEN', 'wlen_tail1', 1.0, 0.3, 0.13, 'quick to pass a rising WLEN', 'slow to pass a falling WLEN', lp=g('tail_l', 0.5))
+tim.dev('WT2N', 'n', 'wlen_tail2', 'wlen_tail1', 'VSS', 0.3, g('tail_l', 0.5), 'slow to pass a falling WLEN')
+tim.dev('WT2P', 'p', 'wlen_tail2', 'wlen_tail1', 'VVDD', 1.2, 0.13, 'quick to pass a rising WLEN')
+tim.inv('WT3', 'wlen_tail2', 'wlen_tail3', 0.3, 0.6, 0.13, 'light load on the slow stage')
+tim.inv('WT4', 'wlen_tail3', 'wlen_tail4', 1.0, 2.0, 0.13, 'drives the predriver gates')
+prev = 'wlen_tail4'
 tim.note('clamp_n joins the predriver, so that precharge is on while CLAMP is high and the bitlines')
 tim.note('come up with the rail')
-px_inputs = ['wlen_a', 'WLEN', 'rwl_late', prev]
+px_inputs = ['wlen_a', 'rwl_late', prev]
 for k, x in enumerate(px_inputs, 1):
     tim.dev(f'PXN{k}', 'n', 'pre_x', x, 'px_m', g('px_wn', 1.6), 0.13, 'predriver, in series with the clamp device')
-tim.dev('PXN5', 'n', 'px_m', 'clamp_n', 'VSS', g('px_wc', 4.8), 0.13, 'wide, keeps the precharge-off edge quick')
+tim.dev(f'PXN{len(px_inputs) + 1}', 'n', 'px_m', 'clamp_n', 'VSS', g('px_wc', 4.8), 0.13, 'wide, keeps the precharge-off edge quick')
 before = 'VVDD'
 for k, x in enumerate(px_inputs, 1):
     node = 'pre_x' if k == len(px_inputs) else f'px_{k}'
     tim.dev(f'PXP{k}', 'p', node, x, before, g('px_wp', 6.0), 0.13, 'predriver')
     before = node
-tim.dev('PXP5', 'p', 'pre_x', 'clamp_n', 'VVDD', 0.6, 0.13, 'holds precharge on under CLAMP only')
+tim.dev(f'PXP{len(px_inputs) + 1}', 'p', 'pre_x', 'clamp_n', 'VVDD', 0.6, 0.13, 'holds precharge on under CLAMP only')
 tim.inv('PR', 'pre_x', 'PRE_N', g('pr_wn', 5.0), g('pr_wp', 10.0), 0.13, 'sharp edge into 50 precharge gates')
 
 tim.label('precharge time')
 tim.note('after a restart the next window waits until precharge has run its own delay and the replica')
 tim.note('bitline is back above the trip point; after an idle gap both hold already and cost nothing')
-pre_stages = g('pre_stages', 5)
+pre_stages = g('pre_stages', 3)
 prev = 'pre_x'
 for k in range(1, pre_stages + 1):
     node = f'pre_delay{k}'
@@ -191,8 +189,8 @@ for k in range(1, pre_stages + 1):
     prev = node
 tim.note('PRE_N clears pre_ready at once when precharge stops, ahead of the delay line, so that a')
 tim.note('restart that meets a window in its first gates still waits for a full precharge')
-tim.nor('PA', [prev, 'TRIP', 'PRE_N'], 'pre_ready', 0.3, 1.2, 0.13, 'light load')
-tim.nor('OB', ['pre_ready', 'ok'], 'ok_n', 0.3, 0.9, 0.13, 'light load')
+tim.nor('PA', ['PRE_N', 'TRIP', prev], 'pre_ready', 0.3, 2.0, 0.13, 'light load', 'the delay line arrives last, next to the output')
+tim.nor('OB', ['pre_ready', 'ok'], 'ok_n', 0.6, 1.2, 0.13, 'quick to set the latch')
 tim.nor('OA', ['ATP', 'ok_n'], 'ok', 0.3, 0.9, 0.13, 'light load')
 
 # write window, every stage cleared by ATP
@@ -215,7 +213,7 @@ for k in range(1, ns + nd + 1):
 
 tim.label('window end')
 tim.note('the window stays shut while a sense enable pulse is still running or precharge is short')
-tim.nand('AB', ['arm', 'clamp_n', names[-2], 'idle'], 'block', 1.0, 2.0, 0.13, 'quick window end')
+tim.nand('AB', ['arm', 'clamp_n', names[-2], 'idle'], 'block', 2.0, 2.0, 0.13, 'quick window start and end')
 
 tim.label('sense request')
 tim.note('ok_n keeps a window that was open when ATP came from sensing, even if its hold outlasts')
