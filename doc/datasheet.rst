@@ -578,9 +578,12 @@ with the SAE-to-Q delay of the slower direction among the Q bits that change. A 
 error and puts X on Q if VVDD is below 95% of the supply, or if the split has not reached five
 3-sigma offsets at SAE (T_WLEN_SAE_NS - T_WLEN_WL_NS < T_WL_SPLIT_NS). The rail drops to 0 V as
 soon as every header segment is off, so the model does not show the slow decay of VVDD in
-power-down, and a cut cycle restarts at once, without the transistors' wait for precharge. A read
-fired between CLAMP's release and READY reaches Q, as it does in the transistors
-(``doc/sequencer.rst``).
+power-down. A cycle that starts while a window is open (from WLEN to SAE in a read, and for
+T_WRITE_WINDOW_NS in a write) waits, as the transistors do, for the old wordline to fall and for
+precharge, so its window opens no earlier than T_CUT_A_WLEN_NS after an address change or READY's
+rise, or T_CUT_WE_WLEN_NS after WE's rise. A read fired between CLAMP's release and READY reaches
+Q, as it does in the transistors (``doc/sequencer.rst``), and a cycle started while CLAMP is high
+is dropped.
 
 .. list-table:: Model against transistors, slowest address change (``signoff sim signoff/melwake.toml model``, 2026-12-25)
    :header-rows: 1

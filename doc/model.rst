@@ -15,6 +15,20 @@ it counts in ``sense_errors`` and puts 'x on Q, as does a cycle that starts on a
 The parameters are ``localparam real`` lines in ``melwake_params.svh``, which the model bench
 writes in its run folder and which has no defaults.
 
+A window is open from a read's WLEN to its SAE, and from a write's WLEN for T_WRITE_WINDOW_NS. A
+cycle that starts while a window is open closes it, and the timing block then waits for the old
+wordline to fall and for precharge to run. The model opens the new window
+
+   max(T_A_WLEN_NS, T_CUT_A_WLEN_NS) after an address change,
+   max(T_WE_WLEN_NS, T_CUT_WE_WLEN_NS) after WE's rise and
+   max(T_READY_WLEN_NS, T_CUT_A_WLEN_NS) after READY's rise.
+
+A start during that wait, which cuts nothing, opens its window no earlier than the wait's end. A
+start before the window has opened or after SAE keeps its ordinary delay. READY's restart was not
+measured and takes the address change's figure, because its cycle is a read. A cycle that starts
+while CLAMP is high is dropped, because CLAMP holds the cycle latch clear. The transistors would
+still run one whose pulse outlasts CLAMP's release.
+
 Parameters
 ----------
 
@@ -77,6 +91,23 @@ Edges are taken at half the supply unless the table says otherwise. The tt colum
      - WCLK rising, READY rising
      - wake
      - 0.3815
+   * - T_CUT_A_WLEN_NS
+     - an address change 0.1 ns after the WLEN rise of the change before it, the next WLEN rising
+     - cut
+     - 1.9339
+   * - T_CUT_WE_WLEN_NS
+     - WE rising 0.1 ns after an address change's WLEN rise, the write window's WLEN rising
+     - cut
+     - 2.0440
+   * - T_WRITE_WINDOW_NS
+     - WLEN rising, WLEN falling, in a write
+     - control
+     - 1.2704
+
+The last three rows come from the same command on 2808355 (2026-12-25, the model bench's block
+decks, transistors), whose timing block waits less after a cut than that of c142fe1. In that run
+every other parameter was within 11 ps of the column, and the model access was 2.6428 ns against
+2.6688 ns in the macro deck (0.98%). The restart parameters were not measured at ss_cold.
 
 VDD_V is the corner's supply. The split target is five times the amplifier's 3-sigma offset of
 23.9 mV at ss_cold, the figure that the sensing bench uses at every corner.
@@ -106,7 +137,18 @@ control_F_T.sp
    level's wire estimates. CLAMP falls at 0.5 ns, READY rises at 1.5 ns, the address moves from
    word F to word T at 6 ns and WE rises at 11 ns. It gives the three times to WLEN,
    T_WLEN_SAE_NS and the edges of WLEN (96 ps 10-90% at tt), SAE and STROBE, their widths and the
-   SAE-to-STROBE spacing (244 ps).
+   SAE-to-STROBE spacing (244 ps). It runs to 16 ns, so that the write's window closes, and gives
+   T_WRITE_WINDOW_NS only if WEN rises inside that window.
+
+cut_F_T.sp
+   The control deck's blocks and loads, with CLAMP and READY as there. The address moves from word
+   F to word T at 6 ns and back to F ``cut_at`` later, then to T again at 15 ns, and WE rises
+   ``cut_at`` after that. ``cut_at`` is the control deck's T_A_WLEN_NS plus 0.1 ns, which the bench
+   writes as ``cuts.inc``, so that each cutting edge reaches its pin 0.1 ns after the WLEN rise of
+   the change it cuts. T_CUT_A_WLEN_NS and T_CUT_WE_WLEN_NS run from the cutting edge to the first
+   WLEN rise after the cut window has closed. Either measure fails if its cutting edge does not
+   come while WLEN is high and ahead of SAE, or if the window that follows is not a read with its
+   SAE or a write with its WEN.
 
 wordline.sp
    The row decoder into sixteen extracted columns, with precharge off from 0.3 ns before each
@@ -163,6 +205,12 @@ deck's own end-to-end figure, and no stage delay is taken from that deck. Four r
 at tt: ``model_agreement`` (at most 15%), ``model_sense_margin`` (at least 0 ns),
 ``pulse_end_wordline`` (at most 0.3 ns) and ``model_release_rail`` (at most 50 mV).
 
+``tests/test_model.py`` runs ``tests/cases/model_restart_tb.sv`` in Icarus on the model and the RTL
+sequencer, with the parameters of ``tests/cases/melwake_params.svh``. After a wake it checks the
+start of every window to 2 ps in a read cut by an address change and by WE 0.1 ns after its WLEN,
+a change during the restart's wait, changes before the window and after SAE, and writes with an
+address change inside and after their window.
+
 Model against transistors
 -------------------------
 
@@ -189,7 +237,8 @@ differ from the macro by the lumped loads and by a rail that carries only its ow
 
 CPU time at tt, from the ngspice logs of that run: loads 3.3 s, control 9.1 s, wordline 32.1 s,
 column 1.5 s, output 19.7 s, wake 5.4 s and macro 128.4 s, 199 s of analysis in all.
-The ss_cold run took 243 s.
+The ss_cold run took 243 s. In the run on 2808355, with the machine's other cores busy, the cut
+deck took 25.2 s and the control deck, now 16 ns long, 16.6 s, against 6.4 s for the loads deck.
 
 Two changes followed that run: the model checks the rail at SAE as well as at WLEN, and the bench
 takes the wordline's rise as twice its 10-50% time, so that a wordline which a weak driver cuts
@@ -286,7 +335,8 @@ reasons. Each finding and what was done:
        that change.
    * - 8
      - A cycle past SAE was dropped by a later start.
-     - The model lets it finish. No restart delay is modelled.
+     - The model lets it finish, and a cut cycle waits for its restart (T_CUT_A_WLEN_NS and
+       T_CUT_WE_WLEN_NS from the cut deck).
    * - 9
      - The wordline deck drove WLEN with an ideal 50 ps edge with precharge on.
      - WLEN has the control deck's edge and precharge is off while the wordline is up.
