@@ -581,9 +581,9 @@ soon as every header segment is off, so the model does not show the slow decay o
 power-down. A cycle that starts while a window is open (from WLEN to SAE in a read, and for
 T_WRITE_WINDOW_NS in a write) waits, as the transistors do, for the old wordline to fall and for
 precharge, so its window opens no earlier than T_CUT_A_WLEN_NS after an address change or READY's
-rise, or T_CUT_WE_WLEN_NS after WE's rise. A read fired between CLAMP's release and READY reaches
-Q, as it does in the transistors (``doc/sequencer.rst``), and a cycle started while CLAMP is high
-is dropped.
+rise (READY's own restart was not measured), or T_CUT_WE_WLEN_NS after WE's rise. A read fired between CLAMP's release and READY reaches
+Q, as it does in the transistors (Wake sequencer, section "Open item"), and a cycle started while
+CLAMP is high is dropped.
 
 .. list-table:: Model against transistors, slowest address change (``signoff sim signoff/melwake.toml model``, 2026-12-25)
    :header-rows: 1
