@@ -158,8 +158,8 @@ tim.inv('RD', 'rwl_low', 'rwl_late', 0.6, 1.2, 0.13, 'light load')
 tim.note('a window cut short can still send a wordline pulse through the decoder, so precharge also')
 tim.note('waits for a copy of WLEN whose fall is stretched by more than the decoder delay; two')
 tim.note('long-channel stages make the stretch and two plain ones give the predriver a sharp edge')
-tim.inv('WT1', 'WLEN', 'wlen_tail1', 1.0, 0.3, 0.13, 'quick to pass a rising WLEN', 'slow to pass a falling WLEN', lp=g('tail_l', 0.5))
-tim.dev('WT2N', 'n', 'wlen_tail2', 'wlen_tail1', 'VSS', 0.3, g('tail_l', 0.5), 'slow to pass a falling WLEN')
+tim.inv('WT1', 'WLEN', 'wlen_tail1', 1.0, 0.3, 0.13, 'quick to pass a rising WLEN', 'slow to pass a falling WLEN', lp=g('tail_l', 0.3))
+tim.dev('WT2N', 'n', 'wlen_tail2', 'wlen_tail1', 'VSS', 0.3, g('tail_l', 0.3), 'slow to pass a falling WLEN')
 tim.dev('WT2P', 'p', 'wlen_tail2', 'wlen_tail1', 'VVDD', 1.2, 0.13, 'quick to pass a rising WLEN')
 tim.inv('WT3', 'wlen_tail2', 'wlen_tail3', 0.3, 0.6, 0.13, 'light load on the slow stage')
 tim.inv('WT4', 'wlen_tail3', 'wlen_tail4', 1.0, 2.0, 0.13, 'drives the predriver gates')
@@ -249,7 +249,7 @@ for k in range(1, last + 1):
     taps[k] = node
     prev = node
 tim.inv('TE', taps[end], 'end_n', 0.3, 0.6, 0.13, 'restores a sharp edge')
-tim.nor('TI', ['SAE', taps[last], 'ok_n'], 'idle', 0.3, 1.2, 0.13, 'light load')
+tim.nor('TI', ['SAE', taps[last], 'ok_n'], 'idle', 0.3, 2.4, 0.13, 'light load', 'quick to open the window after a restart')
 
 tim.label('output strobe')
 tim.note('STROBE rises once the amplifiers have had their regeneration time and falls well before')
