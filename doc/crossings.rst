@@ -357,6 +357,38 @@ the same as the bench with its 50 ps limit on a clone of 5e691a3 (04:25 to 04:33
 The bench and the cells it simulates are the same in the two commits. The other macro benches, and the restart
 bench at ss_cold, were not run with a limit finer than their own.
 
+The tables above simulate the timing block before the changes of a304f84 and a588d4c, which
+shorten the wait after a cut window (Design failures, section Control path, "Cut cycles that
+waited too long"). The control bench was run again on the cells of a588d4c at tt, ss_cold, ss_hot
+and ff_hot (``signoff sim benches/blocks/blocks.toml control --corner NAME``, 2026-12-25 from
+22:05 UTC, four to eleven runs on the machine). The other eight corners were not run on these
+cells.
+
+==========================  =======  =======  =======  =======
+Figure or check             tt       ss_cold  ss_hot   ff_hot
+==========================  =======  =======  =======  =======
+``wlen_after_atp_ns``       0.2474   0.3931   0.3867   0.1758
+``wordline_to_pre_on_ns``   0.2368   0.4043   0.3726   0.1518
+``pre_overlap_ps``          0        0        0        0
+``case4b_restart_ns``       0.3653   0.05594  merged   0.4277
+``errors_runt``             0        0        1        0
+``sweep_failed``            0        0        0        0
+other errors                0        0        0        0
+==========================  =======  =======  =======  =======
+
+Precharge now starts 0.15 to 0.40 ns after the wordline falls, against 0.65 to 1.09 ns, and never
+while a wordline is above 10% of the supply. At ss_hot one wordline was partial. A copy of the run
+with its waveforms written out shows it in the restart sweep's case with A3 1.8 ns after A2: A3
+reached the pins at about 215.85 ns, after the first pulse had fallen (215.71 ns) and just before
+WLEN rose (216.10 ns), so the row decoder's address latches closed on a changing address, and wl4
+reached only 0.515 V, from 216.58 to 217.07 ns. The second pulse rose at 216.45 ns, the window
+was held and shut with no sense request, and the restart window opened wordline 12 at 219.37 ns;
+the sweep's checks of the case passed. WLEN rises 8 ps
+sooner after ATP than on the old cells (0.3867 against 0.395 ns), because WLEN no longer drives
+the precharge predriver, and this moved the case onto the race. The race itself, an address change
+that reaches the decoder as its latches close, is not new, and it was not mended. It stands as a
+listed miss of this bench.
+
 Write request at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -114,7 +114,10 @@ decoded. When the pulse ends the latches close and the new wordline rises. A rep
 the sense amplifiers (SAE) once its bitline has fallen, which tracks the cell current over the
 corners. The wordline closes at SAE, the output latches take the decision during a strobe inside
 SAE, and precharge starts once the wordline has fallen. A new address change during a cycle restarts
-it. Q then keeps its last word or shows the whole new one, never a mixture.
+it. Q then keeps its last word or shows the whole new one, never a mixture. A window that the new
+change cuts closes, and the next one opens once the old wordline is down and precharge has run,
+which a read after a restart pays for with up to about 1.5 ns more than an uncut read, inside the
+access time (row ``cut_cycle_access``).
 
 .. list-table:: Read timing
    :header-rows: 1
@@ -129,9 +132,13 @@ it. Q then keeps its last word or shows the whole new one, never a mixture.
      - ns
      - as benched at every corner
    * - Access time, address at the pin to the last Q at 90% of its swing
-     - 4.04
+     - 4.03
      - ns
      - at most, ss_cold (limit 6); per corner in the table of figures
+   * - Access time after a late write or a restart, from the last address change
+     - 5.56
+     - ns
+     - at most, ss_cold (limit 6); 5.54 on ss_cold's devices at 125 C
    * - Skew between address bits
      - 1.4
      - ns
@@ -142,7 +149,8 @@ Write
 
 A write is started by WE's rising edge only, so WE may stay high across address changes without
 writing, and a cycle fired by an address change or by READY always reads. A and D are latched when
-the detector's pulse ends. The write drivers pull one bitline of each pair to 0 V while the
+the write's window opens: when the detector's pulse ends, or, where WE cut an open read window, once
+that window's wordline is down and precharge has run. The write drivers pull one bitline of each pair to 0 V while the
 wordline is open. Q keeps the word of the last read through a write. The written word appears on Q
 at the next read of that address.
 
@@ -169,11 +177,16 @@ at the next read of that address.
      - 4.0
      - ns
 
-The hold of 4.0 ns covers the slowest write cycle, whose wordline closes before it ends. The
-function bench puts the next address change exactly at this hold after one write and reads the
-word back (row ``hold_limit``). A WE rise during the self-reset of a read cycle
-(``restart_write``) and WE rising 0.3 to 2.9 ns after an address change
-(``restart_whole_word``, tt and ss_cold) are benched as well.
+WE may rise up to 2.9 ns after the address change, as benched. The write's window then opens at
+most 3.21 ns after WE's rise (ss_cold, row ``cut_cycle_write_latch``), so the hold of
+4.0 ns covers the latching of A and D. The next address change at the hold can end a late write's
+wordline early, once the word has been written. The function bench puts the next address change
+exactly at this hold after one write and reads the word back (row ``hold_limit``). A WE rise
+during the self-reset of a read cycle (``restart_write``) and WE rising 0.3 to 2.9 ns after an
+address change (``restart_whole_word``, tt and ss_cold) are benched as well. The cut-cycle bench
+writes with WE 2.3 to 2.9 ns after the address, the next address and D at the hold, and reads both
+words back, at every corner and on ss_cold's devices at 27 and 125 C (rows ``cut_cycle_writes``
+and ``cut_cycle_writes_slow_warm``).
 
 Power-down entry and wake-up
 ----------------------------
@@ -229,7 +242,7 @@ WCLK edges are counted from the first rising edge that samples PD in its new sta
      - ns
      - extracted column, five corners (limit 40)
    * - READY rising to the last Q at 90% (first read)
-     - 2.14 to 4.06
+     - 2.13 to 4.03
      - ns
      - extracted column, five corners (own row, at most 6)
    * - Q low from CLAMP's release until READY's read
@@ -258,8 +271,9 @@ Characteristics
 
 The table below was printed by ``make figures`` (``python3 -m melwake.figtable``) from the run
 folders of ``signoff run signoff/melwake.toml -j 8`` inside ``.ci/run`` on a clean clone of
-ddd0220 (2026-12-25, 09:02 to 09:36 UTC), and the sleep, sense and energy figures below come from
-the same run. Its figures equal those of the clean runs of 1e89d87 before it and 0957253 after it. The
+a588d4c (2026-12-25, 22:23 to 23:08 UTC), and the sleep, sense and energy figures below come from
+the same run. The cut-cycle figures at ss_cold are those of ss_cold's own temperature; the bench
+also runs on its devices at 1.08 V, 27 and 125 C (5.38 and 5.54 ns, 3.13 and 3.15 ns). The
 specification's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C),
 sf_hot (1.08 V, 125 C) and fs_cold (1.32 V, -40 C). The sleep and energy benches run only at the
 corners that their rows name.
@@ -278,11 +292,27 @@ corners that their rows name.
    * - Access, address to the last Q at 90% (``access.t_access_ns``)
      - ns
      - extracted column
-     - 2.68
-     - 4.04
-     - 2.12
-     - 3.41
-     - 2.12
+     - 2.67
+     - 4.03
+     - 2.11
+     - 3.40
+     - 2.11
+   * - Access after a late write or a restart, last address change to Q (``cut_cycle.t_access_ns``)
+     - ns
+     - extracted column
+     - 3.62
+     - 5.56
+     - 2.64
+     - 4.40
+     - 2.75
+   * - WE rising to its write window, where A and D are latched (``cut_cycle.we_wlen_ns``)
+     - ns
+     - extracted column
+     - 1.36
+     - 3.21
+     - 1.22
+     - 2.31
+     - 1.01
    * - Wake-up, PD falling to READY (``wake.ready_ns``)
      - ns
      - extracted column
@@ -295,10 +325,10 @@ corners that their rows name.
      - ns
      - extracted column
      - 2.71
-     - 4.06
+     - 4.03
      - 2.20
-     - 3.56
-     - 2.14
+     - 3.54
+     - 2.13
    * - VVDD when READY rises (``wake.vvdd_at_ready_v``)
      - V
      - extracted column
@@ -310,11 +340,11 @@ corners that their rows name.
    * - Peak current from VDDH in the wake-up (``wake.inrush_peak_ma``)
      - mA
      - extracted column
-     - 3.39
-     - 1.97
-     - 5.18
-     - 2.45
-     - 4.75
+     - 3.38
+     - 1.93
+     - 5.14
+     - 2.46
+     - 4.76
    * - Function, bit errors (``function.bit_errors``)
      - 
      - extracted column
@@ -335,10 +365,10 @@ corners that their rows name.
      - mV
      - extracted column
      - 813
-     - 757
+     - 759
      - 756
-     - 587
-     - 977
+     - 586
+     - 981
    * - Read margin of the bitcell (``rsnm.rsnm_mv``)
      - mV
      - schematic
@@ -352,7 +382,7 @@ corners that their rows name.
      - extracted column
      - 0.0227
      - 
-     - 3.6206
+     - 3.6187
      - 
      - 
    * - Sleep current from VDDA (array) (``sleep.array_ua``)
@@ -360,7 +390,7 @@ corners that their rows name.
      - extracted column
      - 0.0036
      - 
-     - 1.3845
+     - 1.3830
      - 
      - 
    * - Sleep current from VDDH (header) (``sleep.header_ua``)
@@ -368,7 +398,7 @@ corners that their rows name.
      - extracted column
      - 0.0041
      - 
-     - 1.3631
+     - 1.3627
      - 
      - 
    * - Sleep current from VDDL (always-on logic) (``sleep.logic_ua``)
@@ -382,19 +412,19 @@ corners that their rows name.
    * - VVDD in power-down (``sleep.vvdd_sleep_mv``)
      - mV
      - extracted column
-     - 86.8
+     - 88.0
      - 
-     - 83.7
+     - 84.3
      - 
      - 
    * - Energy per read (``energy.e_read_pj``)
      - pJ
      - extracted column
-     - 4.355
+     - 4.340
      - 
      - 
      - 
-     -
+     - 
 
 Sleep current
 ~~~~~~~~~~~~~
@@ -418,25 +448,25 @@ input pin is held low in one run and high in another; the two differ by under 1%
      - 0.0041
      - 0.0150
      - 0.0227
-     - 86.8
+     - 88.0
    * - tt, inputs high
      - 0.0036
      - 0.0040
      - 0.0150
      - 0.0226
-     - 102.5
+     - 104.2
    * - ff_hot, inputs low (stretch 5)
-     - 1.385
+     - 1.383
      - 1.363
      - 0.873
-     - 3.621
-     - 83.7
+     - 3.619
+     - 84.3
    * - ff_hot, inputs high
-     - 1.373
+     - 1.371
      - 1.360
      - 0.873
-     - 3.606
-     - 88.1
+     - 3.604
+     - 88.8
 
 The header's gate drivers, the clamps and the sequencer at rest draw from VDDL. The header's
 leakage into the collapsed rail is drawn from VDDH, and VVDD settles where it balances the
@@ -446,7 +476,7 @@ Energy per read
 ~~~~~~~~~~~~~~~
 
 The energy bench reads words 0 and 15 in turn every 8 ns at tt (all four address bits and every
-output toggle) and counts the charge drawn from all three supplies: 4.355 pJ, against the
+output toggle) and counts the charge drawn from all three supplies: 4.340 pJ, against the
 specification's 4 pJ (extracted column, unmet). ``doc/energy.rst`` has the split by block and four
 recorded attempts to bring it down.
 
@@ -469,11 +499,11 @@ The bitcell's read and write margins carry their own mismatch runs.
      - Unit
      - Source
    * - Smallest split at SAE, ss_cold (``sense_differential``)
-     - 756.8
+     - 758.9
      - mV
      - extracted column
    * - Smallest split at SAE, any corner (sf_hot)
-     - 586.9
+     - 585.6
      - mV
      - extracted column
    * - Amplifier offset at ss_cold, 50 samples, mean and sigma
@@ -481,7 +511,7 @@ The bitcell's read and write margins carry their own mismatch runs.
      - mV
      - schematic
    * - Sense ratio, split at ss_cold over 3 sigma of the offset (limit 5)
-     - 31.05
+     - 31.14
      -
      - goal ``sense_ratio``
    * - Read margin of the bitcell, worst corner ff_hot (limit 120)
@@ -512,7 +542,7 @@ Area
 ----
 
 Only the column is drawn. Its area is the sign-off figure ``column.area_um2`` of
-``signoff/column.toml`` (clean CI run of ddd0220, 2026-12-25); the rest of the macro is estimated
+``signoff/column.toml`` (clean CI run of a588d4c, 2026-12-25); the rest of the macro is estimated
 from its schematics, as below. The periphery's small devices are counted at the drawn column's
 area per device (578.98 um2 over its 130 devices, 4.45 um2), the header's wide devices at their
 own width and length with 0.5 um added on every side, and the sequencer at the standard-cell
@@ -537,8 +567,8 @@ width of ``layout/column.tcl``, so neighbours share 0.29 um of the outline.
      - 8805
      - drawn column, tiled
    * - Detector, timing, row decoder, replica column, 16 output latches
-     - 1127
-     - 5019
+     - 1121
+     - 4993
      - estimated
    * - Header: 64 PMOS segments of 3.125 um, 16 MOS decaps of 5 um by 1 um, gate drivers
      - 88
@@ -550,8 +580,8 @@ width of ``layout/column.tcl``, so neighbours share 0.29 um of the outline.
      - estimated from the flow
    * - Macro
      -
-     - 15,340
-     - 57% drawn, 43% estimated
+     - 15,310
+     - 58% drawn, 42% estimated
 
 That is about 60 um2 a bit. For comparison, the kit's smallest SRAM macro (256 words of 8 bits)
 takes 8.6 um2 a bit with a 3.5 um2 bitcell, while Melwake's bitcell is drawn under the ordinary
@@ -576,14 +606,14 @@ model's access time after an address change is
 
 with the SAE-to-Q delay of the slower direction among the Q bits that change. A read counts a sense
 error and puts X on Q if VVDD is below 95% of the supply, or if the split has not reached five
-3-sigma offsets at SAE (T_WLEN_SAE_NS - T_WLEN_WL_NS < T_WL_SPLIT_NS). The rail drops to 0 V as
-soon as every header segment is off, so the model does not show the slow decay of VVDD in
-power-down. A cycle that starts while a window is open (from WLEN to SAE in a read, and for
-T_WRITE_WINDOW_NS in a write) waits, as the transistors do, for the old wordline to fall and for
-precharge, so its window opens no earlier than T_CUT_A_WLEN_NS after an address change or READY's
-rise (READY's own restart was not measured), or T_CUT_WE_WLEN_NS after WE's rise. A read fired between CLAMP's release and READY reaches
-Q, as it does in the transistors (Wake sequencer, section "Open item"), and a cycle started while
-CLAMP is high is dropped.
+3-sigma offsets at SAE (T_WLEN_SAE_NS - T_WLEN_WL_NS < T_WL_SPLIT_NS). The rail drops to 0 V as soon
+as every header segment is off, so the model does not show the slow decay of VVDD in power-down. A
+cycle that starts while a window is open (from WLEN to SAE in a read, and for T_WRITE_WINDOW_NS in a
+write) waits, as the transistors do, for the old wordline to fall and for precharge, so its window
+opens no earlier than T_CUT_A_WLEN_NS after an address change or READY's rise (READY's own restart
+was not measured), or T_CUT_WE_WLEN_NS after WE's rise. A read fired between CLAMP's release and
+READY reaches Q, as it does in the transistors (Wake sequencer, section "Open item"), and a cycle
+started while CLAMP is high is dropped.
 
 .. list-table:: Model against transistors, slowest address change (``signoff sim signoff/melwake.toml model``, 2026-12-25)
    :header-rows: 1

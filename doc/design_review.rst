@@ -222,6 +222,12 @@ random sequence of reads. Each case below was seen in a run, and each is now cov
      - The access bench missed the slowest read by 17 ps at ss_cold.
      - Every address bit alone and all four, with every output rising and falling.
      - row ``access``.
+   * - M12
+     - serious
+     - A late write with the next address at the hold wrote the next word; reads after a cut cycle
+       took 6.45 ns at ss_cold.
+     - A shorter wait after a cut window.
+     - rows ``cut_cycle_*``.
 
 Review of the sense path
 ------------------------
@@ -423,9 +429,8 @@ wordline bench or the planted faults. Its findings, and what was done with each:
      - minor
      - A cycle cut between SAE and Q dropped its Q update, where the transistors' output latches
        take the decision once STROBE has fired.
-     - A cycle past SAE now finishes. The model still restarts a cut cycle at once, without the
-       restart's wait for precharge, so its restart timing is not the transistors'. It is meant for
-       isolated cycles.
+     - A cycle past SAE now finishes. A cycle that cuts an open window waits for the restart that
+       the model bench measures on its cut deck (T_CUT_A_WLEN_NS, T_CUT_WE_WLEN_NS).
    * - M9
      - minor
      - The wordline deck drove WLEN with an ideal 50 ps edge with precharge on, and the row's comment

@@ -90,8 +90,10 @@ timing block's fixes add 0.13 pJ to attempt 3. They add gates that switch in eve
 WLEN through four inverters for the window hold, a low-threshold copy of ATP, the clamp input of the
 precharge predriver and a larger keep gate in the SAE latch. With them the access time at ss_cold is 4.04 ns, 40 ps over the
 4 ns stretch goal, which gates nothing. The clean CI run of e033d66 (2026-12-25, 00:00 UTC, energy
-bench at a 100 ps step limit, doc/cpu.rst) gave 4.355 pJ. The row ``read_energy`` stays unmet and
-stands in ``signoff/pending`` with that figure; the best figure of the attempts is 4.22 pJ.
+bench at a 100 ps step limit, doc/cpu.rst) gave 4.355 pJ. The clean CI run of a588d4c, whose timing
+block has fewer stages in the stretched copy of WLEN and in the precharge delay line, gave 4.340 pJ.
+The row ``read_energy`` stays unmet and stands in ``signoff/pending`` with that figure; the best
+figure of the attempts is 4.22 pJ.
 
 The remaining lever is the latency from the replica's trip. At the trip, the split is already
 0.38 V, nearly twice what the sense amplifier needs at ss_cold. A read that fired SAE and closed

@@ -155,6 +155,59 @@ Restart cases of the control bench at slow corners
    than SAE crossings (Block benches at the corner crossings, section Control path). With the
    circuit changes above, every check passes at all twelve corners.
 
+Cut cycles that waited too long
+   The cut-cycle bench (``benches/cut_cycle.sp``: late writes with the next address and D at the
+   4.0 ns hold, and restarts 0.9 to 3.5 ns after an address change) was first run on the timing
+   block of 8a8bdda, in the tree of 8f00c35 (``signoff sim signoff/melwake.toml cut_cycle``,
+   extracted column, 2026-12-25). At ss_cold a read after a restart took 6.4505 ns. On ss_cold's
+   devices at 1.08 V and 27 C the write with WE 2.5 ns after its address was lost (16 bit errors),
+   and at 125 C every late write went into the next word with the next data (176 bit errors). In
+   both of these runs a read was still wrong 7.3 ns after its address, so the access post stopped.
+   tt gave 4.4552 ns, ff_hot 3.5167 ns and sf_hot 5.6108 ns, with no errors; fs_cold was not run.
+
+   A shortened copy of the deck with the timing block's nodes saved (two late writes and three
+   restarts, 98 ns, same command on a scratch configuration) showed the cause at ss, 125 C. WE
+   rose at 42.55 ns and cut the open read window of word 14. WLEN fell at 43.42 ns, but the
+   stretched copy of WLEN fell only at 44.71 ns (1.29 ns, against 0.46 ns from WLEN to the
+   wordline), precharge started at 45.12 ns, the five-stage precharge delay line ended at
+   46.00 ns, and the ok latch, the idle and block gates and the window gate took WLEN up at
+   47.07 ns. That is 2.71 ns after ATP's fall, against 0.41 ns in an uncut read, and 0.52 ns after
+   the next address had arrived at the hold. The address and data latches close as WLEN rises,
+   so the write took word 6 and its data.
+
+   The changes, each run with the same command:
+
+   #. The stretched copy of WLEN with two long-channel stages instead of four, WLEN out of the
+      precharge predriver (the copy covers it), three precharge delay stages instead of five, and
+      a write that waited only until precharge had started and TRIP was low. On the shortened deck
+      at ss, 125 C, WE's rise to its write window took 3.45 ns and the read at the hold 5.74 ns,
+      with no errors. The write's own ready signal came 0.06 ns ahead of the precharge delay line,
+      so that path was dropped.
+   #. In a304f84, two plain stages after the long-channel ones, so that the precharge predriver
+      sees a sharp edge (the slow stage had driven its gates directly, and precharge started
+      0.44 ns after the copy's fall), and stronger precharge-ready, ok-latch and window gates. The
+      whole bench at the five corners and on ss_cold's devices at 27 and 125 C gave no errors, an
+      access of at most 5.6201 ns (ss_cold, a restart 1.3 ns after the first change, which meets
+      the first window as it opens and waits out its hold) and WE to the write window of at most
+      3.2656 ns.
+   #. In a588d4c, 0.3 um instead of 0.5 um in the long-channel stages and a 2.4 um pull-up in the
+      idle gate. The copy of WLEN now falls 0.31 to 0.33 ns after WLEN at tt and 0.45 to 0.47 ns
+      at ss_cold, about one delay from WLEN to the replica wordline (0.28 to 0.29 and 0.44 to
+      0.45 ns). A window cut as it opens is held 0.23 ns (tt) and 0.37 ns (ss_cold), so the
+      replica wordline is up before WLEN falls, and precharge waits for it. On the shortened deck
+      with restarts at 1.3, 1.7 and 2.5 ns the worst access was 5.572 ns at ss_cold and 5.359 ns
+      at ss, 125 C, and WE to the write window 3.21 and 3.15 ns. The control block bench gave no
+      error and no precharge overlap at tt and ff_hot (``signoff sim benches/blocks/blocks.toml
+      control``).
+   #. Twice the width in the inverters that read the replica wordline gained 40 ps at ss_cold on the
+      shortened deck (5.532 ns) and was not kept, because it starts precharge closer to the
+      wordline's fall, which the control bench had checked with the smaller devices.
+
+   After a cut window the next window still waits for the old wordline and for precharge. In the
+   clean CI run of a588d4c (2026-12-25, 22:23 to 23:08 UTC) the bench gave no errors at any of its
+   seven runs, and its slowest read took 5.5617 ns at ss_cold, 1.53 ns more than the access
+   bench's 4.03 ns there, with WE to the write window at most 3.2125 ns.
+
 Periphery
 ---------
 

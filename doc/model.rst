@@ -94,20 +94,21 @@ Edges are taken at half the supply unless the table says otherwise. The tt colum
    * - T_CUT_A_WLEN_NS
      - an address change 0.1 ns after the WLEN rise of the change before it, the next WLEN rising
      - cut
-     - 1.9339
+     - 1.8871
    * - T_CUT_WE_WLEN_NS
      - WE rising 0.1 ns after an address change's WLEN rise, the write window's WLEN rising
      - cut
-     - 2.0440
+     - 1.9948
    * - T_WRITE_WINDOW_NS
      - WLEN rising, WLEN falling, in a write
      - control
-     - 1.2704
+     - 1.2705
 
-The last three rows come from the same command on 2808355 (2026-12-25, the model bench's block
-decks, transistors), whose timing block waits less after a cut than that of c142fe1. In that run
-every other parameter was within 11 ps of the column, and the model access was 2.6428 ns against
-2.6688 ns in the macro deck (0.98%). The restart parameters were not measured at ss_cold.
+The last three rows come from the model bench in the clean CI run of a588d4c (2026-12-25, 22:23 to
+23:08 UTC, the model bench's block decks, transistors), whose timing block waits less after a cut
+than that of c142fe1. On 2808355, an earlier step of the same change, they were 1.9339, 2.0440 and
+1.2704 ns. In the run of a588d4c every other parameter was within 11 ps of the column, and the
+model access was 2.6448 ns against 2.6661 ns in the macro deck (0.80%).
 
 VDD_V is the corner's supply. The split target is five times the amplifier's 3-sigma offset of
 23.9 mV at ss_cold, the figure that the sensing bench uses at every corner.

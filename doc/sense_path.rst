@@ -191,8 +191,8 @@ rail ramp" and "Runt windows at a restart"), and the control bench then passed e
 the twelve corners of the crossing study (Block benches at the corner crossings, section Control
 path, run on eae66e7 with 5 ps steps).
 
-The stretch of the WLEN copy (two inverters with 0.3/0.5 um devices) is longer than the decoder
-needs. A shorter stretch was not tried.
+The stretch of the WLEN copy was later shortened to about the decoder delay (Design failures,
+section Control path, "Cut cycles that waited too long").
 
 Not run on the final cells: the control bench at ss_cold and ff_hot, the row decoder bench, the
 read-path bench at ff_hot, sf_hot and fs_cold, ``sa_offset`` at corners other than ss_cold, and

@@ -16,6 +16,10 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
 # bench, figure, what it is, unit, source, digits
 FIGURES = [
     ("access", "t_access_ns", "Access, address to the last Q at 90%", "ns", "extracted column", 2),
+    ("cut_cycle", "t_access_ns", "Access after a late write or a restart, last address change to Q",
+     "ns", "extracted column", 2),
+    ("cut_cycle", "we_wlen_ns", "WE rising to its write window, where A and D are latched", "ns",
+     "extracted column", 2),
     ("wake", "ready_ns", "Wake-up, PD falling to READY", "ns", "extracted column", 2),
     ("wake", "ready_access_ns", "First read, READY to the last Q at 90%", "ns", "extracted column",
      2),

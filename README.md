@@ -93,24 +93,27 @@ The benches use these cycles, with every input through 1 kohm and 100 ps edges a
 | PD's fall to READY | 8 WCLK edges, at most 32 ns |
 
 A write is started by WE's rising edge only, so WE may stay high across address changes without
-writing. The hold of 4.0 ns covers the slowest write cycle, whose wordline closes before it ends.
-Q shows the word read within the access time of the last address change and keeps it through a
-write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
+writing. WE may rise up to 2.9 ns after the address change. A and D are latched when the write's
+window opens, at most 3.21 ns after WE's rise (ss_cold, row `cut_cycle_write_latch`), so the hold of
+4.0 ns covers them, and the next address change at the hold can end a late write's wordline once
+the word has been written. Q shows the word read within the access time of the last address change,
+also where that change cut a cycle, and keeps it through a write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
 latches are cleared while CLAMP is high, so Q stays low until READY's read sets it.
 
 ## Results
 
 These figures come from `signoff run signoff/melwake.toml -j 8` inside `.ci/run` on a clean clone of
-ddd0220, 2026-12-25, 09:02 to 09:36 UTC (`build/signoff/melwake/spec/table.md`), which ended
-`SIGNOFF OPEN` with 48 of 51 spec items met and the three planted faults of the macro and the one of
-the column caught. Its transistor figures equal those of the clean run of 1e89d87 earlier that day,
-and the clean run of 0957253 after it gave every figure the same.
+a588d4c, 2026-12-25, 22:23 to 23:08 UTC (`build/signoff/melwake/spec/table.md`). It ended
+`SIGNOFF FAIL` with 58 of 64 spec items met: three misses were rows of `signoff/pending`, written
+for the cut-cycle bench before the timing block was mended, that no longer had a failure under
+them and have since been removed, and the other three stand in `signoff/pending`. The three
+planted faults of the macro and the one of the column were caught.
 Every macro bench simulates the column extracted by Magic, with the other blocks as schematics,
 although signoff labels the figures "on the schematic" (see `signoff/pending`); these are marked
 "extracted column" below. The bitcell's rows and the amplifier's offset come from the schematic
 cells and are marked "schematic". The model's figures come from the real-number model in Icarus,
 the sequencer's from logic simulation of its RTL and synthesised netlist, and the flow's from
-OpenROAD's static timing of the routed sequencer. The goal `sense_ratio` came out at 31.05, the
+OpenROAD's static timing of the routed sequencer. The goal `sense_ratio` came out at 31.14, the
 bitcell's read margin less 3 sigma with mismatch at ff_hot at 132.7 mV against the 120 mV read limit
 (mean 173.8 mV, sigma 13.7 mV), and its write margin less 3 sigma at ss_cold at 199.9 mV (mean
 290.0 mV, sigma 30.0 mV), all schematic. The datasheet (`doc/datasheet.rst`) has every figure by
@@ -118,26 +121,29 @@ corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.68 | 4.04, stretch missed | 2.12 | 3.41 | 2.12 |
+| Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.67 | 4.03, stretch missed | 2.11 | 3.40 | 2.11 |
+| Access after a late write or a restart, last address change to Q at 90% (ns) | at most 6 (own) | extracted column | 3.62 | 5.56; 5.38 at 27 C, 5.54 at 125 C | 2.64 | 4.40 | 2.75 |
+| WE's rise to its write window, where A and D are latched (ns) | at most 4 (own) | extracted column | 1.36 | 3.21; 3.13 at 27 C, 3.15 at 125 C | 1.22 | 2.31 | 1.01 |
+| Late writes and reads after a cut cycle (bit errors) | 0 (own) | extracted column | 0 | 0; 0 at 27 and 125 C | 0 | 0 | 0 |
 | Wake, PD to READY (ns) | at most 40 | extracted column | 30.37 | 30.59 | 30.26 | 30.43 | 30.31 |
-| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.71 | 4.06 | 2.20 | 3.56 | 2.14 |
+| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.71 | 4.03 | 2.20 | 3.54 | 2.13 |
 | Function, first read after wake, review cases (bit errors) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 813 | 757 | 756 | 587 | 977 |
+| Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 813 | 759 | 756 | 586 | 981 |
 | Retention, checkerboard and inverse (bit errors) | 0 | extracted column | | | 0 | | |
-| Sleep current (uA), every input low / high | at most 0.5 at tt, stretch 5 at ff_hot | extracted column | 0.0227 / 0.0226 | | 3.62 / 3.61 | | |
-| Energy per read (pJ) | at most 4 | extracted column | 4.355, unmet | | | | |
+| Sleep current (uA), every input low / high | at most 0.5 at tt, stretch 5 at ff_hot | extracted column | 0.0227 / 0.0226 | | 3.62 / 3.60 | | |
+| Energy per read (pJ) | at most 4 | extracted column | 4.340, unmet | | | | |
 | Read margin of the bitcell (mV) | at least 120 | schematic | 227.7 | 236.6 | 183.9 | 214.3 | 235.4 |
 | WLEN to the wordline (ns) | at most 0.55, 0.3 at tt (own) | extracted column | 0.286 | 0.433 | 0.215 | 0.346 | 0.236 |
-| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.92 (2.651 against 2.675 ns) | | | | |
-| Model's sense margin at SAE (ns) | at least 0 (own) | model | 0.429 | | | | |
-| ATP's fall to the wordline (ns) | at most 0.3 at tt (own) | extracted column | 0.544, unmet | | | | |
+| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.80 (2.645 against 2.666 ns) | | | | |
+| Model's sense margin at SAE (ns) | at least 0 (own) | model | 0.432 | | | | |
+| ATP's fall to the wordline (ns) | at most 0.3 at tt (own) | extracted column | 0.534, unmet | | | | |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | logic simulation | 0, 0 | | | | |
 | Reads before READY that reach Q (words) | 0 (own) | logic simulation | 2, unmet | | | | |
 | Sequencer flow: period, derate, setup and hold slack, violations | 4 ns, 5%, 0, 0, 0 | static timing | 4 ns, 5%, 0.606 ns, 0.053 ns, 0 | | | | |
 
 The amplifier's offset at ss_cold over 50 fixed-seed samples is 0.46 mV mean and 7.97 mV sigma
 (schematic). The access time at ss_cold misses the 4 ns stretch goal, which gates nothing, by
-40 ps (doc/failures.rst). The flow's slacks are the worst of its slow and fast corners, and the
+27 ps (doc/failures.rst). The flow's slacks are the worst of its slow and fast corners, and the
 sequencer takes 689.5 um2 of standard cells. The unmet rows and the CI time stand in
 `signoff/pending`, each with its reason.
 
