@@ -129,7 +129,7 @@ were busy until 1630 s, and the same sensing run ended the spec check at 1893 s.
 What was tried
 --------------
 
-Five rounds of changes were measured against the 30 minutes, and a sixth follows them. Each figure below, other than those of
+Five rounds of changes were measured against the 30 minutes, and a sixth and a seventh follow them. Each figure below, other than those of
 the CI runs, comes from a ``signoff sim signoff/melwake.toml BENCH --corner NAME`` run, or from an
 ngspice run of a copy of such a run's deck, on 2026-12-24 between 23:02 and 23:58 UTC, on clones of
 15ce45c with the change named, except for the fifth, whose runs are named with it. Where two runs
@@ -198,6 +198,15 @@ macro with the extracted column.
    1437 s, ended the spec check at 1801 s. The order of the project's own rows therefore gains
    nothing while the locked rows' runs fill the first 1200 s. The change was kept, since it costs
    nothing.
+
+7. The cut-cycle bench, added in 8f00c35, runs seven times (five corners and ss_cold's devices at
+   27 and 125 C), 232.2 ns each. In the ``.ci/run`` of a588d4c, from 22:23 to 23:08 UTC on
+   2026-12-25 with two to four scratch runs of the control block bench on the same eight cores, its
+   runs took 5606 s of the spec check's ngspice (673 to 984 s each) and the whole run 2654 s
+   (44 min 14 s), the spec check 2485 s and the faults 124 s. A 100 ps step limit in place of the
+   bench's 50 ps, run at tt and ss_cold with ``signoff sim`` on a scratch copy of the deck from
+   23:05 UTC, took 821 s and 785 s against 858 s and 767 s in that CI run, and moved the access at
+   ss_cold from 5.5617 to 5.6033 ns. It was not kept.
 
 Why the benches cost what they cost
 -----------------------------------

@@ -361,8 +361,11 @@ The tables above simulate the timing block before the changes of a304f84 and a58
 shorten the wait after a cut window (Design failures, section Control path, "Cut cycles that
 waited too long"). The control bench was run again on the cells of a588d4c at tt, ss_cold, ss_hot
 and ff_hot (``signoff sim benches/blocks/blocks.toml control --corner NAME``, 2026-12-25 from
-22:05 UTC, four to eleven runs on the machine). The other eight corners were not run on these
-cells.
+22:05 UTC, four to eleven runs on the machine), and so were the read-path and write-request
+benches (from 23:17 UTC). The other eight corners were not run on these cells. The read-path bench
+gave ``q_errors`` 0 and ``pre_overlap_ps`` 0 at the four corners, and the write-request bench
+``wrq_powerup_errors`` 0 and ``wrq_clear_ns`` 0.079, 0.101, 0.127 and 0.070 ns (tt, ss_cold,
+ss_hot, ff_hot).
 
 ==========================  =======  =======  =======  =======
 Figure or check             tt       ss_cold  ss_hot   ff_hot

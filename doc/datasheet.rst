@@ -625,17 +625,19 @@ started while CLAMP is high is dropped.
      - ss_cold, model
      - ss_cold, extracted column
    * - Access (ns)
-     - 2.651
-     - 2.675
-     - 4.002
-     - 4.040
+     - 2.645
+     - 2.666
+     - 3.991
+     - 4.026
    * - Wake-up, PD falling to READY (ns)
      - 30.372
      - 30.372
-     - 30.586
+     - 30.585
      - 30.585
 
-The access error is 0.92% at tt (row ``model_agreement``, at most 15%; these tt figures are
-from d640c8a, and the clean CI run of ddd0220 gave the same) and 0.93% at ss_cold, which runs
-outside CI (``make model CORNER=ss_cold`` on 276d8fc).
+The access error is 0.80% at tt (row ``model_agreement``, at most 15%; the tt figures come from the
+clean CI run of a588d4c) and 0.87% at ss_cold, which runs outside CI (``make model
+CORNER=ss_cold`` on a588d4c, 2026-12-25). The restart after a cut window is 1.887 ns from the
+cutting address change to WLEN at tt and 3.032 ns at ss_cold (T_CUT_A_WLEN_NS), and 1.995 and
+3.094 ns from WE (T_CUT_WE_WLEN_NS), in the same runs.
 ``doc/model.rst`` lists every parameter, the deck it comes from and how it is measured.

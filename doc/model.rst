@@ -108,7 +108,16 @@ The last three rows come from the model bench in the clean CI run of a588d4c (20
 23:08 UTC, the model bench's block decks, transistors), whose timing block waits less after a cut
 than that of c142fe1. On 2808355, an earlier step of the same change, they were 1.9339, 2.0440 and
 1.2704 ns. In the run of a588d4c every other parameter was within 11 ps of the column, and the
-model access was 2.6448 ns against 2.6661 ns in the macro deck (0.80%).
+model access was 2.6448 ns against 2.6661 ns in the macro deck (0.80%). ``make model
+CORNER=ss_cold`` on a588d4c (2026-12-25) gave 3.0317, 3.0936 and 1.9648 ns for the three, and a model
+access of 3.9911 ns against 4.0263 ns (0.87%).
+
+The model's read after such a cut, T_CUT_A_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_RISE_NS from the
+cutting change, is 3.26 ns at tt and 5.22 ns at ss_cold in these runs. The slowest read of the
+cut-cycle bench (transistors, extracted column, the same CI run), over its late writes and
+restarts, took 3.62 ns at tt and 5.56 ns at ss_cold. The cut deck cuts 0.1 ns after WLEN rises,
+while the bench's cases fall wherever their fixed offsets put them, so the figures are not of the
+same case and no row compares them.
 
 VDD_V is the corner's supply. The split target is five times the amplifier's 3-sigma offset of
 23.9 mV at ss_cold, the figure that the sensing bench uses at every corner.
