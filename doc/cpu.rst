@@ -206,7 +206,11 @@ macro with the extracted column.
    (44 min 14 s), the spec check 2485 s and the faults 124 s. A 100 ps step limit in place of the
    bench's 50 ps, run at tt and ss_cold with ``signoff sim`` on a scratch copy of the deck from
    23:05 UTC, took 821 s and 785 s against 858 s and 767 s in that CI run, and moved the access at
-   ss_cold from 5.5617 to 5.6033 ns. It was not kept.
+   ss_cold from 5.5617 to 5.6033 ns. It was not kept. The clean ``.ci/run`` of b727ba5, from
+   23:26:58 to 00:09:42 UTC on 2026-12-25 and 26 with nothing else on the machine, took 2564 s
+   (42 min 44 s): ``make test`` 2558 s, its spec check 2394 s and its faults 120 s, with 17,666 s
+   of ngspice in the deck benches, 5553 s of them in the cut-cycle bench, and every figure equal
+   to those of a588d4c.
 
 Why the benches cost what they cost
 -----------------------------------

@@ -272,7 +272,7 @@ Characteristics
 The table below was printed by ``make figures`` (``python3 -m melwake.figtable``) from the run
 folders of ``signoff run signoff/melwake.toml -j 8`` inside ``.ci/run`` on a clean clone of
 a588d4c (2026-12-25, 22:23 to 23:08 UTC), and the sleep, sense and energy figures below come from
-the same run. The cut-cycle figures at ss_cold are those of ss_cold's own temperature; the bench
+the same run. The clean run of b727ba5 (23:27 to 00:10 UTC) gave every figure the same. The cut-cycle figures at ss_cold are those of ss_cold's own temperature; the bench
 also runs on its devices at 1.08 V, 27 and 125 C (5.38 and 5.54 ns, 3.13 and 3.15 ns). The
 specification's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C),
 sf_hot (1.08 V, 125 C) and fs_cold (1.32 V, -40 C). The sleep and energy benches run only at the

@@ -107,7 +107,9 @@ a588d4c, 2026-12-25, 22:23 to 23:08 UTC (`build/signoff/melwake/spec/table.md`).
 `SIGNOFF FAIL` with 58 of 64 spec items met: three misses were rows of `signoff/pending`, written
 for the cut-cycle bench before the timing block was mended, that no longer had a failure under
 them and have since been removed, and the other three stand in `signoff/pending`. The three
-planted faults of the macro and the one of the column were caught.
+planted faults of the macro and the one of the column were caught. The clean run of b727ba5,
+00:09 UTC on 2026-12-26, ended `SIGNOFF OPEN` with 58 of 61 spec items and gave every figure the
+same.
 Every macro bench simulates the column extracted by Magic, with the other blocks as schematics,
 although signoff labels the figures "on the schematic" (see `signoff/pending`); these are marked
 "extracted column" below. The bitcell's rows and the amplifier's offset come from the schematic
