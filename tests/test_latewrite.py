@@ -58,3 +58,10 @@ def test_missing_column_fails(run_folder, capsys):
     write_table(run_folder / "waves.txt", columns)
     assert latewrite.main(["latewrite"]) == 1
     assert "no column 'xdut.wen'" in capsys.readouterr().err
+
+
+def test_garbled_table_fails(run_folder, capsys):
+    (run_folder / "waves.txt").write_text("time v(we) v(xdut.wlen) v(xdut.wen)\n0 0 0 0\n1e-9 0.6 x 0\n"
+                                          "2e-9 1.2 0 0\n")
+    assert latewrite.main(["latewrite"]) == 1
+    assert "unreadable number" in capsys.readouterr().err

@@ -65,6 +65,28 @@ def test_sensing_bench_needs_its_sense_enable(bench_folder, capsys):
     assert "no column 'xdut.sae'" in captured.err and "bl_diff_mv" not in captured.out
 
 
+def test_cut_cycle_bench_needs_its_write_enables(bench_folder, capsys):
+    write_bench(bench_folder, "cut_cycle")
+    assert post.main(["post", "cut_cycle"]) == 1
+    captured = capsys.readouterr()
+    assert "no column 'we'" in captured.err
+    assert "t_access_ns = 2.0000" in captured.out and "we_wlen_ns" not in captured.out
+
+
+def test_cut_cycle_bench_times_its_writes(bench_folder, capsys):
+    write_bench(bench_folder, "cut_cycle")
+    table = (bench_folder.parent / "waves.txt").read_text().splitlines()
+    times = np.linspace(0, 20e-9, 2001)
+    extra = {"we": ramp(times, 1e-9, 4e-9, 0, 1.2), "xdut.wlen": ramp(times, 3.5e-9, 5e-9, 0, 1.2),
+             "xdut.wen": ramp(times, 3.7e-9, 4.9e-9, 0, 1.2)}
+    header = table[0] + " " + " ".join(f"v({name})" for name in extra)
+    rows = [line + " " + " ".join(f"{extra[name][index]:.8e}" for name in extra)
+            for index, line in enumerate(table[1:])]
+    (bench_folder.parent / "waves.txt").write_text("\n".join([header] + rows) + "\n")
+    assert post.main(["post", "cut_cycle"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "we_wlen_ns = 2.5000"
+
+
 def test_usage(capsys):
     assert post.main(["post"]) == 2
     assert "usage" in capsys.readouterr().err
