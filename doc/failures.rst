@@ -193,8 +193,9 @@ Cut cycles that waited too long
    #. In a588d4c, 0.3 um instead of 0.5 um in the long-channel stages and a 2.4 um pull-up in the
       idle gate. The copy of WLEN now falls 0.31 to 0.33 ns after WLEN at tt and 0.45 to 0.47 ns
       at ss_cold, about one delay from WLEN to the replica wordline (0.28 to 0.29 and 0.44 to
-      0.45 ns). A window cut as it opens is held 0.23 ns (tt) and 0.37 ns (ss_cold), so the
-      replica wordline is up before WLEN falls, and precharge waits for it. On the shortened deck
+      0.45 ns). A window cut as it opens is held 0.23 ns (tt) and 0.37 ns (ss_cold) from WLEN's
+      rise before it can close, so the replica wordline starts up about when WLEN falls, and the
+      copy carries precharge over that gap until the replica wordline holds it. On the shortened deck
       with restarts at 1.3, 1.7 and 2.5 ns the worst access was 5.572 ns at ss_cold and 5.359 ns
       at ss, 125 C, and WE to the write window 3.21 and 3.15 ns. The control block bench gave no
       error and no precharge overlap at tt and ff_hot (``signoff sim benches/blocks/blocks.toml
