@@ -210,7 +210,9 @@ macro with the extracted column.
    23:26:58 to 00:09:42 UTC on 2026-12-25 and 26 with nothing else on the machine, took 2564 s
    (42 min 44 s): ``make test`` 2558 s, its spec check 2394 s and its faults 120 s, with 17,666 s
    of ngspice in the deck benches, 5553 s of them in the cut-cycle bench, and every figure equal
-   to those of a588d4c.
+   to those of a588d4c. The clean ``.ci/run`` of 9bf7cda, which adds tests only, from 00:12:37 to
+   00:55:14 UTC on 2026-12-26, took 2557 s (42 min 37 s), its spec check 2384 s and its faults
+   132 s, with the same figures.
 
 Why the benches cost what they cost
 -----------------------------------

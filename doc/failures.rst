@@ -209,6 +209,27 @@ Cut cycles that waited too long
    seven runs, and its slowest read took 5.5617 ns at ss_cold, 1.53 ns more than the access
    bench's 4.03 ns there, with WE to the write window at most 3.2125 ns.
 
+Partial wordline when an address change meets the decoder's latches
+   The control block bench on the cells of a588d4c counted one partial wordline at ss_hot
+   (``errors_runt`` 1, ``signoff sim benches/blocks/blocks.toml control --corner ss_hot``,
+   2026-12-25). In a copy of that run with its waveforms written out, the sweep case with A3
+   1.8 ns after A2 sent A3 to the pins after the first pulse had fallen and just before WLEN rose,
+   so the row decoder's address latches closed on a changing address, and wl4 reached only
+   0.515 V for 0.49 ns. The second pulse cut the window with no sense request, and the restart
+   opened wordline 12. WLEN now rises 8 ps sooner after ATP, because it no longer drives the
+   precharge predriver, and that moved this case of the 0.1 ns sweep onto the race, which the
+   old cells had missed. Nothing was changed for it: it is not mended, and it stands as a listed
+   miss of the bench (Block benches at the corner crossings, section Control path).
+
+Model cycle started under CLAMP
+   When the model first waited for a restart after a cut window, the sequencer's testbench failed
+   twice in Icarus (``signoff sim signoff/melwake.toml sequencer`` on the model branch of
+   2026-12-25). A cycle started while CLAMP was high opened a window after CLAMP's release, WE cut
+   that window, and the restart's wait delayed READY's read. In the transistors that window never
+   opens, because CLAMP holds the cycle latch clear. The model now drops a cycle that starts while
+   CLAMP is high. It thereby also drops one whose pulse outlasts CLAMP's release, which the
+   transistors would run (The real-number model).
+
 Periphery
 ---------
 

@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ramp
+from conftest import ramp, write_table
 from melwake import model_bench
 from melwake.model_bench import BenchError
-from melwake.waves import WaveError
+from melwake.waves import WaveError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -184,6 +184,16 @@ def test_a_cut_after_sae_fails():
     table["sae"] = table["sae"] + ramp(table["time"], 7.3 * NS, 7.35 * NS, 0, VDD, edge=0.02 * NS)
     with pytest.raises(WaveError):
         model_bench.cut_parameters(table, VDD)
+
+
+def test_a_garbled_cut_deck_table_fails(tmp_path):
+    table = cut_case()
+    write_table(tmp_path / "cut.txt", table)
+    lines = (tmp_path / "cut.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "cut.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        model_bench.cut_parameters(read_table(tmp_path / "cut.txt"), VDD)
 
 
 def test_the_cut_deck_takes_the_control_decks_delay():
