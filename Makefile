@@ -9,7 +9,8 @@ CROSSINGS := ss_hot ff_hot_low ff_cold sf_cold fs_hot tt_wcs tt_bcs
 MACRO_BENCHES := function wake access sensing retention sleep energy
 GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timing rowdec header dout))
 
-.PHONY: build update sim test pytest signoff cpu figures plots flow model blocks crossings clean
+.PHONY: build update sim test pytest signoff cpu figures plots flow model blocks crossings band \
+  band-fine clean
 
 build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/benches/model/.done \
   build/layout/column.mag
@@ -106,6 +107,13 @@ crossings: build
 	@status=0; for corner in $(CROSSINGS); do \
 	  $(MAKE) --no-print-directory blocks CORNER=$$corner || status=1; \
 	done; exit $$status
+
+# the restart band at every corner and place of its rows, at the bench's step and at half of it
+band: build
+	$(PYTHON) -m melwake.bandruns restart_band build/band $(JOBS)
+
+band-fine: build
+	$(PYTHON) -m melwake.bandruns restart_band_fine build/band_fine $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from melwake.stimulus import BITS, WORDS, Bench, checkerboard, function_pattern  # noqa: E402
+from melwake.stimulus import (BITS, EDGE_NS, WORDS, Bench, Pin, checkerboard,  # noqa: E402
+                              function_pattern, ns)
 
 HERE = Path(__file__).resolve().parent
 
@@ -309,19 +310,21 @@ def energy():
     return bench
 
 
-# Cycles cut short. A late write: WE rises 2.3 to 2.9 ns after its address, inside that
-# address's read window, and the next address and new D arrive exactly at the hold, so the
-# write must take its own address and data. The read at the hold is timed. A restart: a second
+# Cycles cut short. A write with WE late in its cycle: WE rises 0.3 to 2.9 ns after its address,
+# every 0.2 ns, the whole range that the datasheet allows, so that it meets the address's read
+# window before, as and after it opens, and the next address and new D arrive exactly at the
+# hold, so the write must take its own address and data. The read at the hold is timed. A restart: a second
 # address change 0.9 to 3.5 ns after the first, timed from the second. Every word holds 0000 or
 # FFFF, and each case moves Q to the other value from a first address whose word equals Q, so
 # every bit must move after the last change whatever the cut read did. Timed reads get 7.5 ns
 # before the next change, so that a read slower than 6 ns is still measured.
-CUT_WE_DELAYS_NS = [2.3, 2.5, 2.7, 2.9]
+CUT_WE_DELAYS_NS = [round(0.3 + 0.2 * step, 1) for step in range(14)]
 CUT_RESTART_NS = [round(0.9 + 0.2 * step, 1) for step in range(14)]
 CUT_SLOT_NS = 7.5
 CUT_SAMPLE_NS = 7.3
-# the late-written words, each read back by a restart, and the words that follow them at the hold
-CUT_WRITES = [(14, 6), (3, 12), (9, 5), (10, 1)]
+# the written words, each read back by a restart, and the words that follow them at the hold
+CUT_WRITES = [(15, 10), (13, 9), (0, 7), (8, 11), (12, 6), (7, 8), (14, 5), (3, 7), (4, 2),
+              (10, 13), (9, 4), (5, 1), (11, 12), (6, 8)]
 CUT_ONES = {2, 3, 5, 6, 7, 8, 10, 13}
 
 
@@ -391,6 +394,108 @@ def cut_cycle():
     return bench
 
 
+# Restarts that meet the first window as it opens. Word 7 is read and settles for 6 ns; A1 and
+# A2 fall (word 7 to word 1), and band_first plus k ps later A0 falls and A1, A2 and A3 rise
+# (word 1 to word 14), for k = 0 to 40. Words 7 and 1 hold FFFF and word 14 0000, so a read that
+# only finishes the cut read of word 1 leaves Q at word 7, and the read of word 14 must move every
+# bit. The address returns to word 7 at the same place in every slot, at least 6.5 ns after the
+# latest restart that BAND_LATEST_NS allows, so that a read slower than 6 ns is still measured;
+# the post checks that hold in every slot.
+# The band is centred where the restart's ATP rises midway between the first window's wlen_a and
+# WLEN rises, where the window is held as it opens. The deck finds that place itself before the
+# band: the first change alone, then the restart's edges alone, each timed 50% to 50% from its
+# pins, and prints how far the band's centre, band_first + 20 ps, lies from it. band_first is set
+# by the rows for each corner.
+BAND_CASES = 41
+BAND_CENTRE_NS = 0.020
+BAND_STEP_NS = 0.001
+BAND_SETTLE_NS = 6.0
+BAND_LATEST_NS = 1.7
+BAND_HOLD_NS = 6.5
+BAND_PARAM = "band_first"
+BAND_WORDS = {7: 0xFFFF, 1: 0xFFFF, 14: 0x0000}
+
+
+class ShiftedPin(Pin):
+    """A pin whose events may sit a parameter's value later: (ns, shifted, level)."""
+
+    def set(self, time_ns, level, shifted=False):
+        self.events.append((time_ns, shifted, float(level)))
+
+    def pwl(self):
+        def at(time_ns, shifted):
+            return f"{{({time_ns:.4f}+{BAND_PARAM})*1e-9}}" if shifted else f"{ns(time_ns)}n"
+        points = [("0n", self.level)]
+        level = self.level
+        for time_ns, shifted, new in self.events:
+            if new == level:
+                continue
+            points.append((at(time_ns, shifted), level))
+            points.append((at(time_ns + EDGE_NS, shifted), new))
+            level = new
+        return "pwl(" + " ".join(f"{t} {{{v:g}*vdd}}" for t, v in points) + ")"
+
+
+def restart_band(name="restart_band", max_step_ps=50):
+    bench = Bench(name, "melwake restart band: restarts 1 ps apart where the restart's pulse meets "
+                  "the first window as it opens", 0)
+    bench.max_step_ps = max_step_ps
+    bench.params[BAND_PARAM] = 1.2
+    load(bench, lambda word, bit: (BAND_WORDS.get(word, 0) >> bit) & 1)
+    wake(bench)
+    bench.address = [ShiftedPin(f"A{bit}") for bit in range(4)]
+    pins = bench.address
+
+    def move(time_ns, word, shifted=False):
+        for bit, pin in enumerate(pins):
+            level = (word >> bit) & 1
+            if level != current_level(pin):
+                pin.set(time_ns, level, shifted)
+
+    # READY's read of word 0, 0000, then word 7, so that its read moves every bit; then the
+    # place: the first change alone, and the restart's edges alone
+    move(40.0, 7)
+    bench.check("bit_errors", 40.0 + SAMPLE_NS, BAND_WORDS[7])
+    move(46.0, 1)
+    move(52.0, 14)
+    bench.check("bit_errors", 52.0 + SAMPLE_NS, BAND_WORDS[14])
+    move(58.0, 7)
+    bench.check("bit_errors", 58.0 + SAMPLE_NS, BAND_WORDS[7])
+    time = 58.0 + BAND_SETTLE_NS
+    windows = []
+    for case in range(BAND_CASES):
+        offset = round(case * BAND_STEP_NS, 4)
+        move(time, 1)
+        move(time + offset, 14, shifted=True)
+        back = time + BAND_LATEST_NS + BAND_HOLD_NS
+        bench.check("bit_errors", back - 0.1, BAND_WORDS[14])
+        windows.append((time + 0.2, back, BAND_WORDS[1], BAND_WORDS[14]))
+        move(back, 7)
+        time = back + BAND_SETTLE_NS
+        bench.check("bit_errors", time - 0.1, BAND_WORDS[7])
+    bench.windows = windows
+    bench.saves += [f"A{bit}" for bit in range(4)] + ["xdut.atp", "xdut.xtim.wlen_a", "xdut.wlen"]
+    bench.extra += [f".csparam band_first_ns={BAND_PARAM}"]
+    bench.measures += [
+        f"meas tran place_first when v(a1)=$&half fall=1 td=45.9n",
+        f"meas tran place_gate when v(xdut.xtim.wlen_a)=$&half rise=1 td=46n",
+        f"meas tran place_wlen when v(xdut.wlen)=$&half rise=1 td=46n",
+        f"meas tran place_second when v(a0)=$&half fall=1 td=51.9n",
+        f"meas tran place_atp when v(xdut.atp)=$&half rise=1 td=52n",
+        "let band_meet_ns = ((place_gate + place_wlen) / 2 - place_first"
+        " - (place_atp - place_second)) * 1e9",
+        f"let band_centre_ps = (band_first_ns + {BAND_CENTRE_NS} - band_meet_ns) * 1e3",
+        "echo \"band_meet_ns = $&band_meet_ns\"",
+        "echo \"band_centre_ps = $&band_centre_ps\"",
+    ]
+    bench.stop_ns = round(time - 0.05, 2)
+    return bench
+
+
+def current_level(pin):
+    return pin.events[-1][-1] if pin.events else pin.level
+
+
 def write(bench, folder=HERE):
     (folder / f"{bench.name}.sp").write_text(bench.deck())
     if bench.checks:
@@ -412,7 +517,7 @@ def main(argv):
         return 2
     folder = Path(argv[1]) if len(argv) == 2 else HERE
     for bench in [function(), wake_bench(), access(), sensing(), retention(), sleep(), energy(),
-                  cut_cycle()]:
+                  cut_cycle(), restart_band(), restart_band("restart_band_fine", 25)]:
         write(bench, folder)
     return 0
 

@@ -3,7 +3,10 @@
 Usage: python3 -m melwake.figtable SPEC_DIR
 
 SPEC_DIR is build/signoff/melwake/spec after `signoff run signoff/melwake.toml`. Every figure in
-FIGURES must be found in each corner's run of its bench, or the script stops with an error.
+FIGURES must be found in each corner's run of its bench, or the script stops with an error. A
+corner's run is the folder named after the corner, or else its one folder of a parameter that its
+rows set for that corner alone (such as the restart band's band_first), at the corner's own
+temperature.
 """
 
 import re
@@ -20,6 +23,8 @@ FIGURES = [
      "ns", "extracted column", 2),
     ("cut_cycle", "we_wlen_ns", "WE rising to its write window, where A and D are latched", "ns",
      "extracted column", 2),
+    ("restart_band", "t_access_ns", "Access after a restart that meets the first window as it "
+     "opens, restart to Q", "ns", "extracted column", 2),
     ("wake", "ready_ns", "Wake-up, PD falling to READY", "ns", "extracted column", 2),
     ("wake", "ready_access_ns", "First read, READY to the last Q at 90%", "ns", "extracted column",
      2),
@@ -65,8 +70,8 @@ def collect(spec_dir):
         if not bench_dir.is_dir():
             raise TableError(f"{bench_dir}: the bench did not run")
         for corner in CORNERS:
-            folder = bench_dir / corner
-            if not folder.is_dir():
+            folder = corner_folder(bench_dir, corner)
+            if folder is None:
                 continue
             found = figures_of(folder)
             if figure not in found:
@@ -75,6 +80,19 @@ def collect(spec_dir):
         if not any((bench, figure, corner) in values for corner in CORNERS):
             raise TableError(f"{bench_dir}: no corner folder holds {figure}")
     return values
+
+
+def corner_folder(bench_dir, corner):
+    """The corner's run of a bench, or None if the bench did not run at the corner."""
+    folder = bench_dir / corner
+    if folder.is_dir():
+        return folder
+    others = [path for path in sorted(bench_dir.glob(f"{corner}_*"))
+              if path.is_dir() and "_temp_" not in path.name]
+    if len(others) > 1:
+        raise TableError(f"{bench_dir}: {len(others)} runs at {corner}: "
+                         + ", ".join(path.name for path in others))
+    return others[0] if others else None
 
 
 def cell(value, digits):

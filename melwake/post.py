@@ -9,9 +9,10 @@ release and READY in the benches that wake.
 import sys
 from pathlib import Path
 
-from melwake import access, clamped, latewrite, readback, sensing
+from melwake import access, band, clamped, latewrite, readback, sensing
 
-MEASURES = {"access": access.main, "sensing": sensing.main, "cut_cycle": access.main}
+MEASURES = {"access": access.main, "sensing": sensing.main, "cut_cycle": access.main,
+            "restart_band": band.main, "restart_band_fine": band.main}
 # benches whose every WE rise is a write to be timed to its window
 WRITES = ("cut_cycle",)
 # benches that wake from power-down and must keep Q low until READY

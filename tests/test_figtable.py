@@ -53,3 +53,33 @@ def test_an_unreadable_number_fails(tmp_path):
     (tmp_path / "access" / "tt" / "post.log").write_text("t_access_ns = 2.6.8\n")
     with pytest.raises(figtable.TableError, match="unreadable t_access_ns"):
         figtable.collect(tmp_path)
+
+
+def test_a_corner_run_under_its_own_parameter(tmp_path):
+    fill(tmp_path)
+    band = tmp_path / "restart_band"
+    for name in ("tt", "ss_cold"):
+        for log in (band / name).iterdir():
+            log.unlink()
+        (band / name).rmdir()
+    for name, value in (("tt_band_first_0.901", 3.25), ("ss_cold_band_first_1.201", 5.5),
+                        ("ss_cold_band_first_1.529_temp_125", 5.75)):
+        (band / name).mkdir()
+        (band / name / "post.log").write_text(f"t_access_ns = {value}\n")
+    values = figtable.collect(tmp_path)
+    assert values[("restart_band", "t_access_ns", "tt")] == pytest.approx(3.25)
+    # the run at another temperature is not the corner's own
+    assert values[("restart_band", "t_access_ns", "ss_cold")] == pytest.approx(5.5)
+
+
+def test_two_runs_of_one_corner_fail(tmp_path):
+    fill(tmp_path)
+    band = tmp_path / "restart_band"
+    for log in (band / "tt").iterdir():
+        log.unlink()
+    (band / "tt").rmdir()
+    for name in ("tt_band_first_0.9", "tt_band_first_1.0"):
+        (band / name).mkdir()
+        (band / name / "post.log").write_text("t_access_ns = 3\n")
+    with pytest.raises(figtable.TableError, match="2 runs at tt"):
+        figtable.collect(tmp_path)

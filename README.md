@@ -50,8 +50,9 @@ routes the sequencer with the kit's OpenROAD flow into `build/flow` and prints i
 violations (`doc/flow.rst`). `make plots` runs the wake bench at tt, the sensing bench at ss_cold
 and the amplifier's offset run and draws the datasheet's plots into `doc/`, and `make figures`
 prints the datasheet's table of figures from the last sign-off run. `make model CORNER=ss_cold`
-runs the model bench at one corner (`doc/model.rst`). The datasheet is
-`doc/datasheet.rst`.
+runs the model bench at one corner (`doc/model.rst`). `make band` runs the restart band at every
+corner and place of its rows, as CI does, and `make band-fine` the same band at half its time step
+(`doc/crossings.rst`, section Restart band). The datasheet is `doc/datasheet.rst`.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the
 kit's OSDI models, Magic, Yosys, Icarus Verilog, OpenROAD with ORFS in `$FLOW_HOME`, and Python 3
