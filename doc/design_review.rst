@@ -228,6 +228,12 @@ random sequence of reads. Each case below was seen in a run, and each is now cov
        took 6.45 ns at ss_cold.
      - A shorter wait after a cut window.
      - rows ``cut_cycle_*``.
+   * - M13
+     - serious
+     - A restart meeting the first window as it opened reopened it without precharge; Q kept the
+       old word at ss_cold.
+     - A shut window opens only while pre_ready is high.
+     - rows ``restart_band_*``.
 
 Review of the sense path
 ------------------------

@@ -221,6 +221,47 @@ Partial wordline when an address change meets the decoder's latches
    old cells had missed. Nothing was changed for it: it is not mended, and it stands as a listed
    miss of the bench (Block benches at the corner crossings, section Control path).
 
+Restart that meets the first window as it opens
+   A scratch deck of one case on the timing block of feb700a (extracted column, ss_cold, 25 ps
+   step limit, 2026-12-26) read word 7, changed to word 1 (A1 and A2 fall) and 1.200 ns later to
+   word 14 (A0 falls, A1 to A3 rise). Words 7 and 1 hold FFFF and word 14 0000, and Q still showed
+   word 7 6.45 ns after the restart. Its waveforms, from the restart's pins at half supply:
+
+   - the first change's pulse fell at 0.164 ns and the window gate (wlen_a) rose at 0.322 ns;
+   - the restart's pulse rose at 0.451 ns, while the window was opening, and WLEN reached half
+     supply only at 0.636 ns, so the window was held with the new address in the decoder;
+   - the precharge predriver had not switched on the half-risen gate, and precharge stopped (PRE_N
+     rose) only at 1.021 ns, after the stretched copy of WLEN;
+   - pre_ready fell at 1.179 ns, the hold ended and WLEN fell at 1.310 ns, and ok_n rose at
+     1.355 ns, but the pulse fell at 1.411 ns, before idle (1.554 ns) and block (1.688 ns);
+   - in that gap fire, block and ATP were all low, and the window gate opened a second window
+     (wlen_a at 1.570 ns, WLEN at 1.934 ns, wordline 14 from 2.445 to 3.035 ns) with precharge off
+     and no sense request, since ok_n was high;
+   - the cycle latch fell at 3.802 ns with no sense request before it, so at the end of the write
+     chain, and no window opened before the next address change.
+
+   After a cut window, only block kept the next window shut, and block follows precharge's stop
+   through PRE_N, pre_ready, the ok latch and the idle gate, which ended after the pulse when the
+   restart slowed the cut window's opening. The restart-band bench (``benches/restart_band.sp``,
+   41 restarts 1 ps apart around this place) showed it on this block: at ss_cold 9 of its restarts
+   with the bench's 50 ps step, and 7 with a 25 ps step, never read (144 and 112 bit errors), and
+   the others read in at most 5.629 and 5.549 ns. On ss_cold's devices at 125 C the 50 ps sweep read
+   every word, in at most 5.685 ns. The changes, each made in ``cells/gen/control.py``:
+
+   #. The window gate takes pre_ready itself. An inverter gives pre_wait, a 12 um pmos on it heads
+      the gate's pull-up stack, a 3 um pmos on wlen_n beside it keeps an open window's pull-up when
+      pre_ready falls under it, and two 0.5 um nmos on pre_wait and wlen_n hold a shut window shut.
+      A shut window therefore opens only while precharge is on and has run its delay since the last
+      window stopped it, whatever the order of the pulse's fall and the chain to block. The case
+      above read word 14 in 3.884 ns (the first window now fell back before WLEN rose), and the
+      case at 1.214 ns with a 50 ps step in 3.921 ns. An address change with no restart after it
+      (same deck, at each corner) raised WLEN 49 ps later at ss_cold and 29 ps later at tt than on
+      feb700a, most of it from the 3 um gate on wlen_n.
+   #. 16 um for the pmos on pre_wait, 1 um for the one on wlen_n and 0.3 um for the two nmos. WLEN
+      now comes 32 ps later at ss_cold and 19 ps later at tt than on feb700a. The band at the bench's
+      50 ps step and at 25 ps, at the five corners and on ss_cold's devices at 125 C, gave no bit
+      error and at most 5.7982 ns (Block benches at the corner crossings, section Restart band).
+
 Model cycle started under CLAMP
    When the model first waited for a restart after a cut window, the sequencer's testbench failed
    twice in Icarus (``signoff sim signoff/melwake.toml sequencer`` on the model branch of

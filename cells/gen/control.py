@@ -119,12 +119,19 @@ tim.note('ATP sits next to the output because its fall opens the window')
 tim.note('a read closes the window straight from its sense request, two gates ahead of the cycle latch')
 tim.note('once WLEN is up, the window holds for a short time against fire, block and ATP, so a')
 tim.note('window cut as it opens still opens its wordline fully; CLAMP ends it at once')
+tim.note('a shut window opens only while pre_ready is high, that is once precharge has run its time')
+tim.note('since the last window that stopped it, whatever the order of ATP and the ok latch; an open')
+tim.note('window keeps its pull-up through wlen_n when pre_ready falls under it')
 wa_wn = g('wa_wn', 3.0)
 for k, x in enumerate(['fire', 'block', 'ATP'], 1):
     tim.dev(f'WAN{k}', 'n', 'wlen_a', x, 'wa_m', wa_wn, 0.13, 'quick window end, in series with the hold')
 for k, x in enumerate(['wlen_n', 'wlen_old', 'CLAMP'], 4):
     tim.dev(f'WAN{k}', 'n', 'wa_m', x, 'VSS', 2 * wa_wn, 0.13, 'twice the width, so the hold costs little on the window end')
-before = 'VVDD'
+tim.dev('WAN7', 'n', 'wlen_a', 'pre_wait', 'wa_w', 0.3, 0.13, 'only holds a shut window shut')
+tim.dev('WAN8', 'n', 'wa_w', 'wlen_n', 'VSS', 0.3, 0.13, 'only holds a shut window shut, light load on wlen_n')
+tim.dev('WAP7', 'p', 'wa_0', 'pre_wait', 'VVDD', g('wa_wr', 16.0), 0.13, 'wide, so the gate costs little on the window start')
+tim.dev('WAP8', 'p', 'wa_0', 'wlen_n', 'VVDD', 1.0, 0.13, 'keeps an open window open, light load on wlen_n')
+before = 'wa_0'
 for k, x in enumerate(['fire', 'block', 'ATP'], 1):
     node = 'wlen_a' if x == 'ATP' else f'wa_{k}'
     tim.dev(f'WAP{k}', 'p', node, x, before, g('wa_wp', 6.0), 0.13, 'quick window start')
@@ -192,6 +199,7 @@ tim.note('PRE_N clears pre_ready at once when precharge stops, ahead of the dela
 tim.note('restart that meets a window in its first gates still waits for a full precharge')
 tim.nor('PA', ['PRE_N', 'TRIP', prev], 'pre_ready', 0.3, 2.0, 0.13, 'light load', 'the delay line arrives last, next to the output')
 tim.nor('OB', ['pre_ready', 'ok'], 'ok_n', 0.6, 1.2, 0.13, 'quick to set the latch')
+tim.inv('PW', 'pre_ready', 'pre_wait', 1.0, 2.0, 0.13, 'drives the window gate')
 tim.nor('OA', ['ATP', 'ok_n'], 'ok', 0.3, 0.9, 0.13, 'light load')
 
 # write window, every stage cleared by ATP
