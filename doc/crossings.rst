@@ -389,8 +389,32 @@ was held and shut with no sense request, and the restart window opened wordline 
 the sweep's checks of the case passed. WLEN rises 8 ps
 sooner after ATP than on the old cells (0.3867 against 0.395 ns), because WLEN no longer drives
 the precharge predriver, and this moved the case onto the race. The race itself, an address change
-that reaches the decoder as its latches close, is not new, and it was not mended. It stands as a
-listed miss of this bench.
+that reaches the decoder as its latches close, is not new, and it was not mended. It was a listed
+miss of this bench on those cells.
+
+The control bench was run once more on the cells of b7e2a7f, whose window gate waits for
+pre_ready (Design failures, section Control path, "Restart that meets the first window as it
+opens"), at tt, ss_cold, ss_hot and ff_hot (``signoff sim benches/blocks/blocks.toml control
+--corner NAME`` on the working tree that was committed as b7e2a7f, 2026-12-26 from 07:17 UTC,
+eight to thirteen runs on the machine, stopped for 14 minutes while other runs finished). The
+other eight corners and the other block benches were not run on these cells.
+
+==========================  =======  =======  =======  =======
+Figure or check             tt       ss_cold  ss_hot   ff_hot
+==========================  =======  =======  =======  =======
+``wlen_after_atp_ns``       0.2669   0.4269   0.4170   0.1884
+``wordline_to_pre_on_ns``   0.2368   0.4042   0.3726   0.1517
+``pre_overlap_ps``          0        0        0        0
+``case4b_restart_ns``       0.3455   0.02193  merged   0.4151
+``errors_runt``             0        0        0        0
+``sweep_failed``            0        0        0        0
+other errors                0        0        0        0
+==========================  =======  =======  =======  =======
+
+WLEN now rises 13 to 34 ps later after ATP than on the cells of a588d4c, from the pmos that heads
+the window gate's pull-up stack, and the sweep case at ss_hot no longer meets the decoder's
+latches as they close: ``errors_runt`` is 0 there. The race itself was not changed and is still
+not mended; no case of the 0.1 ns sweep falls on it now.
 
 Write request at power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -535,3 +559,53 @@ No ordering error and no missed pulse at any corner. The rest current while asle
 prints as -1.41 nA. The true figure is far below 1 nA there, and the bench's own note gives an
 integration error of that order for the 20 ns average, from the clock edges that couple into the
 closed gate.
+
+Restart band
+------------
+
+The restart band (``benches/restart_band.sp``, typed out by ``benches/gen_benches.py``) runs the
+whole macro with the extracted column. It wakes from a collapsed rail, then measures its place:
+the first change alone (word 7 to word 1, A1 and A2 fall) and the restart's edges alone (word 1 to
+word 14), each timed 50% to 50% from the pins, give the restart whose pulse rises midway between
+the first window's wlen_a and WLEN rises (``band_meet_ns``). Then come 41 cases: word 7 read and
+settled for 6 ns, the first change, and the restart ``band_first`` plus k ps later, k = 0 to 40.
+``benches/restart_band_places.toml`` sets ``band_first`` for each of six places, the five
+corners and ss_cold's devices at 125 C. CI runs the two places on ss_cold's devices as rows of
+``signoff/melwake.toml``, whose place rows hold the band's centre, ``band_first`` + 20 ps, within
+5 ps of ``band_meet_ns`` (``band_centre_ps``); a run takes 45 to 60 CPU minutes, and all six in CI
+would have taken it close to its 120-minute limit (CPU time of the sign-off run, round 8).
+``benches/restart_band_fine.sp`` is the same deck with a 25 ps step limit in place of 50 ps.
+
+Runs: ``make band`` and ``make band-fine`` (``python3 -m melwake.bandruns BENCH OUT 6``, which
+then took the six places from rows of ``signoff/melwake.toml``) on the working tree that was
+committed as b7e2a7f, with its cells and decks, 2026-12-26 from 05:58 UTC, with ten to nineteen
+runs on the eight cores; four of the half-step runs were stopped for 15 minutes to let the others
+finish, and the last of them shared the machine with a CI run from 07:42 UTC. The run at fs_cold
+with the 50 ps step reached the bench's time-out of 90 minutes, then its setting, and gave no
+figure; the time-out is now 150 minutes, and the fs_cold column comes from the same deck, corner
+and ``band_first`` in the CI run of b7e2a7f (from 07:42 UTC), whose configuration then still ran
+all six places as rows. "Held from" is the first k whose read waited for a held first window
+and precharge (5.5 ns and more at ss_cold, where the others read in 3.0 to 3.9 ns).
+
+==================  ============  ===============  ===============  ===============  ===============  ===============
+Figure              tt            ss_cold          ff_hot           sf_hot           fs_cold          ss_cold, 125 C
+==================  ============  ===============  ===============  ===============  ===============  ===============
+``band_first``, ns  0.901         1.201            0.842            1.244            0.68             1.529
+50 ps: place, ps    0.285         0.21             -0.115           -0.485           FSP              -0.25
+50 ps: access, ns   3.6347        5.7916           2.6565           4.3012           FSA              5.7982
+50 ps: bit errors   0             0                0                0                FSE              0
+50 ps: held from    k = 31        k = 24           k = 31           k = 38           FSH              k = 27
+25 ps: place, ps    2.93          12.035           1.2              3.39             0.36             7.23
+25 ps: access, ns   3.6098        5.7760           2.6592           4.4590           2.9114           5.7182
+25 ps: bit errors   0             0                0                0                0                0
+25 ps: held from    k = 30        k = 19           k = 35           k = 34           k = 29           k = 25
+==================  ============  ===============  ===============  ===============  ===============  ===============
+
+The place that the deck measures moves with the step limit (1.2208 ns at ss_cold with 50 ps,
+1.2090 ns with 25 ps), so the half-step runs sit up to 12 ps off their centre; the place rows
+judge the 50 ps deck. At every place the change from reads that the restart let
+through to held ones falls inside the 41 restarts, at ff_hot and sf_hot in their last ten.
+
+On the timing block of feb700a the band failed at ss_cold with both step limits. Those runs, the
+timing block's repair and both attempts are in Design failures, section Control path, "Restart
+that meets the first window as it opens".

@@ -115,9 +115,10 @@ the sense amplifiers (SAE) once its bitline has fallen, which tracks the cell cu
 corners. The wordline closes at SAE, the output latches take the decision during a strobe inside
 SAE, and precharge starts once the wordline has fallen. A new address change during a cycle restarts
 it. Q then keeps its last word or shows the whole new one, never a mixture. A window that the new
-change cuts closes, and the next one opens once the old wordline is down and precharge has run,
-which a read after a restart pays for with up to about 1.5 ns more than an uncut read, inside the
-access time (row ``cut_cycle_access``).
+change cuts closes, and the next one opens only once the old wordline is down and precharge has
+run, whatever the moment of the cut, also where the new change's pulse meets the window as it
+opens. A read after a restart pays for this with up to about 1.8 ns more than an uncut read,
+inside the access time (rows ``cut_cycle_access`` and ``restart_band_access_*``).
 
 .. list-table:: Read timing
    :header-rows: 1
@@ -184,9 +185,9 @@ wordline early, once the word has been written. The function bench puts the next
 exactly at this hold after one write and reads the word back (row ``hold_limit``). A WE rise
 during the self-reset of a read cycle (``restart_write``) and WE rising 0.3 to 2.9 ns after an
 address change (``restart_whole_word``, tt and ss_cold) are benched as well. The cut-cycle bench
-writes with WE 2.3 to 2.9 ns after the address, the next address and D at the hold, and reads both
-words back, at every corner and on ss_cold's devices at 27 and 125 C (rows ``cut_cycle_writes``
-and ``cut_cycle_writes_slow_warm``).
+writes with WE 0.3 to 2.9 ns after the address, every 0.2 ns, the next address and D at the hold,
+and reads both words back, at every corner and on ss_cold's devices at 27 and 125 C (rows
+``cut_cycle_writes`` and ``cut_cycle_writes_slow_warm``).
 
 Power-down entry and wake-up
 ----------------------------
@@ -611,7 +612,9 @@ as every header segment is off, so the model does not show the slow decay of VVD
 cycle that starts while a window is open (from WLEN to SAE in a read, and for T_WRITE_WINDOW_NS in a
 write) waits, as the transistors do, for the old wordline to fall and for precharge, so its window
 opens no earlier than T_CUT_A_WLEN_NS after an address change or READY's rise (READY's own restart
-was not measured), or T_CUT_WE_WLEN_NS after WE's rise. A read fired between CLAMP's release and
+was not measured), or T_CUT_WE_WLEN_NS after WE's rise. A restart whose pulse rises in the last
+0.07 ns (tt) to 0.12 ns (ss_cold) before WLEN keeps its ordinary delay in the model, where the
+transistors hold the opening window and read up to 1.0 and 1.8 ns later (``doc/model.rst``). A read fired between CLAMP's release and
 READY reaches Q, as it does in the transistors (Wake sequencer, section "Open item"), and a cycle
 started while CLAMP is high is dropped.
 

@@ -218,8 +218,10 @@ Partial wordline when an address change meets the decoder's latches
    0.515 V for 0.49 ns. The second pulse cut the window with no sense request, and the restart
    opened wordline 12. WLEN now rises 8 ps sooner after ATP, because it no longer drives the
    precharge predriver, and that moved this case of the 0.1 ns sweep onto the race, which the
-   old cells had missed. Nothing was changed for it: it is not mended, and it stands as a listed
-   miss of the bench (Block benches at the corner crossings, section Control path).
+   old cells had missed. Nothing was changed for it: it is not mended. On the cells of b7e2a7f
+   WLEN rises 30 ps later at ss_hot, and the same bench counted no partial wordline there; the race
+   remains, and no case of the bench's sweep falls on it (Block benches at the corner crossings,
+   section Control path).
 
 Restart that meets the first window as it opens
    A scratch deck of one case on the timing block of feb700a (extracted column, ss_cold, 25 ps
@@ -242,11 +244,22 @@ Restart that meets the first window as it opens
 
    After a cut window, only block kept the next window shut, and block follows precharge's stop
    through PRE_N, pre_ready, the ok latch and the idle gate, which ended after the pulse when the
-   restart slowed the cut window's opening. The restart-band bench (``benches/restart_band.sp``,
-   41 restarts 1 ps apart around this place) showed it on this block: at ss_cold 9 of its restarts
-   with the bench's 50 ps step, and 7 with a 25 ps step, never read (144 and 112 bit errors), and
-   the others read in at most 5.629 and 5.549 ns. On ss_cold's devices at 125 C the 50 ps sweep read
-   every word, in at most 5.685 ns. The changes, each made in ``cells/gen/control.py``:
+   restart slowed the cut window's opening. The restart band (``benches/restart_band.sp``, 41
+   restarts 1 ps apart around this place) ran on this block in a form that had no place segment
+   yet, with the same 41 cases (``signoff sim signoff/melwake.toml restart_band --corner ss_cold``
+   and ``restart_band_fine --corner ss_cold --at band_first=1.178``, 2026-12-26 from 05:37 UTC,
+   ``band_first`` 1.178 ns at ss_cold and 1.507 ns on its devices at 125 C from a scratch run of
+   the place). Their post scripts were run again by hand with that deck's windows, since the
+   committed ones moved 18 ns with the place segment:
+
+   - ss_cold, 50 ps step: restarts 1.206 to 1.211 and 1.213 to 1.215 ns after the first change
+     never read word 14, 144 bit errors; the other reads took at most 5.629 ns;
+   - ss_cold, 25 ps step: restarts 1.195 to 1.201 ns never read, 112 bit errors; the others at
+     most 5.549 ns;
+   - ss_cold's devices at 125 C, 50 ps step: no error, at most 5.685 ns.
+
+   The other corners were not run on this block. The changes, each made in
+   ``cells/gen/control.py``:
 
    #. The window gate takes pre_ready itself. An inverter gives pre_wait, a 12 um pmos on it heads
       the gate's pull-up stack, a 3 um pmos on wlen_n beside it keeps an open window's pull-up when

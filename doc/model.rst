@@ -119,6 +119,15 @@ restarts, took 3.62 ns at tt and 5.56 ns at ss_cold. The cut deck cuts 0.1 ns af
 while the bench's cases fall wherever their fixed offsets put them, so the figures are not of the
 same case and no row compares them.
 
+The model starts a window at WLEN, so a restart whose pulse rises just before WLEN keeps its
+ordinary delay there. In the transistors the window gate has then begun to open, the window is
+held, and the read waits for it and for precharge like a cut one. In the restart band (transistors,
+extracted column, 50 ps step, runs of 2026-12-26 on the tree of b7e2a7f; Block benches at the
+corner crossings, section Restart band), restarts whose pulse rose from about 0.07 ns before the
+first window's WLEN at tt, and 0.12 ns before it at ss_cold, read in up to 3.63 and 5.79 ns, where
+the earlier ones read in 2.6 and 3.9 ns. For such a restart the model is optimistic by about 1.0 ns
+at tt and 1.8 ns at ss_cold. No row compares them.
+
 VDD_V is the corner's supply. The split target is five times the amplifier's 3-sigma offset of
 23.9 mV at ss_cold, the figure that the sensing bench uses at every corner.
 

@@ -79,18 +79,38 @@ def test_committed_band_files_agree():
     assert "tran 100p" in fine and " 25p" in fine.split("tran 100p")[1].split("\n")[0]
 
 
-def test_band_rows_give_every_place_a_band_first():
-    places = bandruns.places(ROOT / "signoff" / "melwake.toml")
+def test_the_places_cover_every_corner_and_the_rows():
+    places = bandruns.places(ROOT / "benches" / "restart_band_places.toml")
     corners = sorted({corner for _, corner, _ in places})
     assert corners == ["ff_hot", "fs_cold", "sf_hot", "ss_cold", "tt"]
-    assert all("band_first" in at and "temp" in at for _, _, at in places)
+    rows = bandruns.check_rows(ROOT / "signoff" / "melwake.toml",
+                               ROOT / "benches" / "restart_band_places.toml")
+    assert {row["name"] for row in rows} >= {"restart_band_access_ss_cold",
+                                             "restart_band_access_slow_hot"}
 
 
-def test_a_band_row_without_band_first_is_refused(tmp_path):
+def write_config(tmp_path, row):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
     config = tmp_path / "config.toml"
-    config.write_text(f'include = "{limits}"\n[[spec]]\nname = "restart_band_access_tt"\n'
-                      'corners = ["tt"]\n')
+    config.write_text(f'include = "{limits}"\n[[spec]]\nname = "restart_band_access_tt"\n' + row)
+    places = tmp_path / "places.toml"
+    places.write_text('[[place]]\nname = "tt"\ncorner = "tt"\ntemp = 27\nband_first = 0.9\n')
+    return config, places
+
+
+def test_a_band_row_without_band_first_is_refused(tmp_path):
+    config, places = write_config(tmp_path, 'corners = ["tt"]\n')
     with pytest.raises(ValueError, match="band_first"):
-        bandruns.places(config)
+        bandruns.check_rows(config, places)
+
+
+def test_a_band_row_off_the_places_is_refused(tmp_path):
+    config, places = write_config(tmp_path, 'corners = ["tt"]\nat = {band_first = [0.95]}\n')
+    with pytest.raises(ValueError, match="no place"):
+        bandruns.check_rows(config, places)
+
+
+def test_a_band_row_on_a_place_passes(tmp_path):
+    config, places = write_config(tmp_path, 'corners = ["tt"]\nat = {band_first = [0.9]}\n')
+    assert len(bandruns.check_rows(config, places)) == 1

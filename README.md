@@ -50,9 +50,10 @@ routes the sequencer with the kit's OpenROAD flow into `build/flow` and prints i
 violations (`doc/flow.rst`). `make plots` runs the wake bench at tt, the sensing bench at ss_cold
 and the amplifier's offset run and draws the datasheet's plots into `doc/`, and `make figures`
 prints the datasheet's table of figures from the last sign-off run. `make model CORNER=ss_cold`
-runs the model bench at one corner (`doc/model.rst`). `make band` runs the restart band at every
-corner and place of its rows, as CI does, and `make band-fine` the same band at half its time step
-(`doc/crossings.rst`, section Restart band). The datasheet is `doc/datasheet.rst`.
+runs the model bench at one corner (`doc/model.rst`). `make band` runs the restart band at the six
+places of `benches/restart_band_places.toml` (every corner, and ss_cold's devices at 125 C), of
+which CI runs the two at ss_cold's devices, and `make band-fine` the same band at half its time
+step (`doc/crossings.rst`, section Restart band). The datasheet is `doc/datasheet.rst`.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the
 kit's OSDI models, Magic, Yosys, Icarus Verilog, OpenROAD with ORFS in `$FLOW_HOME`, and Python 3
@@ -98,7 +99,8 @@ writing. WE may rise up to 2.9 ns after the address change. A and D are latched 
 window opens, at most 3.21 ns after WE's rise (ss_cold, row `cut_cycle_write_latch`), so the hold of
 4.0 ns covers them, and the next address change at the hold can end a late write's wordline once
 the word has been written. Q shows the word read within the access time of the last address change,
-also where that change cut a cycle, and keeps it through a write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
+also where that change cut a cycle, whenever it came (rows `cut_cycle_access` and
+`restart_band_access_*`), and keeps it through a write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
 latches are cleared while CLAMP is high, so Q stays low until READY's read sets it.
 
 ## Results
