@@ -76,9 +76,9 @@ def function():
 def wake_bench():
     bench = Bench("wake", "melwake wake: two wakes, power-down entries and the accesses around READY",
                   156)
-    # mostly waits: at tt a 100 ps limit took 31% fewer time points and 13% fewer iterations than
-    # 50 ps, and READY came 3.7 ps earlier (doc/cpu.rst)
-    bench.max_step_ps = 100
+    # 50 ps: with the window gate that waits for pre_ready (b7e2a7f), a 100 ps limit stopped at
+    # tt with "timestep too small" on a sequencer node as the macro powered down (doc/failures.rst)
+    bench.max_step_ps = 50
     # word 5 holds all ones, so the first read must raise every output from its clamped low
     load(bench, lambda word, bit: 1 if word == 5 else (checkerboard(word) >> bit) & 1)
     bench.address[0].level = 1
@@ -322,9 +322,10 @@ CUT_WE_DELAYS_NS = [round(0.3 + 0.2 * step, 1) for step in range(14)]
 CUT_RESTART_NS = [round(0.9 + 0.2 * step, 1) for step in range(14)]
 CUT_SLOT_NS = 7.5
 CUT_SAMPLE_NS = 7.3
-# the written words, each read back by a restart, and the words that follow them at the hold
-CUT_WRITES = [(15, 10), (13, 9), (0, 7), (8, 11), (12, 6), (7, 8), (14, 5), (3, 7), (4, 2),
-              (10, 13), (9, 4), (5, 1), (11, 12), (6, 8)]
+# the written words and the words that follow them at the hold; a word written earlier and read
+# at a later write's hold is read back there, and the others by a restart
+CUT_WRITES = [(9, 5), (7, 14), (0, 9), (5, 7), (1, 0), (2, 5), (4, 1), (6, 2), (15, 4), (3, 6),
+              (12, 15), (13, 3), (11, 12), (10, 13)]
 CUT_ONES = {2, 3, 5, 6, 7, 8, 10, 13}
 
 
@@ -349,7 +350,7 @@ def cut_cycle():
     q = contents[0]
     windows = []
     time = 40.0
-    targeted = set()
+    readback = []
 
     for we_delay, (word, following) in zip(CUT_WE_DELAYS_NS, CUT_WRITES):
         if contents[word] != q or contents[following] == q:
@@ -357,7 +358,9 @@ def cut_cycle():
         written = q ^ 0xFFFF
         bench.write(time, word, written, we_delay=we_delay)
         contents[word] = written
-        targeted |= {word, following}
+        if following in readback:
+            readback.remove(following)
+        readback.append(word)
         hold = time + we_delay + WE_HOLD_NS
         bench.set_data(hold, q)
         bench.read(hold, following, contents[following], "write_errors", CUT_SAMPLE_NS)
@@ -365,21 +368,21 @@ def cut_cycle():
         q = contents[following]
         time = hold + CUT_SLOT_NS
 
-    # each late-written word is read back first, then words taken in turn from CUT_ORDER
+    # each written word not yet read back comes first, then words taken in turn from CUT_ORDER
     address = CUT_WRITES[-1][1]
-    readback = [word for word, _ in CUT_WRITES]
     turn = 0
     for delay in CUT_RESTART_NS:
         pending = [word for word in readback if contents[word] != q]
         if pending:
             last = pending[0]
             readback.remove(last)
+            label = "write_errors"
         else:
             last, turn = take(lambda word: contents[word] != q and word != address, turn)
+            label = "read_errors"
         first, turn = take(lambda word: contents[word] == q and word != address, turn)
         bench.set_address(time, first)
         second = time + delay
-        label = "write_errors" if last in targeted else "read_errors"
         bench.read(second, last, contents[last], label, CUT_SAMPLE_NS)
         windows.append((second - 0.05, second + CUT_SAMPLE_NS, q, contents[last]))
         q = contents[last]

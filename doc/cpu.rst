@@ -214,6 +214,21 @@ macro with the extracted column.
    00:55:14 UTC on 2026-12-26, took 2557 s (42 min 37 s), its spec check 2384 s and its faults
    132 s, with the same figures.
 
+8. The restart band, added in c338ae2, simulates 646 ns of the macro in a run, and the cut-cycle
+   bench grew to 359 ns with its writes every 0.2 ns. The ``.ci/run`` of b7e2a7f in a clean clone,
+   which ran the band at all six places as rows, from 07:42:25 to 09:20:22 UTC on 2026-12-26, took
+   5877 s (97 min 57 s), ``make test`` 5869 s, its spec check 5673 s and its faults 144 s, with
+   38,395 s of ngspice in all (``make cpu``): 13,552 s in the six band runs (1948 to 2615 s each)
+   and 9125 s in the seven cut-cycle runs (1091 to 1596 s each). For its first 15 minutes it
+   shared the machine with the last half-step band run and four control block runs. The band runs
+   started at about 2000 s (tt) and 2900 s (the other five), once the locked rows' and the
+   cut-cycle runs had started, and the last of them ended the spec check. It failed on two bench faults (Design failures, section Control path,
+   "Wake bench stopped at tt on the new window gate" and "Cut-cycle reads with no read left to
+   count"). CI now runs the band at the two places on ss_cold's devices alone, whose rows come
+   first among the project's rows, and ``make band`` runs all six; that leaves out 9422 s of the
+   band's ngspice. The wake bench's 50 ps limit adds its own share. No whole ``.ci/run`` of the
+   final configuration was made in this session, so its time was not measured.
+
 Why the benches cost what they cost
 -----------------------------------
 

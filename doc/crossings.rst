@@ -591,10 +591,10 @@ and precharge (5.5 ns and more at ss_cold, where the others read in 3.0 to 3.9 n
 Figure              tt            ss_cold          ff_hot           sf_hot           fs_cold          ss_cold, 125 C
 ==================  ============  ===============  ===============  ===============  ===============  ===============
 ``band_first``, ns  0.901         1.201            0.842            1.244            0.68             1.529
-50 ps: place, ps    0.285         0.21             -0.115           -0.485           FSP              -0.25
-50 ps: access, ns   3.6347        5.7916           2.6565           4.3012           FSA              5.7982
-50 ps: bit errors   0             0                0                0                FSE              0
-50 ps: held from    k = 31        k = 24           k = 31           k = 38           FSH              k = 27
+50 ps: place, ps    0.285         0.21             -0.115           -0.485           0.485            -0.25
+50 ps: access, ns   3.6347        5.7916           2.6565           4.3012           2.9217           5.7982
+50 ps: bit errors   0             0                0                0                0                0
+50 ps: held from    k = 31        k = 24           k = 31           k = 38           k = 28           k = 27
 25 ps: place, ps    2.93          12.035           1.2              3.39             0.36             7.23
 25 ps: access, ns   3.6098        5.7760           2.6592           4.4590           2.9114           5.7182
 25 ps: bit errors   0             0                0                0                0                0

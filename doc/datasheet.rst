@@ -117,7 +117,7 @@ SAE, and precharge starts once the wordline has fallen. A new address change dur
 it. Q then keeps its last word or shows the whole new one, never a mixture. A window that the new
 change cuts closes, and the next one opens only once the old wordline is down and precharge has
 run, whatever the moment of the cut, also where the new change's pulse meets the window as it
-opens. A read after a restart pays for this with up to about 1.8 ns more than an uncut read,
+opens. A read after a restart pays for this with up to about 1.7 ns more than an uncut read,
 inside the access time (rows ``cut_cycle_access`` and ``restart_band_access_*``).
 
 .. list-table:: Read timing
@@ -137,9 +137,10 @@ inside the access time (rows ``cut_cycle_access`` and ``restart_band_access_*``)
      - ns
      - at most, ss_cold (limit 6); per corner in the table of figures
    * - Access time after a late write or a restart, from the last address change
-     - 5.56
+     - 5.79
      - ns
-     - at most, ss_cold (limit 6); 5.54 on ss_cold's devices at 125 C
+     - at most, ss_cold (limit 6), a restart that meets the window as it opens; 5.80 on ss_cold's
+       devices at 125 C
    * - Skew between address bits
      - 1.4
      - ns
@@ -179,8 +180,10 @@ at the next read of that address.
      - ns
 
 WE may rise up to 2.9 ns after the address change, as benched. The write's window then opens at
-most 3.21 ns after WE's rise (ss_cold, row ``cut_cycle_write_latch``), so the hold of
-4.0 ns covers the latching of A and D. The next address change at the hold can end a late write's
+most 3.67 ns after WE's rise, with WE 0.3 to 2.9 ns after the address, benched every 0.2 ns
+(ss_cold's devices at 125 C, row ``cut_cycle_write_latch_slow_warm``; 3.51 ns at ss_cold), so the
+hold of 4.0 ns covers the latching of A and D. The longest waits come where WE's pulse meets the
+address's read window as it opens, and the window is held and precharge runs before the write's. The next address change at the hold can end a late write's
 wordline early, once the word has been written. The function bench puts the next address change
 exactly at this hold after one write and reads the word back (row ``hold_limit``). A WE rise
 during the self-reset of a read cycle (``restart_write``) and WE rising 0.3 to 2.9 ns after an
@@ -272,9 +275,15 @@ Characteristics
 
 The table below was printed by ``make figures`` (``python3 -m melwake.figtable``) from the run
 folders of ``signoff run signoff/melwake.toml -j 8`` inside ``.ci/run`` on a clean clone of
-a588d4c (2026-12-25, 22:23 to 23:08 UTC), and the sleep, sense and energy figures below come from
-the same run. The clean run of b727ba5 (23:27 to 00:10 UTC) gave every figure the same. The cut-cycle figures at ss_cold are those of ss_cold's own temperature; the bench
-also runs on its devices at 1.08 V, 27 and 125 C (5.38 and 5.54 ns, 3.13 and 3.15 ns). The
+b7e2a7f (2026-12-26, from 07:42 UTC), and the sleep, sense and energy figures below come from the
+same run, which ran the restart band at all six of its places. The wake figures come instead from
+``signoff sim signoff/melwake.toml wake`` at the five corners with the bench's present 50 ps step
+(2026-12-26, from 09:23 UTC), since that run's wake bench stopped at tt with a 100 ps step. The
+cut-cycle figures are of the bench before it changed the order of its writes (Design failures,
+section Control path, "Cut-cycle reads with no read left to count"). The cut-cycle figures at ss_cold
+are those of ss_cold's own temperature; the bench also runs on its devices at 1.08 V, 27 and 125 C
+(5.55 and 5.64 ns, 3.65 and 3.62 ns, in the bench before the change of its writes' order; 5.53
+and 5.68 ns, 3.65 and 3.66 ns after it), and the restart band on them at 125 C (5.80 ns). The
 specification's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C),
 sf_hot (1.08 V, 125 C) and fs_cold (1.32 V, -40 C). The sleep and energy benches run only at the
 corners that their rows name.
@@ -293,43 +302,51 @@ corners that their rows name.
    * - Access, address to the last Q at 90% (``access.t_access_ns``)
      - ns
      - extracted column
-     - 2.67
-     - 4.03
-     - 2.11
-     - 3.40
-     - 2.11
+     - 2.69
+     - 4.06
+     - 2.13
+     - 3.43
+     - 2.13
    * - Access after a late write or a restart, last address change to Q (``cut_cycle.t_access_ns``)
      - ns
      - extracted column
-     - 3.62
-     - 5.56
-     - 2.64
-     - 4.40
-     - 2.75
+     - 3.70
+     - 5.72
+     - 2.70
+     - 4.29
+     - 2.79
    * - WE rising to its write window, where A and D are latched (``cut_cycle.we_wlen_ns``)
      - ns
      - extracted column
-     - 1.36
-     - 3.21
-     - 1.22
-     - 2.31
-     - 1.01
+     - 2.33
+     - 3.52
+     - 1.70
+     - 2.78
+     - 1.83
+   * - Access after a restart that meets the first window as it opens, restart to Q (``restart_band.t_access_ns``)
+     - ns
+     - extracted column
+     - 3.63
+     - 5.79
+     - 2.66
+     - 4.30
+     - 2.92
    * - Wake-up, PD falling to READY (``wake.ready_ns``)
      - ns
      - extracted column
      - 30.37
-     - 30.59
+     - 30.58
      - 30.26
-     - 30.43
+     - 30.44
      - 30.31
    * - First read, READY to the last Q at 90% (``wake.ready_access_ns``)
      - ns
      - extracted column
-     - 2.71
-     - 4.03
-     - 2.20
-     - 3.54
-     - 2.13
+     - 2.73
+     - 4.04
+     - 2.24
+     - 3.56
+     - 2.14
    * - VVDD when READY rises (``wake.vvdd_at_ready_v``)
      - V
      - extracted column
@@ -341,11 +358,11 @@ corners that their rows name.
    * - Peak current from VDDH in the wake-up (``wake.inrush_peak_ma``)
      - mA
      - extracted column
-     - 3.38
+     - 3.36
      - 1.93
-     - 5.14
-     - 2.46
-     - 4.76
+     - 5.03
+     - 2.43
+     - 4.71
    * - Function, bit errors (``function.bit_errors``)
      - 
      - extracted column
@@ -367,9 +384,9 @@ corners that their rows name.
      - extracted column
      - 813
      - 759
-     - 756
-     - 586
-     - 981
+     - 755
+     - 585
+     - 982
    * - Read margin of the bitcell (``rsnm.rsnm_mv``)
      - mV
      - schematic
@@ -383,7 +400,7 @@ corners that their rows name.
      - extracted column
      - 0.0227
      - 
-     - 3.6187
+     - 3.6196
      - 
      - 
    * - Sleep current from VDDA (array) (``sleep.array_ua``)
@@ -391,7 +408,7 @@ corners that their rows name.
      - extracted column
      - 0.0036
      - 
-     - 1.3830
+     - 1.3838
      - 
      - 
    * - Sleep current from VDDH (header) (``sleep.header_ua``)
@@ -399,7 +416,7 @@ corners that their rows name.
      - extracted column
      - 0.0041
      - 
-     - 1.3627
+     - 1.3629
      - 
      - 
    * - Sleep current from VDDL (always-on logic) (``sleep.logic_ua``)
@@ -413,15 +430,15 @@ corners that their rows name.
    * - VVDD in power-down (``sleep.vvdd_sleep_mv``)
      - mV
      - extracted column
-     - 88.0
+     - 86.9
      - 
-     - 84.3
+     - 84.1
      - 
      - 
    * - Energy per read (``energy.e_read_pj``)
      - pJ
      - extracted column
-     - 4.340
+     - 4.391
      - 
      - 
      - 
@@ -449,25 +466,25 @@ input pin is held low in one run and high in another; the two differ by under 1%
      - 0.0041
      - 0.0150
      - 0.0227
-     - 88.0
+     - 86.9
    * - tt, inputs high
      - 0.0036
      - 0.0040
      - 0.0150
      - 0.0226
-     - 104.2
+     - 102.4
    * - ff_hot, inputs low (stretch 5)
-     - 1.383
+     - 1.384
      - 1.363
      - 0.873
-     - 3.619
-     - 84.3
+     - 3.620
+     - 84.1
    * - ff_hot, inputs high
-     - 1.371
+     - 1.372
      - 1.360
      - 0.873
-     - 3.604
-     - 88.8
+     - 3.605
+     - 88.4
 
 The header's gate drivers, the clamps and the sequencer at rest draw from VDDL. The header's
 leakage into the collapsed rail is drawn from VDDH, and VVDD settles where it balances the
@@ -477,7 +494,7 @@ Energy per read
 ~~~~~~~~~~~~~~~
 
 The energy bench reads words 0 and 15 in turn every 8 ns at tt (all four address bits and every
-output toggle) and counts the charge drawn from all three supplies: 4.340 pJ, against the
+output toggle) and counts the charge drawn from all three supplies: 4.391 pJ, against the
 specification's 4 pJ (extracted column, unmet). ``doc/energy.rst`` has the split by block and four
 recorded attempts to bring it down.
 
@@ -618,7 +635,7 @@ transistors hold the opening window and read up to 1.0 and 1.8 ns later (``doc/m
 READY reaches Q, as it does in the transistors (Wake sequencer, section "Open item"), and a cycle
 started while CLAMP is high is dropped.
 
-.. list-table:: Model against transistors, slowest address change (``signoff sim signoff/melwake.toml model``, 2026-12-25)
+.. list-table:: Model against transistors, slowest address change (model bench, 2026-12-26)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -628,19 +645,19 @@ started while CLAMP is high is dropped.
      - ss_cold, model
      - ss_cold, extracted column
    * - Access (ns)
-     - 2.645
-     - 2.666
-     - 3.991
-     - 4.026
+     - 2.662
+     - 2.686
+     - 4.016
+     - 4.057
    * - Wake-up, PD falling to READY (ns)
      - 30.372
      - 30.372
-     - 30.585
+     - 30.586
      - 30.585
 
-The access error is 0.80% at tt (row ``model_agreement``, at most 15%; the tt figures come from the
-clean CI run of a588d4c) and 0.87% at ss_cold, which runs outside CI (``make model
-CORNER=ss_cold`` on a588d4c, 2026-12-25). The restart after a cut window is 1.887 ns from the
-cutting address change to WLEN at tt and 3.032 ns at ss_cold (T_CUT_A_WLEN_NS), and 1.995 and
-3.094 ns from WE (T_CUT_WE_WLEN_NS), in the same runs.
+The access error is 0.90% at tt (row ``model_agreement``, at most 15%; the tt figures come from the
+CI run of b7e2a7f) and 1.00% at ss_cold, which runs outside CI (``make model CORNER=ss_cold`` on the
+tree of cbfdf06, 2026-12-26). The restart after a cut window is 1.960 ns from the cutting address
+change to WLEN at tt and 3.150 ns at ss_cold (T_CUT_A_WLEN_NS), and 2.065 and 3.211 ns from WE
+(T_CUT_WE_WLEN_NS), in the same runs.
 ``doc/model.rst`` lists every parameter, the deck it comes from and how it is measured.

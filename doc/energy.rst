@@ -92,7 +92,9 @@ precharge predriver and a larger keep gate in the SAE latch. With them the acces
 4 ns stretch goal, which gates nothing. The clean CI run of e033d66 (2026-12-25, 00:00 UTC, energy
 bench at a 100 ps step limit, doc/cpu.rst) gave 4.355 pJ. The clean CI run of a588d4c, whose timing
 block has fewer stages in the stretched copy of WLEN and in the precharge delay line, gave 4.340 pJ.
-The row ``read_energy`` stays unmet and stands in ``signoff/pending`` with that figure; the best
+The CI run of b7e2a7f, whose window gate waits for pre_ready through an inverter and a 16 um pmos
+that switch in every read, gave 4.391 pJ. The row ``read_energy`` stays unmet and stands in
+``signoff/pending`` with that figure; the best
 figure of the attempts is 4.22 pJ.
 
 The remaining lever is the latency from the replica's trip. At the trip, the split is already

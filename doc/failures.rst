@@ -275,6 +275,33 @@ Restart that meets the first window as it opens
       50 ps step and at 25 ps, at the five corners and on ss_cold's devices at 125 C, gave no bit
       error and at most 5.7982 ns (Block benches at the corner crossings, section Restart band).
 
+Wake bench stopped at tt on the new window gate
+   In the CI run of b7e2a7f the wake bench at tt stopped at 150.695 ns with ``Timestep too small``
+   on the sequencer's node ``_03_``, as the macro powered down, and the bench's rows had no value
+   at tt. It ran with a 100 ps step limit, chosen to save CPU while it mostly waits; the other four
+   corners passed. The window gate's new devices (b7e2a7f) are the only change in its path. The
+   wake bench now runs with the 50 ps limit of the other macro benches. With it (``signoff sim
+   signoff/melwake.toml wake`` at the five corners on the tree of the fix, 2026-12-26 from
+   09:23 UTC) tt, ff_hot, sf_hot and fs_cold met every row, but at ss_cold the write of word 10
+   1.3 ns before READY falls (``ready_fall_write``) and the write of word 12 inside READY's own
+   read (``ready_overlap``) each counted 16 bit errors. The same deck on the timing block of
+   feb700a met both at ss_cold (from 09:35 UTC). So the window gate's wait for pre_ready breaks
+   these two writes around READY at ss_cold, or moves them onto a race that the coarser step
+   hid. It was not diagnosed or mended: both rows stand in ``signoff/pending``.
+
+Cut-cycle reads with no read left to count
+   The same CI run printed no ``read_errors`` in the cut-cycle bench, so the rows
+   ``cut_cycle_reads`` and ``cut_cycle_reads_slow_warm`` had no value. With 14 writes, every one of
+   the 14 restarts read back a written word, and the bench labelled a restart's read a write check
+   whenever its word had been written or read at a hold, which by then was every word. The
+   writes now follow one another so that a later write's read at the hold reads back most earlier
+   words, two restarts read back the rest, and the other twelve restarts are labelled reads
+   (``signoff sim signoff/melwake.toml cut_cycle --corner tt,ss_cold`` on the tree of the fix,
+   2026-12-26 from 09:24 UTC, which also ran tt at 27 and 125 C): at ss_cold and on its devices at
+   27 and 125 C no write or read error, the slowest read 5.7073 ns and WE to the write window at
+   most 3.6622 ns (125 C); at tt no error, 3.4302 ns and 2.2943 ns. ff_hot, sf_hot and fs_cold
+   ran from 09:47 UTC.
+
 Model cycle started under CLAMP
    When the model first waited for a restart after a cut window, the sequencer's testbench failed
    twice in Icarus (``signoff sim signoff/melwake.toml sequencer`` on the model branch of

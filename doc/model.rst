@@ -32,8 +32,9 @@ still run one whose pulse outlasts CLAMP's release.
 Parameters
 ----------
 
-Edges are taken at half the supply unless the table says otherwise. The tt column comes from
-``signoff sim signoff/melwake.toml model --corner tt`` on c142fe1 (extracted column, 2026-12-25).
+Edges are taken at half the supply unless the table says otherwise. The tt column comes from the
+model bench in the CI run of b7e2a7f (``signoff run``, transistors in the block decks, 2026-12-26,
+from 07:42 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -46,35 +47,35 @@ Edges are taken at half the supply unless the table says otherwise. The tt colum
    * - T_A_WLEN_NS
      - first address pin, WLEN rising
      - control
-     - 1.2817
+     - 1.2944
    * - T_WE_WLEN_NS
      - WE rising, WLEN rising
      - control
-     - 1.3293
+     - 1.3501
    * - T_READY_WLEN_NS
      - READY rising, WLEN rising
      - control
-     - 1.3081
+     - 1.3167
    * - T_WLEN_SAE_NS
      - WLEN rising, SAE rising, through RWL, the replica bitline and TRIP
      - control
-     - 0.8116
+     - 0.8092
    * - T_WLEN_WL_NS
      - WLEN rising, the slowest of four selected wordlines rising
      - wordline
-     - 0.2860
+     - 0.2843
    * - T_WL_SPLIT_NS
      - wordline rising, a 119.4 mV split in the stored bit's direction, slower of both bits
      - column
-     - 0.1078
+     - 0.0971
    * - T_SAE_Q_RISE_NS
      - SAE rising, the last rising Q at 90%
      - output
-     - 0.5579
+     - 0.5594
    * - T_SAE_Q_FALL_NS
      - SAE rising, the last falling Q at 10%
      - output
-     - 0.4669
+     - 0.4666
    * - T_RAMP_NS
      - EN0 rising, VVDD at 95% of the supply
      - wake
@@ -94,28 +95,25 @@ Edges are taken at half the supply unless the table says otherwise. The tt colum
    * - T_CUT_A_WLEN_NS
      - an address change 0.1 ns after the WLEN rise of the change before it, the next WLEN rising
      - cut
-     - 1.8871
+     - 1.9600
    * - T_CUT_WE_WLEN_NS
      - WE rising 0.1 ns after an address change's WLEN rise, the write window's WLEN rising
      - cut
-     - 1.9948
+     - 2.0652
    * - T_WRITE_WINDOW_NS
      - WLEN rising, WLEN falling, in a write
      - control
-     - 1.2705
+     - 1.2769
 
-The last three rows come from the model bench in the clean CI run of a588d4c (2026-12-25, 22:23 to
-23:08 UTC, the model bench's block decks, transistors), whose timing block waits less after a cut
-than that of c142fe1. On 2808355, an earlier step of the same change, they were 1.9339, 2.0440 and
-1.2704 ns. In the run of a588d4c every other parameter was within 11 ps of the column, and the
-model access was 2.6448 ns against 2.6661 ns in the macro deck (0.80%). ``make model
-CORNER=ss_cold`` on a588d4c (2026-12-25) gave 3.0317, 3.0936 and 1.9648 ns for the three, and a model
-access of 3.9911 ns against 4.0263 ns (0.87%).
+In the same run the model access was 2.6618 ns against 2.6860 ns in the macro deck (0.90%).
+``make model CORNER=ss_cold`` on the tree of cbfdf06 (2026-12-26, beside the CI run) gave 3.1498,
+3.2109 and 1.9786 ns for T_CUT_A_WLEN_NS, T_CUT_WE_WLEN_NS and T_WRITE_WINDOW_NS, and a model access
+of 4.0161 ns against 4.0567 ns (1.00%).
 
 The model's read after such a cut, T_CUT_A_WLEN_NS + T_WLEN_SAE_NS + T_SAE_Q_RISE_NS from the
-cutting change, is 3.26 ns at tt and 5.22 ns at ss_cold in these runs. The slowest read of the
-cut-cycle bench (transistors, extracted column, the same CI run), over its late writes and
-restarts, took 3.62 ns at tt and 5.56 ns at ss_cold. The cut deck cuts 0.1 ns after WLEN rises,
+cutting change, is 3.33 ns at tt and 5.33 ns at ss_cold in these runs. The slowest read of the
+cut-cycle bench (transistors, extracted column, the CI run of b7e2a7f), over its writes and
+restarts, took 3.70 ns at tt and 5.72 ns at ss_cold. The cut deck cuts 0.1 ns after WLEN rises,
 while the bench's cases fall wherever their fixed offsets put them, so the figures are not of the
 same case and no row compares them.
 

@@ -96,8 +96,9 @@ The benches use these cycles, with every input through 1 kohm and 100 ps edges a
 
 A write is started by WE's rising edge only, so WE may stay high across address changes without
 writing. WE may rise up to 2.9 ns after the address change. A and D are latched when the write's
-window opens, at most 3.21 ns after WE's rise (ss_cold, row `cut_cycle_write_latch`), so the hold of
-4.0 ns covers them, and the next address change at the hold can end a late write's wordline once
+window opens, at most 3.67 ns after WE's rise with WE 0.3 to 2.9 ns after the address, benched every
+0.2 ns (ss_cold's devices at 125 C, row `cut_cycle_write_latch_slow_warm`), so the hold of 4.0 ns
+covers them, and the next address change at the hold can end a late write's wordline once
 the word has been written. Q shows the word read within the access time of the last address change,
 also where that change cut a cycle, whenever it came (rows `cut_cycle_access` and
 `restart_band_access_*`), and keeps it through a write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
@@ -106,13 +107,14 @@ latches are cleared while CLAMP is high, so Q stays low until READY's read sets 
 ## Results
 
 These figures come from `signoff run signoff/melwake.toml -j 8` inside `.ci/run` on a clean clone of
-a588d4c, 2026-12-25, 22:23 to 23:08 UTC (`build/signoff/melwake/spec/table.md`). It ended
-`SIGNOFF FAIL` with 58 of 64 spec items met: three misses were rows of `signoff/pending`, written
-for the cut-cycle bench before the timing block was mended, that no longer had a failure under
-them and have since been removed, and the other three stand in `signoff/pending`. The three
-planted faults of the macro and the one of the column were caught. The clean run of b727ba5,
-00:09 UTC on 2026-12-26, ended `SIGNOFF OPEN` with 58 of 61 spec items and gave every figure the
-same.
+b7e2a7f, 2026-12-26, 07:42 to 09:20 UTC (`build/signoff/melwake/spec/table.md`), which ran the
+restart band at all six of its places. It ended `SIGNOFF FAIL` with 71 of 85 spec items met: the
+wake bench stopped at tt and the cut-cycle bench printed no read count, two bench faults mended
+since (`doc/failures.rst`). The wake rows come from `signoff sim signoff/melwake.toml wake` at the
+five corners with the bench's present 50 ps step (2026-12-26, from 09:23 UTC), in which two writes
+around READY failed at ss_cold (`signoff/pending`). The cut-cycle bench has since changed the order
+of its writes, and was run again at tt and ss_cold only. The three planted faults of the macro and
+the one of the column were caught.
 Every macro bench simulates the column extracted by Magic, with the other blocks as schematics,
 although signoff labels the figures "on the schematic" (see `signoff/pending`); these are marked
 "extracted column" below. The bitcell's rows and the amplifier's offset come from the schematic
@@ -126,22 +128,23 @@ corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.67 | 4.03, stretch missed | 2.11 | 3.40 | 2.11 |
-| Access after a late write or a restart, last address change to Q at 90% (ns) | at most 6 (own) | extracted column | 3.62 | 5.56; 5.38 at 27 C, 5.54 at 125 C | 2.64 | 4.40 | 2.75 |
-| WE's rise to its write window, where A and D are latched (ns) | at most 4 (own) | extracted column | 1.36 | 3.21; 3.13 at 27 C, 3.15 at 125 C | 1.22 | 2.31 | 1.01 |
-| Late writes and reads after a cut cycle (bit errors) | 0 (own) | extracted column | 0 | 0; 0 at 27 and 125 C | 0 | 0 | 0 |
-| Wake, PD to READY (ns) | at most 40 | extracted column | 30.37 | 30.59 | 30.26 | 30.43 | 30.31 |
-| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.71 | 4.03 | 2.20 | 3.54 | 2.13 |
-| Function, first read after wake, review cases (bit errors) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 813 | 759 | 756 | 586 | 981 |
+| Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.69 | 4.06, stretch missed | 2.13 | 3.43 | 2.13 |
+| Access after a late write or a restart, last address change to Q at 90% (ns) | at most 6 (own) | extracted column | 3.43 | 5.71; 5.53 at 27 C, 5.68 at 125 C | 2.70 | 4.29 | 2.79 |
+| Access after a restart that meets the first window as it opens, restart to Q at 90% (ns) | at most 6 (own) | extracted column | 3.63 | 5.79; 5.80 at 125 C | 2.66 | 4.30 | 2.92 |
+| WE's rise to its write window, where A and D are latched (ns) | at most 4 (own) | extracted column | 2.29 | 3.51; 3.65 at 27 C, 3.66 at 125 C | 1.70 | 2.78 | 1.83 |
+| Writes and reads after a cut cycle, and the restart band (bit errors) | 0 (own) | extracted column | 0 | 0; 0 at 27 and 125 C | 0 | 0 | 0 |
+| Wake, PD to READY (ns) | at most 40 | extracted column | 30.37 | 30.58 | 30.26 | 30.44 | 30.31 |
+| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.73 | 4.04 | 2.24 | 3.56 | 2.14 |
+| Function, first read after wake, review cases (bit errors) | 0 | extracted column | 0 | 0, but 16 each in two writes around READY (wake bench, pending) | 0 | 0 | 0 |
+| Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 813 | 759 | 755 | 585 | 982 |
 | Retention, checkerboard and inverse (bit errors) | 0 | extracted column | | | 0 | | |
 | Sleep current (uA), every input low / high | at most 0.5 at tt, stretch 5 at ff_hot | extracted column | 0.0227 / 0.0226 | | 3.62 / 3.60 | | |
-| Energy per read (pJ) | at most 4 | extracted column | 4.340, unmet | | | | |
+| Energy per read (pJ) | at most 4 | extracted column | 4.391, unmet | | | | |
 | Read margin of the bitcell (mV) | at least 120 | schematic | 227.7 | 236.6 | 183.9 | 214.3 | 235.4 |
 | WLEN to the wordline (ns) | at most 0.55, 0.3 at tt (own) | extracted column | 0.286 | 0.433 | 0.215 | 0.346 | 0.236 |
-| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.80 (2.645 against 2.666 ns) | | | | |
-| Model's sense margin at SAE (ns) | at least 0 (own) | model | 0.432 | | | | |
-| ATP's fall to the wordline (ns) | at most 0.3 at tt (own) | extracted column | 0.534, unmet | | | | |
+| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.90 (2.662 against 2.686 ns) | | | | |
+| Model's sense margin at SAE (ns) | at least 0 (own) | model | 0.428 | | | | |
+| ATP's fall to the wordline (ns) | at most 0.3 at tt (own) | extracted column | 0.555, unmet | | | | |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | logic simulation | 0, 0 | | | | |
 | Reads before READY that reach Q (words) | 0 (own) | logic simulation | 2, unmet | | | | |
 | Sequencer flow: period, derate, setup and hold slack, violations | 4 ns, 5%, 0, 0, 0 | static timing | 4 ns, 5%, 0.606 ns, 0.053 ns, 0 | | | | |
