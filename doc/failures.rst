@@ -300,8 +300,8 @@ Cut-cycle reads with no read left to count
    2026-12-26 from 09:24 UTC, which also ran tt at 27 and 125 C): at ss_cold and on its devices at
    27 and 125 C no write or read error, the slowest read 5.7073 ns and WE to the write window at
    most 3.6622 ns (125 C); at tt no error, 3.4302 ns and 2.2943 ns. Of the runs at ff_hot, sf_hot
-   and fs_cold started at 09:47 UTC, sf_hot gave no error, 4.5761 ns and 2.7752 ns; the other two
-   had not finished when this was written.
+   and fs_cold started at 09:47 UTC, sf_hot gave no error, 4.5761 ns and 2.7752 ns, and ff_hot no
+   error, 2.6940 ns and 1.6801 ns; fs_cold had not finished when this was written.
 
 Model cycle started under CLAMP
    When the model first waited for a restart after a cut window, the sequencer's testbench failed
