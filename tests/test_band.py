@@ -114,3 +114,27 @@ def test_a_band_row_off_the_places_is_refused(tmp_path):
 def test_a_band_row_on_a_place_passes(tmp_path):
     config, places = write_config(tmp_path, 'corners = ["tt"]\nat = {band_first = [0.9]}\n')
     assert len(bandruns.check_rows(config, places)) == 1
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_the_slowest_restart_sets_the_access_in_either_order(run_folder, capsys, slow_first):
+    times = np.linspace(0, 40e-9, 40001)
+    first = [5.0, 20.0]
+    settle = [5.6, 4.0] if slow_first else [4.0, 5.6]
+    columns = {"time": times, "a2": np.zeros_like(times), "a3": np.zeros_like(times)}
+    a0 = np.full_like(times, 1.2)
+    q = np.full_like(times, 1.2)
+    for start, late in zip(first, settle):
+        restart = start + 1.2
+        a0 = a0 - ramp(times, restart * 1e-9, (start + 9.0) * 1e-9, 0, 1.2)
+        q = q - ramp(times, (restart + late) * 1e-9 - 0.09e-9, (start + 9.0) * 1e-9, 0, 1.2)
+    columns["a0"] = a0
+    columns["a1"] = np.full_like(times, 1.2)
+    for bit in range(16):
+        columns[f"q{bit}"] = q
+    write_table(run_folder / "waves.txt", columns)
+    windows = run_folder / "case.windows"
+    windows.write_text("start_ns,end_ns,before,after\n5.2,14.0,0xFFFF,0x0000\n"
+                       "20.2,29.0,0xFFFF,0x0000\n")
+    assert band.main(["band", str(windows)]) == 0
+    assert "t_access_ns = 5.5500" in capsys.readouterr().out
