@@ -10,7 +10,7 @@ MACRO_BENCHES := function wake access sensing retention sleep energy
 GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timing rowdec header dout))
 
 .PHONY: build update sim test pytest signoff cpu figures plots flow model blocks crossings band \
-  band-fine clean
+  band-fine we-band we-band-fine clean
 
 build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/benches/model/.done \
   build/layout/column.mag
@@ -114,6 +114,13 @@ band: build
 
 band-fine: build
 	$(PYTHON) -m melwake.bandruns restart_band_fine build/band_fine $(JOBS)
+
+# the WE band likewise
+we-band: build
+	$(PYTHON) -m melwake.bandruns we_band build/we_band $(JOBS)
+
+we-band-fine: build
+	$(PYTHON) -m melwake.bandruns we_band_fine build/we_band_fine $(JOBS)
 
 clean:
 	rm -rf build spec

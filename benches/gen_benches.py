@@ -422,12 +422,14 @@ BAND_WORDS = {7: 0xFFFF, 1: 0xFFFF, 14: 0x0000}
 class ShiftedPin(Pin):
     """A pin whose events may sit a parameter's value later: (ns, shifted, level)."""
 
+    param = BAND_PARAM
+
     def set(self, time_ns, level, shifted=False):
         self.events.append((time_ns, shifted, float(level)))
 
     def pwl(self):
         def at(time_ns, shifted):
-            return f"{{({time_ns:.4f}+{BAND_PARAM})*1e-9}}" if shifted else f"{ns(time_ns)}n"
+            return f"{{({time_ns:.4f}+{self.param})*1e-9}}" if shifted else f"{ns(time_ns)}n"
         points = [("0n", self.level)]
         level = self.level
         for time_ns, shifted, new in self.events:
@@ -499,6 +501,112 @@ def current_level(pin):
     return pin.events[-1][-1] if pin.events else pin.level
 
 
+# Writes whose WE pulse meets the read window as it opens. Word 7 (FFFF) is read and settles for
+# 6.6 ns; A1 and A2 fall (word 7 to word 1) with new D, 3C3C and C3C3 in turn, and WE rises
+# we_first plus k ps later, for k = 0 to 40, and stays high 3.2 ns. Exactly 4.0 ns after WE's
+# rise, the published hold, the address moves to another word and D is inverted, so that a write
+# served late puts word 1's old data into that word. The words at the hold hold 0000 and differ
+# from case to case; word 1 is read back after them, and word 7 again after it. So a lost write,
+# a write into the word at the hold and a read that never reached Q each show as bit errors.
+# Every read is timed from its address edge and gets at least 6.5 ns before the next change, the
+# read at the hold for any we_first up to WE_LATEST_NS less 40 ps; the post checks that hold.
+# The band is centred where WE's pulse rises as the window's hold begins, that is as wlen_n falls
+# through half supply in an address change alone: a pulse before it cuts the window, one after it
+# is held off until the hold ends. The deck finds that place before the band: WE's edge alone,
+# then the address change to word 1 alone, each timed 50% to 50% from its pins, and prints how
+# far the band's centre, we_first + 20 ps, lies from it. we_first is set by the rows for each
+# corner.
+WE_PARAM = "we_first"
+WE_LATEST_NS = 1.6
+WE_HIGH_NS = 3.2
+WE_SETTLE_NS = 6.6
+WE_READ_NS = 6.6
+WE_WRITTEN = 1
+WE_SETTLE_WORD = 7
+WE_SETTLE_VALUE = 0xFFFF
+WE_DATA = (0x3C3C, 0xC3C3)
+WE_HOLD_WORDS = [0, 2, 3, 4, 5, 6, 8, 9, 10, 11, 12, 13, 14, 15]
+
+
+def we_band(name="we_band", max_step_ps=50):
+    bench = Bench(name, "melwake WE band: writes 1 ps apart where WE's pulse meets the read "
+                  "window as it opens", 0)
+    bench.max_step_ps = max_step_ps
+    bench.params[WE_PARAM] = 1.1
+    contents = {word: 0x0000 for word in range(WORDS)}
+    contents[WE_SETTLE_WORD] = WE_SETTLE_VALUE
+    contents[WE_WRITTEN] = WE_DATA[1]
+    load(bench, lambda word, bit: (contents[word] >> bit) & 1)
+    wake(bench)
+    bench.address = [ShiftedPin(f"A{bit}") for bit in range(4)]
+    bench.data = [ShiftedPin(f"D{bit}") for bit in range(BITS)]
+    bench.write_enable = ShiftedPin("WE")
+    for pin in bench.address + bench.data + [bench.write_enable]:
+        pin.param = WE_PARAM
+
+    def move(pins, time_ns, value, shifted=False):
+        for bit, pin in enumerate(pins):
+            level = (value >> bit) & 1
+            if level != current_level(pin):
+                pin.set(time_ns, level, shifted)
+
+    # READY's read of word 0, then word 7; WE's edge alone on word 7 with D at its own word; the
+    # address change to word 1 alone; word 7 again, from where the band starts
+    move(bench.address, 40.0, WE_SETTLE_WORD)
+    move(bench.data, 40.0, WE_SETTLE_VALUE)
+    bench.check("bit_errors", 40.0 + SAMPLE_NS, WE_SETTLE_VALUE)
+    bench.write_enable.set(46.0, 1)
+    bench.write_enable.set(46.0 + WE_HIGH_NS, 0)
+    bench.check("bit_errors", 52.0 - 0.1, WE_SETTLE_VALUE)
+    move(bench.address, 52.0, WE_WRITTEN)
+    bench.check("bit_errors", 52.0 + SAMPLE_NS, contents[WE_WRITTEN])
+    time = 58.0
+    move(bench.address, time, WE_SETTLE_WORD)
+    windows = []
+    for case in range(BAND_CASES):
+        bench.check("bit_errors", time + WE_SETTLE_NS - 0.1, WE_SETTLE_VALUE)
+        time += WE_SETTLE_NS
+        offset = round(case * BAND_STEP_NS, 4)
+        new = WE_DATA[case % 2]
+        if new == contents[WE_WRITTEN]:
+            raise ValueError("each write must change word 1")
+        hold_word = WE_HOLD_WORDS[case % len(WE_HOLD_WORDS)]
+        move(bench.address, time, WE_WRITTEN)
+        move(bench.data, time, new)
+        bench.write_enable.set(time + offset, 1, shifted=True)
+        bench.write_enable.set(time + offset + WE_HIGH_NS, 0, shifted=True)
+        hold = time + offset + WE_HOLD_NS
+        move(bench.address, hold, hold_word, shifted=True)
+        move(bench.data, hold, new ^ 0xFFFF, shifted=True)
+        contents[WE_WRITTEN] = new
+        back = time + WE_LATEST_NS + WE_HOLD_NS + BAND_HOLD_NS
+        bench.check("bit_errors", back - 0.1, contents[hold_word])
+        windows.append((time + 0.3, back, WE_SETTLE_VALUE, contents[hold_word]))
+        move(bench.address, back, WE_WRITTEN)
+        bench.check("bit_errors", back + WE_READ_NS - 0.1, new)
+        windows.append((back - 0.05, back + WE_READ_NS, contents[hold_word], new))
+        time = back + WE_READ_NS
+        move(bench.address, time, WE_SETTLE_WORD)
+        windows.append((time - 0.05, time + WE_SETTLE_NS, new, WE_SETTLE_VALUE))
+    bench.check("bit_errors", time + WE_SETTLE_NS - 0.1, WE_SETTLE_VALUE)
+    bench.windows = windows
+    bench.saves += [f"A{bit}" for bit in range(4)] + ["WE", "xdut.atp", "xdut.xtim.wlen_n",
+                                                      "xdut.wlen", "xdut.wen"]
+    bench.extra += [f".csparam we_first_ns={WE_PARAM}"]
+    bench.measures += [
+        "meas tran place_we when v(we)=$&half rise=1 td=45.9n",
+        "meas tran place_atp when v(xdut.atp)=$&half rise=1 td=46n",
+        "meas tran place_first when v(a1)=$&half fall=1 td=51.9n",
+        "meas tran place_hold when v(xdut.xtim.wlen_n)=$&half fall=1 td=52n",
+        "let we_meet_ns = (place_hold - place_first - (place_atp - place_we)) * 1e9",
+        f"let we_centre_ps = (we_first_ns + {BAND_CENTRE_NS} - we_meet_ns) * 1e3",
+        "echo \"we_meet_ns = $&we_meet_ns\"",
+        "echo \"we_centre_ps = $&we_centre_ps\"",
+    ]
+    bench.stop_ns = round(time + WE_SETTLE_NS - 0.05, 2)
+    return bench
+
+
 def write(bench, folder=HERE):
     (folder / f"{bench.name}.sp").write_text(bench.deck())
     if bench.checks:
@@ -520,7 +628,8 @@ def main(argv):
         return 2
     folder = Path(argv[1]) if len(argv) == 2 else HERE
     for bench in [function(), wake_bench(), access(), sensing(), retention(), sleep(), energy(),
-                  cut_cycle(), restart_band(), restart_band("restart_band_fine", 25)]:
+                  cut_cycle(), restart_band(), restart_band("restart_band_fine", 25), we_band(),
+                  we_band("we_band_fine", 25)]:
         write(bench, folder)
     return 0
 

@@ -234,6 +234,12 @@ random sequence of reads. Each case below was seen in a run, and each is now cov
        old word at ss_cold.
      - A shut window opens only while pre_ready is high.
      - rows ``restart_band_*``.
+   * - M14
+     - serious
+     - A WE pulse meeting the read window as it opened left its request to the next address's
+       window: the write was lost and the next word overwritten.
+     - A waiting request cuts the window at once.
+     - rows ``we_band_*``.
 
 Review of the sense path
 ------------------------

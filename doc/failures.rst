@@ -285,9 +285,50 @@ Wake bench stopped at tt on the new window gate
    09:23 UTC) tt, ff_hot, sf_hot and fs_cold met every row, but at ss_cold the write of word 10
    1.3 ns before READY falls (``ready_fall_write``) and the write of word 12 inside READY's own
    read (``ready_overlap``) each counted 16 bit errors. The same deck on the timing block of
-   feb700a met both at ss_cold (from 09:35 UTC). So the window gate's wait for pre_ready breaks
-   these two writes around READY at ss_cold, or moves them onto a race that the coarser step
-   hid. It was not diagnosed or mended: both rows stand in ``signoff/pending``.
+   feb700a met both at ss_cold (from 09:35 UTC). Both were a write whose WE pulse met the read
+   window as it opened, the next note.
+
+Write whose WE pulse meets the read window as it opens
+   A scratch deck of the WE band's form (the whole macro with the extracted column, ss_cold, 50 ps
+   step limit, 2026-12-26 from 13:37 UTC, on 4b80e5f): word 7 read and settled, word 1 with new D,
+   WE 1.099 to 1.127 ns after the address, every 4 ps, and the next address and inverted D exactly
+   4.0 ns after WE's rise. At 1.119, 1.123 and 1.127 ns the first WEN after WE's rise came in the
+   next cycle, 5.80 to 5.86 ns after WE, with words 6, 8 and 9 of the hold in the decoder: word 1
+   kept its data and the word at the hold took word 1's old data. The two wake rows that failed at
+   ss_cold are the same event around READY.
+
+   The write flag latch closes as the window gate rises, so a WE pulse that rises just after it
+   leaves the write request outside the window. The pulse came either inside the window's hold,
+   which kept the window open, or while the gate was at half swing, where the pulse turned off the
+   gate's pull-up and the half-low wlen_n held its pull-down off. The window then ran as a read,
+   and its sense request or the end of the write chain ended the cycle with the request still set,
+   so the next address's window wrote it. The changes, each made in ``cells/gen/control.py``:
+
+   #. A node pend, high while a write request waits that the latch has not taken (a NOR of wrq_n
+      and wflag, then two inverters). A 16 um pmos on pend at the head of the gate's pull-up, a
+      1 um nmos on pend in the cut group behind the hold, and pend as a fifth input of the sense
+      request's NOR. An address change alone (the WE band's place segment, ss_cold and tt, from
+      13:45 UTC) raised WLEN 32 ps later at ss_cold and 17 ps later at tt than on 4b80e5f, from
+      the series pmos, so this was dropped before a band run.
+   #. pend joins pre_ready in a NAND that gives pre_wait, in place of the series pmos: 4 ps later at
+      ss_cold, 3 ps at tt. The wake bench met both rows at ss_cold (from 13:47 UTC), but in the
+      scratch deck above (from 13:47 UTC) WE at 1.123 ns still wrote word 8, 5.823 ns after WE's
+      rise, and at 1.127 ns the write window came 3.979 ns after it. There the pulse rose at
+      215.131 ns while the gate was at half swing; the gate stayed near 0.6 V for 0.8 ns until
+      the pulse fell, the window then opened fully and held until wlen_old rose, and only then did
+      pend cut it. The write chain, cleared by the pulse, had restarted at its fall with the held
+      window's WLEN still high, and its done rose 1.7 ns later, after the cut, and ended the cycle
+      before a write window.
+   #. pend's nmos, now 3 um, pulls the gate straight to ground, outside the hold. It cuts a
+      half-open or held window while the write pulse is still high, so the chain stays clear and
+      the write window opens after the pulse as for a write that meets no window. The scratch deck
+      with six writes 4 ps apart (from 14:05 UTC) at ss_cold from 1.106 ns, tt from 0.845 ns,
+      ff_hot from 0.803 ns and ss_cold's devices at 125 C from 1.439 ns, WE to the address pins at
+      half supply, raised WEN with word 1's address on the pins every time, its window 1.844 to
+      1.885 ns after WE's rise at ss_cold, 1.35 ns at tt, 1.22 ns at ff_hot and 2.24 ns at 125 C.
+      An address change alone raises WLEN 15 ps later at ss_cold and 8 ps later at tt than on
+      4b80e5f, from the nmos's drain on the gate. The WE band (Block benches at the corner
+      crossings, section WE band) runs this block.
 
 Cut-cycle reads with no read left to count
    The same CI run printed no ``read_errors`` in the cut-cycle bench, so the rows
@@ -301,7 +342,8 @@ Cut-cycle reads with no read left to count
    27 and 125 C no write or read error, the slowest read 5.7073 ns and WE to the write window at
    most 3.6622 ns (125 C); at tt no error, 3.4302 ns and 2.2943 ns. Of the runs at ff_hot, sf_hot
    and fs_cold started at 09:47 UTC, sf_hot gave no error, 4.5761 ns and 2.7752 ns, and ff_hot no
-   error, 2.6940 ns and 1.6801 ns; fs_cold had not finished when this was written.
+   error, 2.6940 ns and 1.6801 ns; fs_cold had not finished when this was written, and met the
+   rows in the landing CI run of 4b80e5f, whose output was not kept.
 
 Model cycle started under CLAMP
    When the model first waited for a restart after a cut window, the sequencer's testbench failed

@@ -1,11 +1,13 @@
-"""Runs a restart-band deck at every place of benches/restart_band_places.toml.
+"""Runs a band deck at every place of its places file.
 
     python3 -m melwake.bandruns BENCH OUT [JOBS]
 
-Each place gives a corner, a temperature and band_first. The rows restart_band_* of
-signoff/melwake.toml, which CI runs, must name places of the file with the same values, so that
-the runs here and in CI are of the same band. Each run goes to OUT/PLACE and its figures are
-printed at the end; the exit status is non-zero if any run failed.
+BENCH is restart_band or we_band, or either with _fine, the same band at half the time step.
+Each place of benches/BAND_places.toml gives a corner, a temperature and the band's parameter,
+band_first or we_first. The rows BAND_* of signoff/melwake.toml, which CI runs, must name places
+of the file with the same values, so that the runs here and in CI are of the same band. Each run
+goes to OUT/PLACE and its figures are printed at the end; the exit status is non-zero if any run
+failed.
 """
 
 import subprocess
@@ -15,8 +17,20 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("signoff/melwake.toml")
-PLACES = Path("benches/restart_band_places.toml")
-PREFIX = "restart_band_"
+# each band and the parameter that places it
+PARAMS = {"restart_band": "band_first", "we_band": "we_first"}
+
+
+def band_of(bench):
+    """The band that a bench runs: its name without _fine."""
+    band = bench.removesuffix("_fine")
+    if band not in PARAMS:
+        raise ValueError(f"{bench} is no band bench; the bands are {', '.join(PARAMS)}")
+    return band
+
+
+def places_file(band):
+    return Path("benches") / f"{band}_places.toml"
 
 
 def corner_temperatures(config):
@@ -29,13 +43,14 @@ def corner_temperatures(config):
     return {corner["name"]: corner["temp"] for corner in corners}
 
 
-def places(path=PLACES):
-    """(name, corner, {temp, band_first}) for each place of the file."""
+def places(path, band="restart_band"):
+    """(name, corner, {temp, parameter}) for each place of the file."""
+    param = PARAMS[band]
     found = []
     for place in tomllib.loads(Path(path).read_text()).get("place", []):
         try:
             found.append((place["name"], place["corner"],
-                          {"temp": [place["temp"]], "band_first": [place["band_first"]]}))
+                          {"temp": [place["temp"]], param: [place[param]]}))
         except KeyError as missing:
             raise ValueError(f"{path}: a place lacks {missing}") from None
     if not found:
@@ -43,25 +58,28 @@ def places(path=PLACES):
     return found
 
 
-def check_rows(config=CONFIG, path=PLACES):
-    """Every band row must run at a place of the file, with its band_first and temperature."""
+def check_rows(config, path, band="restart_band"):
+    """Every row of the band must run at a place of the file, with its parameter and
+    temperature."""
+    param = PARAMS[band]
+    prefix = f"{band}_"
     temperatures = corner_temperatures(config)
-    known = {(corner, at["temp"][0], at["band_first"][0]) for _, corner, at in places(path)}
+    known = {(corner, at["temp"][0], at[param][0]) for _, corner, at in places(path, band)}
     rows = [row for row in tomllib.loads(Path(config).read_text()).get("spec", [])
-            if row.get("name", "").startswith(PREFIX)]
+            if row.get("name", "").startswith(prefix)]
     if not rows:
-        raise ValueError(f"{config}: no rows named {PREFIX}*")
+        raise ValueError(f"{config}: no rows named {prefix}*")
     for row in rows:
         at = row.get("at", {})
-        if not row.get("corners") or len(at.get("band_first", [])) != 1:
-            raise ValueError(f"{row['name']}: a band row needs corners and one band_first")
+        if not row.get("corners") or len(at.get(param, [])) != 1:
+            raise ValueError(f"{row['name']}: a band row needs corners and one {param}")
         for corner in row["corners"]:
             if corner not in temperatures:
                 raise ValueError(f"{row['name']}: no corner named {corner}")
             for temp in at.get("temp", [temperatures[corner]]):
-                if (corner, temp, at["band_first"][0]) not in known:
-                    raise ValueError(f"{row['name']}: {corner} at {temp} C with band_first "
-                                     f"{at['band_first'][0]} is no place of {path}")
+                if (corner, temp, at[param][0]) not in known:
+                    raise ValueError(f"{row['name']}: {corner} at {temp} C with {param} "
+                                     f"{at[param][0]} is no place of {path}")
     return rows
 
 
@@ -79,8 +97,9 @@ def main(argv):
     bench, out = argv[1], Path(argv[2])
     jobs = int(argv[3]) if len(argv) == 4 else 1
     try:
-        check_rows()
-        runs = places()
+        band = band_of(bench)
+        check_rows(CONFIG, places_file(band), band)
+        runs = places(places_file(band), band)
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"bandruns: {error}", file=sys.stderr)
         return 1

@@ -25,6 +25,10 @@ FIGURES = [
      "extracted column", 2),
     ("restart_band", "t_access_ns", "Access after a restart that meets the first window as it "
      "opens, restart to Q", "ns", "extracted column", 2),
+    ("we_band", "t_access_ns", "Access around writes whose WE pulse meets the read window as it "
+     "opens, address to Q", "ns", "extracted column", 2),
+    ("we_band", "we_wlen_ns", "WE rising to its write window, WE meeting the read window as it "
+     "opens", "ns", "extracted column", 2),
     ("wake", "ready_ns", "Wake-up, PD falling to READY", "ns", "extracted column", 2),
     ("wake", "ready_access_ns", "First read, READY to the last Q at 90%", "ns", "extracted column",
      2),

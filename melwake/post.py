@@ -9,12 +9,13 @@ release and READY in the benches that wake.
 import sys
 from pathlib import Path
 
-from melwake import access, band, clamped, latewrite, readback, sensing
+from melwake import access, band, clamped, latewrite, readback, sensing, weband
 
 MEASURES = {"access": access.main, "sensing": sensing.main, "cut_cycle": access.main,
-            "restart_band": band.main, "restart_band_fine": band.main}
+            "restart_band": band.main, "restart_band_fine": band.main,
+            "we_band": weband.main, "we_band_fine": weband.main}
 # benches whose every WE rise is a write to be timed to its window
-WRITES = ("cut_cycle",)
+WRITES = ("cut_cycle", "we_band", "we_band_fine")
 # benches that wake from power-down and must keep Q low until READY
 WAKES = ("wake", "retention")
 

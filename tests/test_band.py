@@ -80,11 +80,11 @@ def test_committed_band_files_agree():
 
 
 def test_the_places_cover_every_corner_and_the_rows():
-    places = bandruns.places(ROOT / "benches" / "restart_band_places.toml")
+    places = bandruns.places(ROOT / "benches" / "restart_band_places.toml", "restart_band")
     corners = sorted({corner for _, corner, _ in places})
     assert corners == ["ff_hot", "fs_cold", "sf_hot", "ss_cold", "tt"]
     rows = bandruns.check_rows(ROOT / "signoff" / "melwake.toml",
-                               ROOT / "benches" / "restart_band_places.toml")
+                               ROOT / "benches" / "restart_band_places.toml", "restart_band")
     assert {row["name"] for row in rows} >= {"restart_band_access_ss_cold",
                                              "restart_band_access_slow_hot"}
 

@@ -122,6 +122,10 @@ tim.note('window cut as it opens still opens its wordline fully; CLAMP ends it a
 tim.note('a shut window opens only while pre_ready is high, that is once precharge has run its time')
 tim.note('since the last window that stopped it, whatever the order of ATP and the ok latch; an open')
 tim.note('window keeps its pull-up through wlen_n when pre_ready falls under it')
+tim.note('a write request that the window did not take (pend) cuts it at once, hold or not, and')
+tim.note('through pre_wait keeps it shut until the write flag latch has taken the request; the')
+tim.note('write pulse is still high, so the chain is clear and the write gets a window of its own')
+tim.note('after the pulse, whenever WE meets the window')
 wa_wn = g('wa_wn', 3.0)
 for k, x in enumerate(['fire', 'block', 'ATP'], 1):
     tim.dev(f'WAN{k}', 'n', 'wlen_a', x, 'wa_m', wa_wn, 0.13, 'quick window end, in series with the hold')
@@ -129,6 +133,7 @@ for k, x in enumerate(['wlen_n', 'wlen_old', 'CLAMP'], 4):
     tim.dev(f'WAN{k}', 'n', 'wa_m', x, 'VSS', 2 * wa_wn, 0.13, 'twice the width, so the hold costs little on the window end')
 tim.dev('WAN7', 'n', 'wlen_a', 'pre_wait', 'wa_w', 0.3, 0.13, 'only holds a shut window shut')
 tim.dev('WAN8', 'n', 'wa_w', 'wlen_n', 'VSS', 0.3, 0.13, 'only holds a shut window shut, light load on wlen_n')
+tim.dev('WAN9', 'n', 'wlen_a', 'pend', 'VSS', 3.0, 0.13, 'outside the hold, cuts a half-open window at once; outweighs the 1 um holding pmos')
 tim.dev('WAP7', 'p', 'wa_0', 'pre_wait', 'VVDD', g('wa_wr', 16.0), 0.13, 'wide, so the gate costs little on the window start')
 tim.dev('WAP8', 'p', 'wa_0', 'wlen_n', 'VVDD', 1.0, 0.13, 'keeps an open window open, light load on wlen_n')
 before = 'wa_0'
@@ -199,7 +204,7 @@ tim.note('PRE_N clears pre_ready at once when precharge stops, ahead of the dela
 tim.note('restart that meets a window in its first gates still waits for a full precharge')
 tim.nor('PA', ['PRE_N', 'TRIP', prev], 'pre_ready', 0.3, 2.0, 0.13, 'light load', 'the delay line arrives last, next to the output')
 tim.nor('OB', ['pre_ready', 'ok'], 'ok_n', 0.6, 1.2, 0.13, 'quick to set the latch')
-tim.inv('PW', 'pre_ready', 'pre_wait', 1.0, 2.0, 0.13, 'drives the window gate')
+tim.nand('PW', ['pend_n', 'pre_ready'], 'pre_wait', 2.0, 2.0, 0.13, 'drives the window gate')
 tim.nor('OA', ['ATP', 'ok_n'], 'ok', 0.3, 0.9, 0.13, 'light load')
 
 # write window, every stage cleared by ATP
@@ -227,7 +232,9 @@ tim.nand('AB', ['arm', 'clamp_n', names[-2], 'idle'], 'block', 2.0, 2.0, 0.13, '
 tim.label('sense request')
 tim.note('ok_n keeps a window that was open when ATP came from sensing, even if its hold outlasts')
 tim.note('ATP, so that its sense request cannot reset the cycle latch set by that ATP')
-tim.nor('SE', ['wflag', 'wlen_n', 'CLAMP', 'ok_n'], 'sae_enable', 0.3, 1.2, 0.13, 'settles long before the trip')
+tim.note('a write request that the window did not take blocks the request too, so that the window')
+tim.note('cannot end the cycle as a read')
+tim.nor('SE', ['wflag', 'wlen_n', 'CLAMP', 'ok_n', 'pend'], 'sae_enable', 0.3, 1.2, 0.13, 'settles long before the trip')
 tim.note('a lightly loaded, low-threshold copy of ATP blocks the request; the node above it is pulled')
 tim.note('up while ATP is high, so that a trip arriving then cannot pull sae_x down by charge sharing')
 tim.inv('IR', 'ATP', 'atp_request_n', 2.0, 0.3, 0.13, 'strong nmos, trips early on a rising ATP', 'weak pmos, trips early on a rising ATP')
@@ -287,7 +294,13 @@ tim.dev('LN3', 'n', 'wflag_n', 'wflag', 'l_3', 0.15, 0.13, 'weak keeper')
 tim.dev('LN4', 'n', 'l_3', 'wlen_a', 'VSS', 0.15, 0.13, 'weak keeper')
 tim.dev('LP3', 'p', 'wflag_n', 'wflag', 'l_4', 0.15, 0.13, 'weak keeper')
 tim.dev('LP4', 'p', 'l_4', 'wlen_n', 'VVDD', 0.15, 0.13, 'weak keeper')
-tim.inv('LI', 'wflag_n', 'wflag', 0.3, 0.6, 0.13, 'three gate loads')
+tim.inv('LI', 'wflag_n', 'wflag', 0.3, 0.6, 0.13, 'four gate loads')
+
+tim.label('pending write')
+tim.note('high while a write request waits that the write flag latch has not taken')
+tim.nor('PN', ['wrq_n', 'wflag'], 'pend_x', 0.3, 1.2, 0.13, 'light load on the request latch')
+tim.inv('PB', 'pend_x', 'pend_n', 0.6, 1.2, 0.13, 'light load')
+tim.inv('PC', 'pend_n', 'pend', 1.0, 2.0, 0.13, 'drives the window cut')
 
 tim.label('write enable')
 tim.nand('EN', ['wflag', 'WLEN', 'wlen_a'], 'wen_n', g('en_wn', 2.2), g('en_wp', 2.0), 0.13, 'predriver')
