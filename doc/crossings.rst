@@ -609,3 +609,28 @@ through to held ones falls inside the 41 restarts, at ff_hot and sf_hot in their
 On the timing block of feb700a the band failed at ss_cold with both step limits. Those runs, the
 timing block's repair and both attempts are in Design failures, section Control path, "Restart
 that meets the first window as it opens".
+
+The timing block changed after these runs (677e409, section WE band), which moved WLEN by 15 ps at
+ss_cold and 8 ps at tt for an address change alone. CI runs the two places on ss_cold's devices on
+it; the other four places were not run again.
+
+WE band
+-------
+
+The WE band (``benches/we_band.sp``, typed out by ``benches/gen_benches.py``) runs the whole macro
+with the extracted column. It wakes from a collapsed rail, then measures its place: WE's edge
+alone (on word 7, with D at its word) and the address change to word 1 alone (A1 and A2 fall),
+each timed 50% to 50% from the pins, give the WE delay whose pulse rises as wlen_n falls through
+half supply, where the window's hold begins (``we_meet_ns``). Then come 41 writes: word 7 (FFFF)
+read and settled for 6.6 ns, word 1 with new D (3C3C and C3C3 in turn), WE ``we_first`` plus k ps
+after the address, k = 0 to 40, high for 3.2 ns, and exactly 4.0 ns after WE's rise the next
+address, a different word from case to case holding 0000, with D inverted; then word 1 read back
+and word 7 again. Every read is timed from its address edge to the last time any Q is more than
+10% of the supply from its final level, and each WE rise to the WLEN rise of its write window.
+``benches/we_band_places.toml`` sets ``we_first`` for each of six places, the five corners and
+ss_cold's devices at 125 C, 20 ps before the place that the 50 ps deck measured on 677e409. CI runs
+the ss_cold place as rows of ``signoff/melwake.toml``, whose place row holds ``we_first`` + 20 ps
+within 5 ps of ``we_meet_ns`` (``we_centre_ps``). ``benches/we_band_fine.sp`` is the same deck
+with a 25 ps step limit in place of 50 ps.
+
+RESULTS_PLACEHOLDER

@@ -295,7 +295,13 @@ Write whose WE pulse meets the read window as it opens
    4.0 ns after WE's rise. At 1.119, 1.123 and 1.127 ns the first WEN after WE's rise came in the
    next cycle, 5.80 to 5.86 ns after WE, with words 6, 8 and 9 of the hold in the decoder: word 1
    kept its data and the word at the hold took word 1's old data. The two wake rows that failed at
-   ss_cold are the same event around READY.
+   ss_cold are the same event around READY. The WE band with the deck and post of 677e409 on
+   the cells of 4b80e5f at ss_cold (``signoff sim signoff/melwake.toml we_band --corner ss_cold
+   --at we_first=1.106``, from 13:59 UTC) missed three of its rows: WE 1.116 to 1.125 ns and
+   1.127 ns after the address (k = 11 to 20 and 22, taken at the pins) wrote in the next cycle,
+   5.81 to 5.85 ns after WE's rise, and 17 of the later cases raised WLEN 3.53 to 3.79 ns after
+   it; 288 bit errors in all, 31 reads never settled (access counted as 6.93 ns), and WE to the
+   write window 5.85 ns. Its place row was met (4.64 ps).
 
    The write flag latch closes as the window gate rises, so a WE pulse that rises just after it
    leaves the write request outside the window. The pulse came either inside the window's hold,
@@ -327,8 +333,10 @@ Write whose WE pulse meets the read window as it opens
       half supply, raised WEN with word 1's address on the pins every time, its window 1.844 to
       1.885 ns after WE's rise at ss_cold, 1.35 ns at tt, 1.22 ns at ff_hot and 2.24 ns at 125 C.
       An address change alone raises WLEN 15 ps later at ss_cold and 8 ps later at tt than on
-      4b80e5f, from the nmos's drain on the gate. The WE band (Block benches at the corner
-      crossings, section WE band) runs this block.
+      4b80e5f, from the nmos's drain on the gate. The wake bench at ss_cold met every row (from
+      14:30 UTC), and so did copies of it with a 25 ps step limit and the write of word 12 inside
+      READY's read moved 45, 30 and 15 ps earlier, not moved, and 15 ps later (from 14:40 UTC).
+      The WE band (Block benches at the corner crossings, section WE band) runs this block.
 
 Cut-cycle reads with no read left to count
    The same CI run printed no ``read_errors`` in the cut-cycle bench, so the rows

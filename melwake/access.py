@@ -47,14 +47,21 @@ def address_edge(table, start, end, vdd):
     return min(times)
 
 
-def settle_time(table, bit, start, end, rising, vdd):
-    """When Q bit last enters its final 10% band in the window, checked at the window's end."""
+def settled_level(table, bit, start, end, rising, vdd):
+    """The edge of Q bit's final 10% band; WaveError if Q is outside it at the window's end."""
     name = f"q{bit}"
     level = (1 - SETTLED_SHARE) * vdd if rising else SETTLED_SHARE * vdd
     final = value_at(table, name, end)
     if rising and final < level or not rising and final > level:
         raise WaveError(f"{name} ends the window at {final:.3f} V, short of {level:.3f} V "
                         f"(window {start * 1e9:.3f} to {end * 1e9:.3f} ns)")
+    return level
+
+
+def settle_time(table, bit, start, end, rising, vdd):
+    """When Q bit last enters its final 10% band in the window, checked at the window's end."""
+    name = f"q{bit}"
+    level = settled_level(table, bit, start, end, rising, vdd)
     found = crossings(table, name, level, after=start, before=end, direction=1 if rising else -1)
     if not found:
         raise WaveError(f"{name} was already settled at {start * 1e9:.3f} ns")

@@ -32,15 +32,22 @@ def restart_edges(table, start, end, vdd):
     return min(times)
 
 
+def held_edge(table, start, end, vdd):
+    """The window's one address edge and the time from it to the window's end, which must be at
+    least BAND_HOLD_NS."""
+    edge = restart_edges(table, start, end, vdd)
+    hold = end - edge
+    if hold < BAND_HOLD_NS * 1e-9 - 1e-12:
+        raise WaveError(f"address edge at {edge * 1e9:.4f} ns leaves {hold * 1e9:.4f} ns before the "
+                        f"next change, short of {BAND_HOLD_NS} ns")
+    return edge, hold
+
+
 def band_times(table, windows, vdd):
     """For each window: its restart edge, its access (None if Q never settled) and its hold."""
     result = []
     for start, end, before, after in windows:
-        edge = restart_edges(table, start, end, vdd)
-        hold = end - edge
-        if hold < BAND_HOLD_NS * 1e-9 - 1e-12:
-            raise WaveError(f"restart at {edge * 1e9:.4f} ns leaves {hold * 1e9:.4f} ns before the "
-                            f"address returns, short of {BAND_HOLD_NS} ns")
+        edge, hold = held_edge(table, start, end, vdd)
         latest = edge
         try:
             for bit in range(BITS):
@@ -53,24 +60,30 @@ def band_times(table, windows, vdd):
     return result
 
 
-def main(argv):
+def report(argv, name, times_of, what):
+    """The post script's body: times every window of the file argv[1] with times_of and prints
+    each and the slowest and fastest, an unsettled read counted as its hold."""
     if len(argv) != 2:
-        print("usage: python3 -m melwake.band WINDOWS", file=sys.stderr)
+        print(f"usage: python3 -m melwake.{name} WINDOWS", file=sys.stderr)
         return 2
     try:
         windows = read_windows(argv[1])
         table = read_table(run_dir() / "waves.txt")
-        results = band_times(table, windows, supply())
+        results = times_of(table, windows, supply())
     except WaveError as error:
-        print(f"band: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     times = [hold if access is None else access for _, access, hold in results]
     for edge, access, _ in results:
         shown = "not settled" if access is None else f"{access * 1e9:.4f} ns"
-        print(f"restart at {edge * 1e9:.4f} ns: {shown}")
+        print(f"{what} at {edge * 1e9:.4f} ns: {shown}")
     print(f"t_access_ns = {max(times) * 1e9:.4f}")
     print(f"t_access_best_ns = {min(times) * 1e9:.4f}")
     return 0
+
+
+def main(argv):
+    return report(argv, "band", band_times, "restart")
 
 
 if __name__ == "__main__":

@@ -78,6 +78,15 @@ def clean_name(name):
     return name
 
 
+def window(table, start, end):
+    """The rows of table from the last point at or before start to the first at or after end, so
+    that a long run's windows are searched in their own rows only."""
+    times = table["time"]
+    low = max(int(np.searchsorted(times, start, side="right")) - 1, 0)
+    high = min(int(np.searchsorted(times, end, side="left")) + 1, len(times))
+    return {name: values[low:high] for name, values in table.items()}
+
+
 def column(table, name):
     try:
         return table[name]

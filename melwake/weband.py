@@ -15,21 +15,16 @@ Run as part of a bench's post script: python3 -m melwake.weband WINDOWS
 
 import sys
 
-from melwake.access import BITS, SETTLED_SHARE, read_windows
-from melwake.band import BAND_HOLD_NS, restart_edges
-from melwake.waves import WaveError, crossings, read_table, run_dir, supply, value_at
+from melwake.access import BITS, settled_level
+from melwake.band import held_edge, report
+from melwake.waves import WaveError, crossings, window
 
 
 def final_settle(table, bit, edge, end, high, vdd):
     """When Q bit last enters the band around its final level after the edge; the edge if it
     was there already and never left. WaveError if it is outside the band at the window's end."""
-    name = f"q{bit}"
-    level = (1 - SETTLED_SHARE) * vdd if high else SETTLED_SHARE * vdd
-    final = value_at(table, name, end)
-    if high and final < level or not high and final > level:
-        raise WaveError(f"{name} ends the window at {final:.3f} V, short of {level:.3f} V "
-                        f"(window from {edge * 1e9:.3f} to {end * 1e9:.3f} ns)")
-    found = crossings(table, name, level, after=edge, before=end)
+    level = settled_level(table, bit, edge, end, high, vdd)
+    found = crossings(table, f"q{bit}", level, after=edge, before=end)
     return found[-1] if found else edge
 
 
@@ -37,13 +32,10 @@ def read_times(table, windows, vdd):
     """For each window: its address edge, its access (None if Q never settled) and its hold."""
     result = []
     for start, end, _, after in windows:
-        edge = restart_edges(table, start, end, vdd)
-        hold = end - edge
-        if hold < BAND_HOLD_NS * 1e-9 - 1e-12:
-            raise WaveError(f"address edge at {edge * 1e9:.4f} ns leaves {hold * 1e9:.4f} ns before "
-                            f"the next change, short of {BAND_HOLD_NS} ns")
+        rows = window(table, start, end)
+        edge, hold = held_edge(rows, start, end, vdd)
         try:
-            latest = max(final_settle(table, bit, edge, end, (after >> bit) & 1, vdd)
+            latest = max(final_settle(rows, bit, edge, end, (after >> bit) & 1, vdd)
                          for bit in range(BITS))
             access = latest - edge
         except WaveError:
@@ -53,23 +45,7 @@ def read_times(table, windows, vdd):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m melwake.weband WINDOWS", file=sys.stderr)
-        return 2
-    try:
-        windows = read_windows(argv[1])
-        table = read_table(run_dir() / "waves.txt")
-        results = read_times(table, windows, supply())
-    except WaveError as error:
-        print(f"weband: {error}", file=sys.stderr)
-        return 1
-    times = [hold if access is None else access for _, access, hold in results]
-    for edge, access, _ in results:
-        shown = "not settled" if access is None else f"{access * 1e9:.4f} ns"
-        print(f"read at {edge * 1e9:.4f} ns: {shown}")
-    print(f"t_access_ns = {max(times) * 1e9:.4f}")
-    print(f"t_access_best_ns = {min(times) * 1e9:.4f}")
-    return 0
+    return report(argv, "weband", read_times, "read")
 
 
 if __name__ == "__main__":

@@ -33,18 +33,14 @@ def hold_case(folder, edge_ns, end_ns, q_start, q_final, settle_ns, stuck=()):
     return windows
 
 
-def test_a_read_is_timed_to_its_last_moving_bit(run_folder, capsys):
-    windows = hold_case(run_folder, 4.0, 11.0, 0xFFFF, 0x0000, 5.2)
+# from FFFF every bit must fall; from 3C3C only the high ones, the others stay low throughout and
+# count as the edge. Times run from the edge's 50% crossing, 0.05 ns into it.
+@pytest.mark.parametrize("q_start, settle_ns, shown", [(0xFFFF, 5.2, "5.1500"),
+                                                        (0x3C3C, 2.0, "1.9500")])
+def test_a_read_is_timed_to_its_last_moving_bit(run_folder, capsys, q_start, settle_ns, shown):
+    windows = hold_case(run_folder, 4.0, 11.0, q_start, 0x0000, settle_ns)
     assert weband.main(["weband", str(windows)]) == 0
-    # from the edge's 50% crossing, 0.05 ns into it
-    assert "t_access_ns = 5.1500" in capsys.readouterr().out
-
-
-def test_bits_already_at_their_level_count_as_the_edge(run_folder, capsys):
-    # from 3C3C only the bits that are high must fall; the others stay low throughout
-    windows = hold_case(run_folder, 4.0, 11.0, 0x3C3C, 0x0000, 2.0)
-    assert weband.main(["weband", str(windows)]) == 0
-    assert "t_access_ns = 1.9500" in capsys.readouterr().out
+    assert f"t_access_ns = {shown}" in capsys.readouterr().out
 
 
 def test_a_bit_that_never_moves_counts_the_whole_window(run_folder, capsys):

@@ -53,7 +53,10 @@ prints the datasheet's table of figures from the last sign-off run. `make model 
 runs the model bench at one corner (`doc/model.rst`). `make band` runs the restart band at the six
 places of `benches/restart_band_places.toml` (every corner, and ss_cold's devices at 125 C), of
 which CI runs the two at ss_cold's devices, and `make band-fine` the same band at half its time
-step (`doc/crossings.rst`, section Restart band). The datasheet is `doc/datasheet.rst`.
+step (`doc/crossings.rst`, section Restart band). `make we-band` and `make we-band-fine` run the
+WE band, writes whose WE pulse meets the read window as it opens, at the six places of
+`benches/we_band_places.toml`, of which CI runs ss_cold's (`doc/crossings.rst`, section WE band).
+The datasheet is `doc/datasheet.rst`.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the
 kit's OSDI models, Magic, Yosys, Icarus Verilog, OpenROAD with ORFS in `$FLOW_HOME`, and Python 3
