@@ -603,7 +603,8 @@ def we_band(name="we_band", max_step_ps=50):
         "echo \"we_meet_ns = $&we_meet_ns\"",
         "echo \"we_centre_ps = $&we_centre_ps\"",
     ]
-    bench.stop_ns = round(time + WE_SETTLE_NS - 0.05, 2)
+    # the run goes on past the last window, which post reads up to its end
+    bench.stop_ns = round(time + WE_SETTLE_NS + 0.1, 2)
     return bench
 
 

@@ -338,6 +338,13 @@ Write whose WE pulse meets the read window as it opens
       READY's read moved 45, 30 and 15 ps earlier, not moved, and 15 ps later (from 14:40 UTC).
       The WE band (Block benches at the corner crossings, section WE band) runs this block.
 
+WE band's last read past the run's end
+   The first runs of the WE band (``make we-band`` on eac193c, 2026-12-26 from 14:22 UTC) gave an
+   access of 6.548 ns on ss_cold's devices at 125 C with no bit error: the deck stopped 0.05 ns
+   before the end of its last window, the return to word 7 after the last write, so that read
+   counted as unsettled. The deck now runs 0.1 ns past that window's end, and a test holds every
+   window and check of the band, cut-cycle, access and sensing decks inside the run.
+
 Cut-cycle reads with no read left to count
    The same CI run printed no ``read_errors`` in the cut-cycle bench, so the rows
    ``cut_cycle_reads`` and ``cut_cycle_reads_slow_warm`` had no value. With 14 writes, every one of

@@ -97,3 +97,14 @@ def test_a_bench_that_is_no_band_is_refused():
     with pytest.raises(ValueError, match="no band"):
         bandruns.band_of("cut_cycle")
     assert bandruns.band_of("we_band_fine") == "we_band"
+
+
+@pytest.mark.parametrize("bench", ["access", "sensing", "cut_cycle", "restart_band",
+                                   "restart_band_fine", "we_band", "we_band_fine"])
+def test_every_window_and_check_lies_inside_the_run(bench):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    stop_ns = float(deck.split("\ntran 100p ")[1].split("n ")[0])
+    rows = (ROOT / "benches" / f"{bench}.windows").read_text().splitlines()[1:]
+    assert max(float(row.split(",")[1]) for row in rows) <= stop_ns
+    checks = (ROOT / "benches" / f"{bench}.expect").read_text().splitlines()[1:]
+    assert max(float(row.split(",")[1]) for row in checks) <= stop_ns
