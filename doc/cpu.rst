@@ -227,7 +227,17 @@ macro with the extracted column.
    count"). CI now runs the band at the two places on ss_cold's devices alone, whose rows come
    first among the project's rows, and ``make band`` runs all six; that leaves out 9422 s of the
    band's ngspice. The wake bench's 50 ps limit adds its own share. No whole ``.ci/run`` of the
-   final configuration was made in this session, so its time was not measured.
+   final configuration was made in this session, so its time was not measured; the CI run of
+   4b80e5f on landing took 3945 s, and its output was not kept.
+
+9. The WE band, added in 677e409, simulates 1102 ns of the macro in a run, and CI runs it at
+   ss_cold. The ``.ci/run`` of 6cc9a4b in a clean clone, from 16:00:39 to 17:43:10 UTC on
+   2026-12-26, took 6151 s (102 min 31 s), with 37,544 s of ngspice in all (``make cpu``): 3955 s
+   in the WE band's run, 2388 s and 2271 s in the restart band's two, 1366 to 1759 s in each
+   cut-cycle run. For its first 30 minutes it shared the machine with five runs of the WE band
+   (``make we-band`` commands). The WE band's run started 33 minutes in, once the locked rows'
+   runs had started, and ended the spec check, so it sets CI's length: its 1102 ns in one deck
+   are the next thing to split, for example into two decks of 21 writes run side by side.
 
 Why the benches cost what they cost
 -----------------------------------

@@ -611,8 +611,10 @@ timing block's repair and both attempts are in Design failures, section Control 
 that meets the first window as it opens".
 
 The timing block changed after these runs (677e409, section WE band), which moved WLEN by 15 ps at
-ss_cold and 8 ps at tt for an address change alone. CI runs the two places on ss_cold's devices on
-it; the other four places were not run again.
+ss_cold and 8 ps at tt for an address change alone, and the band's place by 12 ps on ss_cold's
+devices. Those two places now stand at ``band_first`` 1.213 and 1.542 ns (Design failures,
+"Restart band off its place after the pending-write cut"), which CI runs; the other four places
+were not run again and keep the values measured on b7e2a7f.
 
 WE band
 -------
@@ -633,4 +635,43 @@ the ss_cold place as rows of ``signoff/melwake.toml``, whose place row holds ``w
 within 5 ps of ``we_meet_ns`` (``we_centre_ps``). ``benches/we_band_fine.sp`` is the same deck
 with a 25 ps step limit in place of 50 ps.
 
-RESULTS_PLACEHOLDER
+Runs: the commands of ``make we-band`` and ``make we-band-fine`` (``signoff sim
+signoff/melwake.toml we_band`` and ``we_band_fine`` with each place's corner, temperature and
+``we_first``) on the decks and cells of 677e409, 2026-12-26 from 14:22 UTC, with up to eighteen
+runs on the eight cores. Those decks stopped 0.05 ns before their last window ended (Design
+failures, "WE band's last read past the run's end"), so each run's post counted its last read,
+word 7's return after the last write, as unsettled (6.548 ns); the table's access is the slowest
+of the other 122 reads, from the run's post, and of the last one, timed to the run's end with the
+same rule by a scratch script. Every place's last read was faster than its slowest. The half-step
+runs at tt, ff_hot, sf_hot and fs_cold were stopped after about 29 CPU minutes, a third of their
+run, to leave the machine to the other runs and to CI, and gave no figure. "Waited" counts the
+writes whose window came more than 0.3 ns after that of WE's edge alone: their pulse came once the
+window had opened, so the cut window's precharge ran before the write's.
+
+=======================  ============  ===============  ===============  ===============  ===============  ===============
+Figure                   tt            ss_cold          ff_hot           sf_hot           fs_cold          ss_cold, 125 C
+=======================  ============  ===============  ===============  ===============  ===============  ===============
+``we_first``, ns         0.851         1.116            0.807            1.193            0.633            1.446
+50 ps: place, ps         -0.2          0.45             -0.27            0.27             -0.3             -0.23
+50 ps: access, ns        2.7088        5.3737           2.1794           3.9134           2.1467           5.4253
+50 ps: bit errors        0             0                0                0                0                0
+50 ps: WE to WLEN, ns    1.962         3.2891           1.583            2.6616           1.5751           3.1095
+50 ps: lone WE, ns       1.351         1.837            1.221            1.851            1.032            2.242
+50 ps: waited            7             15               5                11               8                7
+25 ps: place, ps         stopped       5.27             stopped          stopped          stopped          3.19
+25 ps: access, ns        stopped       5.3027           stopped          stopped          stopped          5.3441
+25 ps: bit errors        stopped       0                stopped          stopped          stopped          0
+25 ps: WE to WLEN, ns    stopped       3.2521           stopped          stopped          stopped          3.1606
+25 ps: waited            stopped       23               stopped          stopped          stopped          14
+=======================  ============  ===============  ===============  ===============  ===============  ===============
+
+The writes that waited lie among the band's last ones (k of 24 and more at ss_cold, 30 and more
+elsewhere), where WE's pulse rose after the window's hold had begun. The others' windows came
+1.345 to 1.411 ns after WE's rise at tt, 1.842 to 1.923 ns at ss_cold, 1.223 to 1.516 ns at
+ff_hot, 1.846 to 1.861 ns at sf_hot, 1.024 to 1.038 ns at fs_cold and 2.234 to 2.247 ns on
+ss_cold's devices at 125 C, with the 50 ps step. With 25 ps the writes that waited began at k = 18
+at ss_cold and k = 27 at 125 C. The place that the deck measures moves with the step limit
+(1.1356 ns at ss_cold with 50 ps, 1.1307 ns with 25 ps), so the half-step run at ss_cold sits
+5.27 ps off its centre; the place row judges the 50 ps deck. On the timing block of 4b80e5f the
+band failed at ss_cold (Design failures, section Control path, "Write whose WE pulse meets the
+read window as it opens").

@@ -180,10 +180,15 @@ at the next read of that address.
      - ns
 
 WE may rise up to 2.9 ns after the address change, as benched. The write's window then opens at
-most 3.67 ns after WE's rise, with WE 0.3 to 2.9 ns after the address, benched every 0.2 ns
-(ss_cold's devices at 125 C, row ``cut_cycle_write_latch_slow_warm``; 3.51 ns at ss_cold), so the
-hold of 4.0 ns covers the latching of A and D. The longest waits come where WE's pulse meets the
-address's read window as it opens, and the window is held and precharge runs before the write's. The next address change at the hold can end a late write's
+most 3.40 ns after WE's rise, with WE 0.3 to 2.9 ns after the address, benched every 0.2 ns
+(ss_cold's devices at 125 C, row ``cut_cycle_write_latch_slow_warm``; 3.36 ns at ss_cold), so the
+hold of 4.0 ns covers the latching of A and D. The longest waits come where WE's pulse rises once
+the address's read window has opened, so that the cut window's precharge runs before the write's
+window. A pulse that meets the window as it opens cuts it at once, and the write's window follows
+the pulse. In the WE band, 41 writes 1 ps apart around that place with the next address and
+inverted D at the hold, every write landed and the written word and the word at the hold read back
+right, with the write's window at most 3.29 ns after WE's rise at ss_cold (rows ``we_band_*``, CI run of 6cc9a4b;
+``make we-band`` runs the other corners: at most 3.11 ns on ss_cold's devices at 125 C). The next address change at the hold can end a late write's
 wordline early, once the word has been written. The function bench puts the next address change
 exactly at this hold after one write and reads the word back (row ``hold_limit``). A WE rise
 during the self-reset of a read cycle (``restart_write``) and WE rising 0.3 to 2.9 ns after an
@@ -275,15 +280,14 @@ Characteristics
 
 The table below was printed by ``make figures`` (``python3 -m melwake.figtable``) from the run
 folders of ``signoff run signoff/melwake.toml -j 8`` inside ``.ci/run`` on a clean clone of
-b7e2a7f (2026-12-26, from 07:42 UTC), and the sleep, sense and energy figures below come from the
-same run, which ran the restart band at all six of its places. The wake figures come instead from
-``signoff sim signoff/melwake.toml wake`` at the five corners with the bench's present 50 ps step
-(2026-12-26, from 09:23 UTC), since that run's wake bench stopped at tt with a 100 ps step. The
-cut-cycle figures are of the bench before it changed the order of its writes (Design failures,
-section Control path, "Cut-cycle reads with no read left to count"). The cut-cycle figures at ss_cold
-are those of ss_cold's own temperature; the bench also runs on its devices at 1.08 V, 27 and 125 C
-(5.55 and 5.64 ns, 3.65 and 3.62 ns, in the bench before the change of its writes' order; 5.53
-and 5.68 ns, 3.65 and 3.66 ns after it), and the restart band on them at 125 C (5.80 ns). The
+6cc9a4b (2026-12-26, 16:00 to 17:43 UTC), and the sleep, sense and energy figures below come from
+the same run. That run ran the restart band and the WE band at ss_cold only; their figures at the
+other places are in the crossing study (sections Restart band and WE band). The restart band's
+ss_cold figure is of the band at ``band_first`` 1.201 ns, 12 ps before the place that this block
+measured; the band now runs at 1.213 ns (Design failures, section Control path, "Restart band off
+its place after the pending-write cut"). The cut-cycle figures at ss_cold are those of ss_cold's
+own temperature; the bench also runs on its devices at 1.08 V, 27 and 125 C (access 5.60 and
+5.73 ns, WE to the write window 3.39 and 3.40 ns), and the restart band on them at 125 C. The
 specification's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C),
 sf_hot (1.08 V, 125 C) and fs_cold (1.32 V, -40 C). The sleep and energy benches run only at the
 corners that their rows name.
@@ -303,34 +307,50 @@ corners that their rows name.
      - ns
      - extracted column
      - 2.69
-     - 4.06
-     - 2.13
-     - 3.43
-     - 2.13
+     - 4.08
+     - 2.14
+     - 3.44
+     - 2.14
    * - Access after a late write or a restart, last address change to Q (``cut_cycle.t_access_ns``)
      - ns
      - extracted column
-     - 3.70
-     - 5.72
-     - 2.70
+     - 3.47
+     - 5.78
+     - 2.71
      - 4.29
      - 2.79
    * - WE rising to its write window, where A and D are latched (``cut_cycle.we_wlen_ns``)
      - ns
      - extracted column
-     - 2.33
-     - 3.52
-     - 1.70
-     - 2.78
-     - 1.83
+     - 2.13
+     - 3.36
+     - 1.63
+     - 2.70
+     - 1.71
    * - Access after a restart that meets the first window as it opens, restart to Q (``restart_band.t_access_ns``)
      - ns
      - extracted column
-     - 3.63
-     - 5.79
-     - 2.66
-     - 4.30
-     - 2.92
+     - 
+     - 5.96
+     - 
+     - 
+     - 
+   * - Access around writes whose WE pulse meets the read window as it opens, address to Q (``we_band.t_access_ns``)
+     - ns
+     - extracted column
+     - 
+     - 5.37
+     - 
+     - 
+     - 
+   * - WE rising to its write window, WE meeting the read window as it opens (``we_band.we_wlen_ns``)
+     - ns
+     - extracted column
+     - 
+     - 3.29
+     - 
+     - 
+     - 
    * - Wake-up, PD falling to READY (``wake.ready_ns``)
      - ns
      - extracted column
@@ -343,10 +363,10 @@ corners that their rows name.
      - ns
      - extracted column
      - 2.73
-     - 4.04
+     - 4.06
      - 2.24
-     - 3.56
-     - 2.14
+     - 3.57
+     - 2.15
    * - VVDD when READY rises (``wake.vvdd_at_ready_v``)
      - V
      - extracted column
@@ -358,11 +378,11 @@ corners that their rows name.
    * - Peak current from VDDH in the wake-up (``wake.inrush_peak_ma``)
      - mA
      - extracted column
-     - 3.36
-     - 1.93
-     - 5.03
-     - 2.43
-     - 4.71
+     - 3.37
+     - 1.95
+     - 5.06
+     - 2.45
+     - 4.72
    * - Function, bit errors (``function.bit_errors``)
      - 
      - extracted column
@@ -384,9 +404,9 @@ corners that their rows name.
      - extracted column
      - 813
      - 759
-     - 755
+     - 754
      - 585
-     - 982
+     - 980
    * - Read margin of the bitcell (``rsnm.rsnm_mv``)
      - mV
      - schematic
@@ -400,7 +420,7 @@ corners that their rows name.
      - extracted column
      - 0.0227
      - 
-     - 3.6196
+     - 3.6222
      - 
      - 
    * - Sleep current from VDDA (array) (``sleep.array_ua``)
@@ -408,7 +428,7 @@ corners that their rows name.
      - extracted column
      - 0.0036
      - 
-     - 1.3838
+     - 1.3858
      - 
      - 
    * - Sleep current from VDDH (header) (``sleep.header_ua``)
@@ -416,7 +436,7 @@ corners that their rows name.
      - extracted column
      - 0.0041
      - 
-     - 1.3629
+     - 1.3634
      - 
      - 
    * - Sleep current from VDDL (always-on logic) (``sleep.logic_ua``)
@@ -430,15 +450,15 @@ corners that their rows name.
    * - VVDD in power-down (``sleep.vvdd_sleep_mv``)
      - mV
      - extracted column
-     - 86.9
+     - 84.5
      - 
-     - 84.1
+     - 83.3
      - 
      - 
    * - Energy per read (``energy.e_read_pj``)
      - pJ
      - extracted column
-     - 4.391
+     - 4.407
      - 
      - 
      - 

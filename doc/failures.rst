@@ -339,11 +339,26 @@ Write whose WE pulse meets the read window as it opens
       The WE band (Block benches at the corner crossings, section WE band) runs this block.
 
 WE band's last read past the run's end
-   The first runs of the WE band (``make we-band`` on eac193c, 2026-12-26 from 14:22 UTC) gave an
-   access of 6.548 ns on ss_cold's devices at 125 C with no bit error: the deck stopped 0.05 ns
-   before the end of its last window, the return to word 7 after the last write, so that read
-   counted as unsettled. The deck now runs 0.1 ns past that window's end, and a test holds every
-   window and check of the band, cut-cycle, access and sensing decks inside the run.
+   The first runs of the WE band (the commands of ``make we-band`` on the decks of 677e409,
+   2026-12-26 from 14:22 UTC) gave an access of 6.548 ns on ss_cold's devices at 125 C with no
+   bit error: the deck stopped 0.05 ns before the end of its last window, the return to word 7
+   after the last write, so that read counted as unsettled. The deck now runs 0.1 ns past that
+   window's end, and a test holds every window and check of the band, cut-cycle, access and
+   sensing decks inside the run. The last read of those runs was timed again by hand to the
+   run's end (section WE band of the crossings).
+
+Restart band off its place after the pending-write cut
+   The CI run of 6cc9a4b (2026-12-26, 16:00 to 17:43 UTC) missed the restart band's two place
+   rows: the restart that meets the first window as it opens now lies 12.08 ps (ss_cold) and
+   12.92 ps (ss_cold's devices at 125 C) later than on the block of b7e2a7f, where the places were
+   measured, since the window gate now carries the pending-write nmos. So the band ran 12 ps early,
+   and only its last two or three restarts were held: the slowest read took 5.9588 ns at ss_cold
+   (k = 39) and 5.8471 ns at 125 C, with no bit error. ``band_first`` is now 1.213 ns and
+   1.542 ns, 20 ps before the measured places. The band there (``signoff sim signoff/melwake.toml
+   restart_band --corner ss_cold`` at each, on 6cc9a4b, from 17:22 UTC) met every row: no bit
+   error, the slowest read 5.9246 ns at ss_cold and 5.825 ns at 125 C, places -0.08 and 0.085 ps.
+   The held restarts read slower than on b7e2a7f (5.7916 ns at ss_cold), 75 ps inside the 6 ns
+   row; no change was made for it.
 
 Cut-cycle reads with no read left to count
    The same CI run printed no ``read_errors`` in the cut-cycle bench, so the rows

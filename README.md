@@ -99,10 +99,11 @@ The benches use these cycles, with every input through 1 kohm and 100 ps edges a
 
 A write is started by WE's rising edge only, so WE may stay high across address changes without
 writing. WE may rise up to 2.9 ns after the address change. A and D are latched when the write's
-window opens, at most 3.67 ns after WE's rise with WE 0.3 to 2.9 ns after the address, benched every
-0.2 ns (ss_cold's devices at 125 C, row `cut_cycle_write_latch_slow_warm`), so the hold of 4.0 ns
-covers them, and the next address change at the hold can end a late write's wordline once
-the word has been written. Q shows the word read within the access time of the last address change,
+window opens, at most 3.40 ns after WE's rise with WE 0.3 to 2.9 ns after the address, benched
+every 0.2 ns (ss_cold's devices at 125 C, rows `cut_cycle_write_latch*`), and at most 3.29 ns where WE's pulse meets
+the read window as it opens, benched 1 ps apart (ss_cold, rows `we_band_*`), so the hold of 4.0 ns
+covers them, and the next address change at the hold can end a late write's wordline once the
+word has been written. Q shows the word read within the access time of the last address change,
 also where that change cut a cycle, whenever it came (rows `cut_cycle_access` and
 `restart_band_access_*`), and keeps it through a write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
 latches are cleared while CLAMP is high, so Q stays low until READY's read sets it.
@@ -110,14 +111,12 @@ latches are cleared while CLAMP is high, so Q stays low until READY's read sets 
 ## Results
 
 These figures come from `signoff run signoff/melwake.toml -j 8` inside `.ci/run` on a clean clone of
-b7e2a7f, 2026-12-26, 07:42 to 09:20 UTC (`build/signoff/melwake/spec/table.md`), which ran the
-restart band at all six of its places. It ended `SIGNOFF FAIL` with 71 of 85 spec items met: the
-wake bench stopped at tt and the cut-cycle bench printed no read count, two bench faults mended
-since (`doc/failures.rst`). The wake rows come from `signoff sim signoff/melwake.toml wake` at the
-five corners with the bench's present 50 ps step (2026-12-26, from 09:23 UTC), in which two writes
-around READY failed at ss_cold (`signoff/pending`). The cut-cycle bench has since changed the order
-of its writes, and was run again at tt and ss_cold only. The three planted faults of the macro and
-the one of the column were caught.
+6cc9a4b, 2026-12-26, 16:00 to 17:43 UTC (`build/signoff/melwake/spec/table.md`), which ran the
+restart band and the WE band at ss_cold only (their other places: `doc/crossings.rst`). It ended
+`SIGNOFF FAIL` with 69 of 74 spec items met: besides the three rows of `signoff/pending`, the
+restart band's two place rows missed by 12 ps, since the timing block's pending-write cut had
+moved the place; the band now runs at the measured place (`doc/failures.rst`). The three planted
+faults of the macro and the one of the column were caught.
 Every macro bench simulates the column extracted by Magic, with the other blocks as schematics,
 although signoff labels the figures "on the schematic" (see `signoff/pending`); these are marked
 "extracted column" below. The bitcell's rows and the amplifier's offset come from the schematic
@@ -131,23 +130,24 @@ corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.69 | 4.06, stretch missed | 2.13 | 3.43 | 2.13 |
-| Access after a late write or a restart, last address change to Q at 90% (ns) | at most 6 (own) | extracted column | 3.43 | 5.71; 5.53 at 27 C, 5.68 at 125 C | 2.70 | 4.29 | 2.79 |
-| Access after a restart that meets the first window as it opens, restart to Q at 90% (ns) | at most 6 (own) | extracted column | 3.63 | 5.79; 5.80 at 125 C | 2.66 | 4.30 | 2.92 |
-| WE's rise to its write window, where A and D are latched (ns) | at most 4 (own) | extracted column | 2.29 | 3.51; 3.65 at 27 C, 3.66 at 125 C | 1.70 | 2.78 | 1.83 |
+| Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.69 | 4.08, stretch missed | 2.14 | 3.44 | 2.14 |
+| Access after a late write or a restart, last address change to Q at 90% (ns) | at most 6 (own) | extracted column | 3.47 | 5.78; 5.60 at 27 C, 5.73 at 125 C | 2.71 | 4.29 | 2.79 |
+| Access after a restart that meets the first window as it opens, restart to Q at 90% (ns) | at most 6 (own) | extracted column | | 5.96; 5.85 at 125 C, both 12 ps off the band's place; 5.92 and 5.83 at the place (`doc/failures.rst`) | | | |
+| WE's rise to its write window, where A and D are latched (ns) | at most 4 (own) | extracted column | 2.13 | 3.36; 3.39 at 27 C, 3.40 at 125 C | 1.63 | 2.70 | 1.71 |
+| WE band, writes 1 ps apart where WE's pulse meets the read window as it opens: access (ns), WE to the write window (ns), bit errors | at most 6, at most 4, 0 (own) | extracted column | | 5.37, 3.29, 0 | | | |
 | Writes and reads after a cut cycle, and the restart band (bit errors) | 0 (own) | extracted column | 0 | 0; 0 at 27 and 125 C | 0 | 0 | 0 |
 | Wake, PD to READY (ns) | at most 40 | extracted column | 30.37 | 30.58 | 30.26 | 30.44 | 30.31 |
-| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.73 | 4.04 | 2.24 | 3.56 | 2.14 |
-| Function, first read after wake, review cases (bit errors) | 0 | extracted column | 0 | 0, but 16 each in two writes around READY (wake bench, pending) | 0 | 0 | 0 |
-| Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 813 | 759 | 755 | 585 | 982 |
+| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.73 | 4.06 | 2.24 | 3.57 | 2.15 |
+| Function, first read after wake, review cases (bit errors) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
+| Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 813 | 759 | 754 | 585 | 980 |
 | Retention, checkerboard and inverse (bit errors) | 0 | extracted column | | | 0 | | |
 | Sleep current (uA), every input low / high | at most 0.5 at tt, stretch 5 at ff_hot | extracted column | 0.0227 / 0.0226 | | 3.62 / 3.60 | | |
-| Energy per read (pJ) | at most 4 | extracted column | 4.391, unmet | | | | |
+| Energy per read (pJ) | at most 4 | extracted column | 4.407, unmet | | | | |
 | Read margin of the bitcell (mV) | at least 120 | schematic | 227.7 | 236.6 | 183.9 | 214.3 | 235.4 |
 | WLEN to the wordline (ns) | at most 0.55, 0.3 at tt (own) | extracted column | 0.286 | 0.433 | 0.215 | 0.346 | 0.236 |
-| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.90 (2.662 against 2.686 ns) | | | | |
-| Model's sense margin at SAE (ns) | at least 0 (own) | model | 0.428 | | | | |
-| ATP's fall to the wordline (ns) | at most 0.3 at tt (own) | extracted column | 0.555, unmet | | | | |
+| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.95 (2.668 against 2.693 ns) | | | | |
+| Model's sense margin at SAE (ns) | at least 0 (own) | model | 0.431 | | | | |
+| ATP's fall to the wordline (ns) | at most 0.3 at tt (own) | extracted column | 0.561, unmet | | | | |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | logic simulation | 0, 0 | | | | |
 | Reads before READY that reach Q (words) | 0 (own) | logic simulation | 2, unmet | | | | |
 | Sequencer flow: period, derate, setup and hold slack, violations | 4 ns, 5%, 0, 0, 0 | static timing | 4 ns, 5%, 0.606 ns, 0.053 ns, 0 | | | | |
