@@ -108,3 +108,31 @@ def test_every_window_and_check_lies_inside_the_run(bench):
     assert max(float(row.split(",")[1]) for row in rows) <= stop_ns
     checks = (ROOT / "benches" / f"{bench}.expect").read_text().splitlines()[1:]
     assert max(float(row.split(",")[1]) for row in checks) <= stop_ns
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_the_slowest_read_sets_the_access_in_either_order(run_folder, capsys, slow_first):
+    # two reads: A1 falls at 4 ns, A0 rises at 12 ns; Q falls 2.0 ns after one edge, rises
+    # 4.5 ns after the other
+    times = np.linspace(0, 20e-9, 20001)
+    first, second = (4.5, 2.0) if slow_first else (2.0, 4.5)
+    fall = ramp(times, (4.0 + first) * 1e-9 - 0.09e-9, None, 0, 1.2)
+    rise = ramp(times, (12.0 + second) * 1e-9 - 0.09e-9, None, 0, 1.2)
+    columns = {"time": times, "a0": ramp(times, 12.0e-9, None, 0, 1.2),
+               "a1": 1.2 - ramp(times, 4.0e-9, None, 0, 1.2),
+               "a2": np.zeros_like(times), "a3": np.zeros_like(times)}
+    for bit in range(16):
+        columns[f"q{bit}"] = 1.2 - fall + rise
+    write_table(run_folder / "waves.txt", columns)
+    windows = run_folder / "case.windows"
+    windows.write_text("start_ns,end_ns,before,after\n3.5,11.9,0xFFFF,0x0000\n"
+                       "11.9,19.0,0x0000,0xFFFF\n")
+    assert weband.main(["weband", str(windows)]) == 0
+    assert "t_access_ns = 4.4500" in capsys.readouterr().out
+
+
+def test_a_garbled_window_file_fails(run_folder, capsys):
+    windows = hold_case(run_folder, 4.0, 11.0, 0xFFFF, 0x0000, 2.0)
+    windows.write_text("start_ns,end_ns,before,after\n3.0,eleven,0xFFFF,0x0000\n")
+    assert weband.main(["weband", str(windows)]) == 1
+    assert "unreadable row" in capsys.readouterr().err
