@@ -9,7 +9,7 @@ CROSSINGS := ss_hot ff_hot_low ff_cold sf_cold fs_hot tt_wcs tt_bcs
 MACRO_BENCHES := function wake access sensing retention sleep energy
 GENERATED_CELLS := $(addprefix build/cells/,$(addsuffix .spice,melwake atd timing rowdec header dout))
 
-.PHONY: build update sim test pytest signoff cpu figures plots flow model blocks crossings band \
+.PHONY: build update sim test pytest signoff cpu figures plots flow model blocks crossings band search \
   band-fine we-band we-band-fine clean
 
 build: build/sequencer.spice $(GENERATED_CELLS) build/benches/.done build/benches/model/.done \
@@ -121,6 +121,10 @@ we-band: build
 
 we-band-fine: build
 	$(PYTHON) -m melwake.bandruns we_band_fine build/we_band_fine $(JOBS)
+
+# the restart search at every place of the restart band, four runs a place
+search: build
+	$(PYTHON) -m melwake.bandruns restart_search build/search $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -503,13 +503,15 @@ def current_level(pin):
 
 # Writes whose WE pulse meets the read window as it opens. Word 7 (FFFF) is read and settles for
 # 6.6 ns; A1 and A2 fall (word 7 to word 1) with new D, 3C3C and C3C3 in turn, and WE rises
-# we_first plus k ps later, for k = 0 to 40, and stays high 3.2 ns. Exactly 4.0 ns after WE's
-# rise, the published hold, the address moves to another word and D is inverted, so that a write
-# served late puts word 1's old data into that word. The words at the hold hold 0000 and differ
-# from case to case; word 1 is read back after them, and word 7 again after it. So a lost write,
-# a write into the word at the hold and a read that never reached Q each show as bit errors.
+# we_first plus k ps later, for k = 0 to 41, and stays high 3.2 ns. The 42 writes run as two
+# runs of 21 side by side, we_part 0 with k = 0 to 20 and we_part 1 with k = 21 to 41. Exactly
+# 4.0 ns after WE's rise, the published hold, the address moves to another word and D is
+# inverted, so that a write served late puts word 1's old data into that word. The words at the
+# hold hold 0000 and differ from case to case; word 1 is read back after them, and word 7 again
+# after it. So a lost write, a write into the word at the hold and a read that never reached Q
+# each show as bit errors.
 # Every read is timed from its address edge and gets at least 6.5 ns before the next change, the
-# read at the hold for any we_first up to WE_LATEST_NS less 40 ps; the post checks that hold.
+# read at the hold for any we_first up to WE_LATEST_NS less 41 ps; the post checks that hold.
 # The band is centred where WE's pulse rises as the window's hold begins, that is as wlen_n falls
 # through half supply in an address change alone: a pulse before it cuts the window, one after it
 # is held off until the hold ends. The deck finds that place before the band: WE's edge alone,
@@ -517,6 +519,8 @@ def current_level(pin):
 # far the band's centre, we_first + 20 ps, lies from it. we_first is set by the rows for each
 # corner.
 WE_PARAM = "we_first"
+WE_PART_PARAM = "we_part"
+WE_PART_CASES = 21
 WE_LATEST_NS = 1.6
 WE_HIGH_NS = 3.2
 WE_SETTLE_NS = 6.6
@@ -533,6 +537,7 @@ def we_band(name="we_band", max_step_ps=50):
                   "window as it opens", 0)
     bench.max_step_ps = max_step_ps
     bench.params[WE_PARAM] = 1.1
+    bench.params[WE_PART_PARAM] = 0
     contents = {word: 0x0000 for word in range(WORDS)}
     contents[WE_SETTLE_WORD] = WE_SETTLE_VALUE
     contents[WE_WRITTEN] = WE_DATA[1]
@@ -542,7 +547,7 @@ def we_band(name="we_band", max_step_ps=50):
     bench.data = [ShiftedPin(f"D{bit}") for bit in range(BITS)]
     bench.write_enable = ShiftedPin("WE")
     for pin in bench.address + bench.data + [bench.write_enable]:
-        pin.param = WE_PARAM
+        pin.param = f"{WE_PARAM}+{WE_PART_PARAM}*{WE_PART_CASES * BAND_STEP_NS!r}"
 
     def move(pins, time_ns, value, shifted=False):
         for bit, pin in enumerate(pins):
@@ -563,7 +568,7 @@ def we_band(name="we_band", max_step_ps=50):
     time = 58.0
     move(bench.address, time, WE_SETTLE_WORD)
     windows = []
-    for case in range(BAND_CASES):
+    for case in range(WE_PART_CASES):
         bench.check("bit_errors", time + WE_SETTLE_NS - 0.1, WE_SETTLE_VALUE)
         time += WE_SETTLE_NS
         offset = round(case * BAND_STEP_NS, 4)
@@ -608,6 +613,176 @@ def we_band(name="we_band", max_step_ps=50):
     return bench
 
 
+# Restarts searched one run each where the restart's pulse meets the first window as it opens,
+# down to the point where the cycle's events change. Each run wakes from a collapsed rail with
+# word 14 on the address, so that READY reads word 14 (FFFF); word 7 (0000) is read at 40 ns and
+# settles for 6 ns; A1 and A2 fall at 46 ns (word 7 to word 1, also 0000), and band_first plus
+# the case's offset later A0 falls and A1, A2 and A3 rise (word 1 to word 14), so that every Q
+# rises in the read. The run goes on 10 ns past the latest restart. The band of the restart band,
+# band_first to band_first + 40 ps, is cut into SEARCH_PARTS parts, one a run (search_part): a
+# run simulates its part's grid, SEARCH_GRID_PS apart, and then halves every interval whose two
+# ends differ in the windows (WLEN rises after 46 ns), in the precharges (PRE_N falls after
+# 46 ns) or in access by more than SEARCH_HALVE_NS, until it is narrower than SEARCH_FINEST_PS,
+# for at most SEARCH_CASES restarts. The deck reads each access at the last time step before Q
+# settles, up to a step short, so it halves at 0.2 ns where the post holds the ends to 0.3 ns.
+# Offsets are counted in 1/1024 ps, so that every halving from the grid is exact, and each case's
+# waves go to caseN_OFFSET.txt. The post times every case from the waves and counts the intervals
+# left open, which its row holds at none.
+SEARCH_PARAM = "restart_u"
+SEARCH_UNITS_PER_PS = 1024
+SEARCH_PARTS = 4
+SEARCH_PART_PS = 10
+SEARCH_GRID_PS = 5
+SEARCH_FINEST_PS = 0.04
+SEARCH_HALVE_NS = 0.2
+SEARCH_CASES = 16
+SEARCH_FIRST_NS = 46.0
+SEARCH_AFTER_NS = 10.0
+SEARCH_WORDS = {14: 0xFFFF, 7: 0x0000, 1: 0x0000}
+
+
+class SearchPin(ShiftedPin):
+    """An address pin whose restart edge sits band_first plus the case's offset later."""
+
+    param = f"{BAND_PARAM}+{SEARCH_PARAM}*{1e-3 / SEARCH_UNITS_PER_PS!r}"
+
+
+def search_case(saved):
+    """One restart of the search at offset dnew (1/1024 ps units): run, measure, store as case
+    nrun."""
+    lim = "0.9*vdd_level"
+    away = " + ".join(f"(v(q{bit}) lt {lim})" for bit in range(BITS))
+    return [
+        f"alterparam {SEARCH_PARAM} = $&dnew",
+        "reset",
+        "tran 100p {stop}n 0 {step}p",
+        "let vdd_level = v(vdda)[0]",
+        "let half = vdd_level / 2",
+        "meas tran t_release when v(PD)=$&half fall=1",
+        "meas tran vvdd_release find v(xdut.vvdd) at=t_release",
+        "let vvdd_release_mv = abs(vvdd_release) * 1e3",
+        "echo \"vvdd_release_mv = $&vvdd_release_mv\"",
+        f"meas tran r0 when v(a0)=$&half fall=1 td={SEARCH_FIRST_NS}n",
+        f"meas tran r1 when v(a1)=$&half rise=1 td={SEARCH_FIRST_NS}n",
+        f"meas tran r2 when v(a2)=$&half rise=1 td={SEARCH_FIRST_NS}n",
+        f"meas tran r3 when v(a3)=$&half rise=1 td={SEARCH_FIRST_NS}n",
+        "let edges = vector(4)",
+        "let edges[0] = r0",
+        "let edges[1] = r1",
+        "let edges[2] = r2",
+        "let edges[3] = r3",
+        "let redge = vecmin(edges)",
+        "let n = length(time)",
+        "let idx = vector(n)",
+        "let late = time gt redge",
+        f"let away = ({away}) gt 0",
+        "let tend = time[vecmax(away * late * idx)]",
+        "let acc_ns = (tend - redge) * 1e9",
+        f"let after = time gt {SEARCH_FIRST_NS - 0.1}e-9",
+        "let wl = v(xdut.wlen) gt half",
+        "let nw = floor(mean(((wl[1,n-1] - wl[0,n-2]) gt 0.5) * after[1,n-1]) * (n-1) + 0.5)",
+        "let pr = v(xdut.pre_n) lt half",
+        "let np = floor(mean(((pr[1,n-1] - pr[0,n-2]) gt 0.5) * after[1,n-1]) * (n-1) + 0.5)",
+        "echo \"search case $&nrun: offset $&dnew/1024 ps, $&nw windows, $&np precharges, "
+        "access about $&acc_ns ns\"",
+        "set tp = $curplot",
+        "set cn = \"$&nrun\"",
+        "set un = \"$&dnew\"",
+        "wrdata case{$cn}_{$un}.txt " + " ".join(saved),
+        "setplot const",
+        "let dps[nrun] = dnew",
+        "let nwin[nrun] = {$tp}.nw",
+        "let npre[nrun] = {$tp}.np",
+        "let acc[nrun] = {$tp}.acc_ns",
+        "destroy $tp",
+        "let nrun = nrun + 1",
+    ]
+
+
+def search_control(bench):
+    grid = SEARCH_PART_PS // SEARCH_GRID_PS + 1
+    units = SEARCH_UNITS_PER_PS
+
+    def control(saved, measures):
+        case = [line.replace("{stop}", ns(bench.stop_ns)).replace("{step}", str(bench.max_step_ps))
+                for line in search_case(saved)]
+        return [
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "setplot const",
+            f"let dps = vector({SEARCH_CASES})",
+            f"let nwin = vector({SEARCH_CASES})",
+            f"let npre = vector({SEARCH_CASES})",
+            f"let acc = vector({SEARCH_CASES})",
+            f"let sa = vector({4 * SEARCH_CASES})",
+            f"let sb = vector({4 * SEARCH_CASES})",
+            "let nstack = 0",
+            "let nrun = 0",
+            "* the part's grid",
+            "let g = 0",
+            f"while g lt {grid}",
+            f"  let dnew = (part * {SEARCH_PART_PS} + g * {SEARCH_GRID_PS}) * {units}",
+        ] + ["  " + line for line in case] + [
+            "  setplot const",
+            "  if g gt 0",
+            "    let sa[nstack] = g - 1",
+            "    let sb[nstack] = g",
+            "    let nstack = nstack + 1",
+            "  end",
+            "  let g = g + 1",
+            "end",
+            "* every interval whose ends differ, halved while it is wider than the finest step",
+            "while nstack gt 0",
+            "  let nstack = nstack - 1",
+            "  let ia = sa[nstack]",
+            "  let ib = sb[nstack]",
+            "  let wide = (dps[ib] - dps[ia]) gt " + repr(SEARCH_FINEST_PS * units),
+            "  let differ = (nwin[ia] ne nwin[ib]) or (npre[ia] ne npre[ib]) or "
+            f"(abs(acc[ia] - acc[ib]) gt {SEARCH_HALVE_NS})",
+            f"  if wide and differ and (nrun lt {SEARCH_CASES})",
+            "    let dnew = (dps[ia] + dps[ib]) / 2",
+        ] + ["    " + line for line in case] + [
+            "    setplot const",
+            "    let sa[nstack] = ia",
+            "    let sb[nstack] = nrun - 1",
+            "    let sa[nstack + 1] = nrun - 1",
+            "    let sb[nstack + 1] = ib",
+            "    let nstack = nstack + 2",
+            "  end",
+            "end",
+            "echo \"search: $&nrun restarts run\"",
+        ]
+    return control
+
+
+def restart_search():
+    bench = Bench("restart_search", "melwake restart search: restarts one a run where the "
+                  "restart's pulse meets the first window as it opens, halved to where the cycle "
+                  "changes", 0)
+    bench.params[BAND_PARAM] = 1.2
+    bench.params["search_part"] = 0
+    bench.params[SEARCH_PARAM] = 0
+    load(bench, lambda word, bit: (SEARCH_WORDS.get(word, 0) >> bit) & 1)
+    wake(bench)
+    bench.address = [SearchPin(f"A{bit}", (14 >> bit) & 1) for bit in range(4)]
+
+    def move(time_ns, word, shifted=False):
+        for bit, pin in enumerate(bench.address):
+            level = (word >> bit) & 1
+            if level != current_level(pin):
+                pin.set(time_ns, level, shifted)
+
+    move(40.0, 7)
+    move(SEARCH_FIRST_NS, 1)
+    move(SEARCH_FIRST_NS, 14, shifted=True)
+    bench.saves += [f"A{bit}" for bit in range(4)] + ["xdut.atp", "xdut.xtim.wlen_a",
+                                                      "xdut.wlen", "xdut.pre_n"]
+    bench.extra += [".csparam part=search_part", f".csparam band_first_ns={BAND_PARAM}"]
+    bench.stop_ns = round(SEARCH_FIRST_NS + BAND_LATEST_NS + SEARCH_AFTER_NS, 2)
+    bench.control = search_control(bench)
+    return bench
+
+
 def write(bench, folder=HERE):
     (folder / f"{bench.name}.sp").write_text(bench.deck())
     if bench.checks:
@@ -630,7 +805,7 @@ def main(argv):
     folder = Path(argv[1]) if len(argv) == 2 else HERE
     for bench in [function(), wake_bench(), access(), sensing(), retention(), sleep(), energy(),
                   cut_cycle(), restart_band(), restart_band("restart_band_fine", 25), we_band(),
-                  we_band("we_band_fine", 25)]:
+                  we_band("we_band_fine", 25), restart_search()]:
         write(bench, folder)
     return 0
 

@@ -240,6 +240,12 @@ random sequence of reads. Each case below was seen in a run, and each is now cov
        window: the write was lost and the next word overwritten.
      - A waiting request cuts the window at once.
      - rows ``we_band_*``.
+   * - M15
+     - serious
+     - A restart whose ATP fell just after a held cut left the window gate part way up; the read
+       took 7.6 ns at ss_cold.
+     - The gate's pull-up waits for precharge.
+     - rows ``restart_search_*``.
 
 Review of the sense path
 ------------------------

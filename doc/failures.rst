@@ -360,6 +360,51 @@ Restart band off its place after the pending-write cut
    The held restarts read slower than on b7e2a7f (5.7916 ns at ss_cold), 75 ps inside the 6 ns
    row; no change was made for it.
 
+Window gate left between the rails after a held cut
+   The restart search (``benches/restart_search.sp``: one restart a run, every Q rising, each
+   interval whose ends differ in the cycle or in access halved below 0.04 ps; Block benches at
+   the corner crossings, section Restart search) on the timing block of bc9689f at ss_cold
+   (``signoff sim signoff/melwake.toml restart_search --corner ss_cold --at band_first=1.213 --at
+   search_part=2``, 2026-12-30 from 19:48 UTC) read in up to 7.6134 ns, restart 25.195 ps after
+   ``band_first`` (1.23819 ns between the pins), used its 16 restarts and left two intervals open;
+   its neighbours 0.04 ps away read in 5.2 to 7.0 ns, some with a second window and no precharge
+   before it. The same deck's first version on that block (from 18:57 UTC, the four parts) gave
+   4.06, 4.06, 7.61 and 5.95 ns.
+
+   A held window is cut when its hold ends while ATP is high. The gate's main pull-up waited only
+   for pre_wait, which follows PRE_N through pre_ready, and pre_ready's 0.3 um nmos let it lag
+   PRE_N by about 0.4 ns at ss_cold. An ATP that fell inside that lag turned the pull-up back on
+   for a moment and left wlen_a part way up, where only the two keepers held it against the
+   inverter's threshold; the gate settled late, either high with no precharge before the next
+   window or low with precharge starting late. The changes, each in ``cells/gen/control.py``:
+
+   #. pre_x, the precharge predriver, joins pend_n and pre_ready in the NAND that gives pre_wait,
+      so that the main pull-up conducts only while precharge is on: once a window has started,
+      pre_x shuts it within two gates, and a cut window goes to ground with nothing pulling it
+      back. The search at ss_cold (from 19:00 UTC, four parts, the deck's first version) read in at
+      most 4.0651, 4.0634, 6.0575 and 5.9557 ns, no bit error. Every cut now has its precharge,
+      and the slowest reads lie on either side of two points: 21.914 ps (6.0575 ns), where the
+      restart's ATP meets the first window's gate at half swing and the window is held only after
+      the gate has hovered, and 40.96 ps (5.9557 ns), where the second window waited for the ok
+      latch, whose 0.6 um nmos clears ok_n 0.16 ns after pre_ready.
+   #. The hold's three pmos at 2 and at 3 um in place of 1 um, so that a held window leaves the
+      middle sooner (part 2 of the search, from 19:44 UTC): the wider devices also held the gate
+      longer against the cut at the hold's end, the point moved 5 to 10 ps later, and the read at
+      40.96 ps took 6.05 ns. The runs were stopped and the change dropped. A wider window
+      predriver (3 and 6 um in place of 2 and 4 um) read in 6.1488 ns (from 19:58 UTC).
+   #. Kept: the replica wordline's pmos next to pre_x in the precharge predriver and the trip's
+      next to pre_ready in its NOR, since each arrives last after a cut window, and the ok latch's
+      nmos at 1.5 um. The search's parts 2 and 3 (from 19:57 UTC) read in at most 5.9559 ns
+      (21.953 ps, beside the point at 21.93 ps) and 5.7078 ns, with no bit error and no open
+      interval. Wider window-end gates (the block NAND's nmos at 3 um, the idle NOR's pmos at
+      3.6 um, the pre_wait NAND's nmos at 4 um) on top of it gave 5.9574 and 5.7105 ns and were
+      not kept.
+
+   A restart close to the first point still reads within 44 ps of the 6 ns row at ss_cold: the
+   window there waits for its gate to leave the middle, and the search finds a slower read the
+   closer it comes. The search at the other places (``make search``) is listed in
+   ``signoff/pending``.
+
 Cut-cycle reads with no read left to count
    The same CI run printed no ``read_errors`` in the cut-cycle bench, so the rows
    ``cut_cycle_reads`` and ``cut_cycle_reads_slow_warm`` had no value. With 14 writes, every one of

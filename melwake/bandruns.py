@@ -2,10 +2,12 @@
 
     python3 -m melwake.bandruns BENCH OUT [JOBS]
 
-BENCH is restart_band or we_band, or either with _fine, the same band at half the time step.
-Each place of benches/BAND_places.toml gives a corner, a temperature and the band's parameter,
-band_first or we_first. The rows BAND_* of signoff/melwake.toml, which CI runs, must name places
-of the file with the same values, so that the runs here and in CI are of the same band. Each run
+BENCH is restart_band or we_band, or either with _fine, the same band at half the time step, or
+restart_search, which takes the restart band's places. Each place of benches/BAND_places.toml
+gives a corner, a temperature and the band's parameter, band_first or we_first; the WE band and
+the search run each place as two and four runs (we_part, search_part). The rows BAND_* of
+signoff/melwake.toml, which CI runs, must name places of the file with the same values and every
+part, so that the runs here and in CI are of the same band. Each run
 goes to OUT/PLACE and its figures are printed at the end; the exit status is non-zero if any run
 failed.
 """
@@ -18,7 +20,10 @@ from pathlib import Path
 
 CONFIG = Path("signoff/melwake.toml")
 # each band and the parameter that places it
-PARAMS = {"restart_band": "band_first", "we_band": "we_first"}
+PARAMS = {"restart_band": "band_first", "we_band": "we_first", "restart_search": "band_first"}
+# the file of places that each band takes, and the parameters that split a place into runs
+PLACES = {"restart_band": "restart_band", "we_band": "we_band", "restart_search": "restart_band"}
+SPLIT = {"we_band": {"we_part": [0, 1]}, "restart_search": {"search_part": [0, 1, 2, 3]}}
 
 
 def band_of(bench):
@@ -30,7 +35,7 @@ def band_of(bench):
 
 
 def places_file(band):
-    return Path("benches") / f"{band}_places.toml"
+    return Path("benches") / f"{PLACES[band]}_places.toml"
 
 
 def corner_temperatures(config):
@@ -50,7 +55,7 @@ def places(path, band="restart_band"):
     for place in tomllib.loads(Path(path).read_text()).get("place", []):
         try:
             found.append((place["name"], place["corner"],
-                          {"temp": [place["temp"]], param: [place[param]]}))
+                          {"temp": [place["temp"]], param: [place[param]], **SPLIT.get(band, {})}))
         except KeyError as missing:
             raise ValueError(f"{path}: a place lacks {missing}") from None
     if not found:
@@ -73,6 +78,9 @@ def check_rows(config, path, band="restart_band"):
         at = row.get("at", {})
         if not row.get("corners") or len(at.get(param, [])) != 1:
             raise ValueError(f"{row['name']}: a band row needs corners and one {param}")
+        for name, values in SPLIT.get(band, {}).items():
+            if at.get(name) != values:
+                raise ValueError(f"{row['name']}: a {band} row runs {name} = {values}")
         for corner in row["corners"]:
             if corner not in temperatures:
                 raise ValueError(f"{row['name']}: no corner named {corner}")

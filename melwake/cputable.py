@@ -10,6 +10,8 @@ from pathlib import Path
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) =\s*([0-9.eE+-]+)")
 ANY_TRAN = re.compile(r"^\s*tran\s", re.MULTILINE | re.IGNORECASE)
 TRAN = re.compile(r"^\s*tran\s+\S+\s+([0-9.eE+-]+)n(?:\s|$)", re.MULTILINE | re.IGNORECASE)
+# a search deck runs its one transient once a case and says how many it ran
+SEARCHED = re.compile(r"^search: (\d+) restarts run", re.MULTILINE)
 
 
 def runs(folder):
@@ -25,6 +27,9 @@ def runs(folder):
         if not stop and ANY_TRAN.search(deck_text):
             raise ValueError(f"{deck}: a tran whose stop time is not in ns")
         simulated = float(stop[-1]) if stop else None
+        searched = SEARCHED.findall(text)
+        if simulated is not None and searched:
+            simulated *= int(searched[-1])
         # a run that stopped early has no elapsed time; it stays in the table as unfinished
         try:
             seconds = float(found[-1]) if found else None

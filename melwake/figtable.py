@@ -6,7 +6,8 @@ SPEC_DIR is build/signoff/melwake/spec after `signoff run signoff/melwake.toml`.
 FIGURES must be found in each corner's run of its bench, or the script stops with an error. A
 corner's run is the folder named after the corner, or else its one folder of a parameter that its
 rows set for that corner alone (such as the restart band's band_first), at the corner's own
-temperature.
+temperature. A band split into runs (the WE band's we_part, the restart search's search_part)
+gives the largest figure of its runs.
 """
 
 import re
@@ -15,6 +16,8 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
+# parameters that split one place of a band into runs
+PARTS = re.compile(r"_(we_part|search_part)_[0-9.]+$")
 
 # bench, figure, what it is, unit, source, digits
 FIGURES = [
@@ -25,6 +28,8 @@ FIGURES = [
      "extracted column", 2),
     ("restart_band", "t_access_ns", "Access after a restart that meets the first window as it "
      "opens, restart to Q", "ns", "extracted column", 2),
+    ("restart_search", "t_access_ns", "Access after a restart searched to where the cycle changes, "
+     "restart to Q", "ns", "extracted column", 2),
     ("we_band", "t_access_ns", "Access around writes whose WE pulse meets the read window as it "
      "opens, address to Q", "ns", "extracted column", 2),
     ("we_band", "we_wlen_ns", "WE rising to its write window, WE meeting the read window as it "
@@ -74,29 +79,31 @@ def collect(spec_dir):
         if not bench_dir.is_dir():
             raise TableError(f"{bench_dir}: the bench did not run")
         for corner in CORNERS:
-            folder = corner_folder(bench_dir, corner)
-            if folder is None:
-                continue
-            found = figures_of(folder)
-            if figure not in found:
-                raise TableError(f"{folder}: no {figure} in its logs")
-            values[(bench, figure, corner)] = found[figure]
+            folders = corner_folders(bench_dir, corner)
+            for folder in folders:
+                found = figures_of(folder)
+                if figure not in found:
+                    raise TableError(f"{folder}: no {figure} in its logs")
+                key = (bench, figure, corner)
+                values[key] = max(values.get(key, found[figure]), found[figure])
         if not any((bench, figure, corner) in values for corner in CORNERS):
             raise TableError(f"{bench_dir}: no corner folder holds {figure}")
     return values
 
 
-def corner_folder(bench_dir, corner):
-    """The corner's run of a bench, or None if the bench did not run at the corner."""
+def corner_folders(bench_dir, corner):
+    """The corner's run of a bench, or the runs of its one place split into parts; none if the
+    bench did not run at the corner."""
     folder = bench_dir / corner
     if folder.is_dir():
-        return folder
+        return [folder]
     others = [path for path in sorted(bench_dir.glob(f"{corner}_*"))
               if path.is_dir() and "_temp_" not in path.name]
-    if len(others) > 1:
+    places = {PARTS.sub("", path.name) for path in others}
+    if len(places) > 1:
         raise TableError(f"{bench_dir}: {len(others)} runs at {corner}: "
                          + ", ".join(path.name for path in others))
-    return others[0] if others else None
+    return others
 
 
 def cell(value, digits):

@@ -86,6 +86,9 @@ class Bench:
         self.collapsed = True
         # parameter name that sets A, WE and D while they do not move, for the sleep bench
         self.idle_inputs = None
+        # the control block's lines after its save, given the saved vectors and the measures, for a
+        # bench that runs more than one transient; None for the one transient of every other bench
+        self.control = None
 
     # pins
 
@@ -196,6 +199,12 @@ class Bench:
             ] + measures
         saved = [f"v(Q{b})" for b in range(BITS)] + ["v(READY)", "v(vdda)"] + [
             f"v({n})" for n in saves]
+        if self.control is not None:
+            # a bench that runs its own transients, a search for one
+            lines += ["", ".control", "save " + " ".join(saved + self.current_saves)]
+            lines += self.control(saved, measures)
+            lines += ["rusage everything", ".endc", ".end", ""]
+            return "\n".join(lines)
         lines += [
             "",
             ".control",

@@ -83,3 +83,11 @@ def test_a_deck_without_tran_is_dc(tmp_path):
 def test_usage(capsys):
     assert cputable.main(["cputable"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_a_search_counts_every_restart_it_ran(tmp_path):
+    folder = tmp_path / "restart_search" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("title\n.control\nwhile g lt 3\n  tran 100p 57.7n 0 50p\nend\n")
+    (folder / "run.log").write_text("search: 9 restarts run\nTotal elapsed time (seconds) = 1500.0\n")
+    assert cputable.runs(tmp_path) == [("restart_search/ss_cold", 1500.0, pytest.approx(519.3))]

@@ -83,3 +83,17 @@ def test_two_runs_of_one_corner_fail(tmp_path):
         (band / name / "post.log").write_text("t_access_ns = 3\n")
     with pytest.raises(figtable.TableError, match="2 runs at tt"):
         figtable.collect(tmp_path)
+
+
+def test_the_parts_of_one_place_give_their_largest_figure(tmp_path):
+    fill(tmp_path)
+    search = tmp_path / "restart_search"
+    for log in (search / "ss_cold").iterdir():
+        log.unlink()
+    (search / "ss_cold").rmdir()
+    for part, value in enumerate((4.06, 5.91, 5.47, 3.2)):
+        folder = search / f"ss_cold_band_first_1.213_search_part_{part}.0"
+        folder.mkdir()
+        (folder / "post.log").write_text(f"t_access_ns = {value}\n")
+    values = figtable.collect(tmp_path)
+    assert values[("restart_search", "t_access_ns", "ss_cold")] == pytest.approx(5.91)

@@ -76,8 +76,8 @@ def test_a_bit_that_leaves_and_returns_is_timed_at_its_return(run_folder, capsys
 
 def test_committed_we_band_files_agree():
     windows = read_windows(ROOT / "benches" / "we_band.windows")
-    # each write: the read at the hold, the read-back and the return
-    assert len(windows) == 3 * 41
+    # each write of a run: the read at the hold, the read-back and the return
+    assert len(windows) == 3 * 21
     deck = (ROOT / "benches" / "we_band.sp").read_text()
     assert "we_first" in deck and "we_centre_ps" in deck
     fine = (ROOT / "benches" / "we_band_fine.sp").read_text()

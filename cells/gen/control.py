@@ -179,7 +179,8 @@ tim.inv('WT4', 'wlen_tail3', 'wlen_tail4', 1.0, 2.0, 0.13, 'drives the predriver
 prev = 'wlen_tail4'
 tim.note('clamp_n joins the predriver, so that precharge is on while CLAMP is high and the bitlines')
 tim.note('come up with the rail')
-px_inputs = ['wlen_a', 'rwl_late', prev]
+tim.note('the replica wordline arrives last after a window, so its pmos sits next to pre_x')
+px_inputs = ['wlen_a', prev, 'rwl_late']
 for k, x in enumerate(px_inputs, 1):
     tim.dev(f'PXN{k}', 'n', 'pre_x', x, 'px_m', g('px_wn', 1.6), 0.13, 'predriver, in series with the clamp device')
 tim.dev(f'PXN{len(px_inputs) + 1}', 'n', 'px_m', 'clamp_n', 'VSS', g('px_wc', 4.8), 0.13, 'wide, keeps the precharge-off edge quick')
@@ -202,9 +203,14 @@ for k in range(1, pre_stages + 1):
     prev = node
 tim.note('PRE_N clears pre_ready at once when precharge stops, ahead of the delay line, so that a')
 tim.note('restart that meets a window in its first gates still waits for a full precharge')
-tim.nor('PA', ['PRE_N', 'TRIP', prev], 'pre_ready', 0.3, 2.0, 0.13, 'light load', 'the delay line arrives last, next to the output')
-tim.nor('OB', ['pre_ready', 'ok'], 'ok_n', 0.6, 1.2, 0.13, 'quick to set the latch')
-tim.nand('PW', ['pend_n', 'pre_ready'], 'pre_wait', 2.0, 2.0, 0.13, 'drives the window gate')
+tim.nor('PA', ['PRE_N', prev, 'TRIP'], 'pre_ready', 0.3, 2.0, 0.13, 'light load', 'the trip arrives last after a cut window, next to the output')
+tim.nor('OB', ['pre_ready', 'ok'], 'ok_n', 1.5, 1.2, 0.13, 'wide, so that the window after a cut follows pre_ready quickly', 'quick to set the latch')
+tim.note('the main pull-up of the window gate conducts only while precharge is on as well: once a')
+tim.note('window has started, pre_x falls and shuts it within two gates, so a window cut after its')
+tim.note('hold goes to ground with nothing pulling it back until precharge has run again')
+tim.nand('PW', ['pend_n', 'pre_x', 'pre_ready'], 'pre_wait', 3.0, 2.0, 0.13,
+         'stack of three, wide so that a window opens as soon as pre_ready rises',
+         'drives the window gate')
 tim.nor('OA', ['ATP', 'ok_n'], 'ok', 0.3, 0.9, 0.13, 'light load')
 
 # write window, every stage cleared by ATP
