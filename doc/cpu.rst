@@ -239,6 +239,17 @@ macro with the extracted column.
    runs had started, and ended the spec check, so it sets CI's length: its 1102 ns in one deck
    are the next thing to split, for example into two decks of 21 writes run side by side.
 
+10. In 4c0f9d6 the WE band runs as two decks of 21 writes side by side (``we_part``), and the
+    restart search joins CI at ss_cold as four runs, one restart a transient of 57.7 ns. The
+    ``.ci/run`` of 4c0f9d6 in a clean clone, from 20:39:09 to 22:02:19 UTC on 2026-12-30, took
+    4990 s (83 min 10 s), ``make test`` 4984 s, its spec check 4760 s and its faults 167 s, with
+    34,646 s of ngspice in all (``make cpu``): 1943 and 1982 s in the WE band's two runs, 487,
+    1786, 1796 and 510 s in the search's four (3, 10, 10 and 3 restarts), 2329 and 2068 s in the
+    restart band's two, 1148 to 1707 s in each cut-cycle run. Two scratch runs of 60 ns shared its
+    first 5 minutes. The WE band's and the search's runs started about 25 minutes in and ended by
+    58 minutes; five of the seven cut-cycle runs started only as they ended, and the last of
+    those ended the spec check.
+
 Why the benches cost what they cost
 -----------------------------------
 

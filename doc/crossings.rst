@@ -623,7 +623,7 @@ The WE band (``benches/we_band.sp``, typed out by ``benches/gen_benches.py``) ru
 with the extracted column. It wakes from a collapsed rail, then measures its place: WE's edge
 alone (on word 7, with D at its word) and the address change to word 1 alone (A1 and A2 fall),
 each timed 50% to 50% from the pins, give the WE delay whose pulse rises as wlen_n falls through
-half supply, where the window's hold begins (``we_meet_ns``). Then come 41 writes: word 7 (FFFF)
+half supply, where the window's hold begins (``we_meet_ns``). Then came 41 writes: word 7 (FFFF)
 read and settled for 6.6 ns, word 1 with new D (3C3C and C3C3 in turn), WE ``we_first`` plus k ps
 after the address, k = 0 to 40, high for 3.2 ns, and exactly 4.0 ns after WE's rise the next
 address, a different word from case to case holding 0000, with D inverted; then word 1 read back
@@ -633,7 +633,10 @@ and word 7 again. Every read is timed from its address edge to the last time any
 ss_cold's devices at 125 C, 20 ps before the place that the 50 ps deck measured on 677e409. CI runs
 the ss_cold place as rows of ``signoff/melwake.toml``, whose place row holds ``we_first`` + 20 ps
 within 5 ps of ``we_meet_ns`` (``we_centre_ps``). ``benches/we_band_fine.sp`` is the same deck
-with a 25 ps step limit in place of 50 ps.
+with a 25 ps step limit in place of 50 ps. Since 4c0f9d6 the deck runs as two runs of 21 writes
+side by side (``we_part`` 0 and 1, k = 0 to 20 and 21 to 41), each with its own place segment;
+the table below comes from the single deck of 41 writes on the timing block of 677e409, and was
+not run again on the present block (``signoff/pending``, ``we_band_fine_places``).
 
 Runs: the commands of ``make we-band`` and ``make we-band-fine`` (``signoff sim
 signoff/melwake.toml we_band`` and ``we_band_fine`` with each place's corner, temperature and
@@ -675,3 +678,49 @@ at ss_cold and k = 27 at 125 C. The place that the deck measures moves with the 
 5.27 ps off its centre; the place row judges the 50 ps deck. On the timing block of 4b80e5f the
 band failed at ss_cold (Design failures, section Control path, "Write whose WE pulse meets the
 read window as it opens").
+
+Restart search
+--------------
+
+The restart search (``benches/restart_search.sp``, typed out by ``benches/gen_benches.py``, post
+``melwake/search.py``) runs one restart a transient, each from its own wake from a collapsed rail:
+READY reads word 14 (FFFF), word 7 (0000) is read at 40 ns and settles for 6 ns, A1 and A2 fall at
+46 ns (word 1, 0000), and ``band_first`` plus the case's offset later the address moves to word 14,
+so that every Q rises in the read; each run goes on 10 ns past the latest restart. The restart
+band's 40 ps from ``band_first`` are cut into four parts of 10 ps (``search_part``), one run each:
+a run simulates its part's grid, 5 ps apart, then halves every interval whose ends differ in the
+windows (WLEN rises after 46 ns), the precharges (PRE_N falls) or in access by more than 0.2 ns
+as the deck reads it, until the interval is narrower than 0.04 ps, for at most 16 restarts. The
+post times every case from the restart's first address pin at half supply to the last time any
+Q is more than 10% of the supply from its level, counts the bit errors of the three reads and
+the intervals left open (ends that differ in the cycle or by more than 0.3 ns in access, 0.04 ps
+or more apart). CI runs ss_cold at ``band_first`` 1.213 ns; ``make search`` runs the six places
+of ``benches/restart_band_places.toml``, which were not run (``signoff/pending``).
+
+Runs: ``signoff sim signoff/melwake.toml restart_search --corner ss_cold --at band_first=1.213
+--at search_part=N`` on the blocks named, 2026-12-30, with four to eight runs on the eight cores.
+"First deck" is the deck before its halving step was set below the post's (it halved at 0.3 ns
+as it read access, a step short, and named its files without their offset): on it part 1 of the
+second row left one interval open by the post's reading. The slowest read's offset from
+``band_first`` is in brackets.
+
+=============================================  =========  =========  =====================  ==============
+Timing block, deck, start                      part 0     part 1     part 2                 part 3
+=============================================  =========  =========  =====================  ==============
+bc9689f, first deck, 18:57 UTC                 4.0620     4.0613     7.6134 (25.195 ps),    5.9492
+                                                                     16 restarts, 1 open
+bc9689f, 19:48 UTC                                                   7.6134 (25.195 ps),
+                                                                     16 restarts, 2 open
+pre_x in pre_wait alone, first deck, 18:59     4.0651     4.0634,    6.0575 (21.914 ps)     5.9557
+                                                          1 open
+4c0f9d6, 19:57 UTC                                                   5.9559 (21.953 ps)     5.7078
+4c0f9d6, its CI run, 20:39 UTC                 4.0639     4.0624     5.9559 (21.953 ps)     5.7078
+=============================================  =========  =========  =====================  ==============
+
+Access in ns, every run with no bit error and VVDD below 2 uV when PD fell; the CI run of
+4c0f9d6 ran 3, 10, 10 and 3 restarts and left no interval open. The slowest reads of the present block lie beside the point
+where the restart's ATP meets the first window's gate at half swing (21.93 ps): restarts before
+it read in 3.1 to 4.1 ns with one window, those after it in 5.7 to 5.96 ns with a held window,
+its precharge and a second window, and the closer to the point, the later the held window's
+WLEN, so the search's 0.04 ps step sets how close it comes (Design failures, section Control
+path, "Window gate left between the rails after a held cut").

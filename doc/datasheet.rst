@@ -117,8 +117,11 @@ SAE, and precharge starts once the wordline has fallen. A new address change dur
 it. Q then keeps its last word or shows the whole new one, never a mixture. A window that the new
 change cuts closes, and the next one opens only once the old wordline is down and precharge has
 run, whatever the moment of the cut, also where the new change's pulse meets the window as it
-opens. A read after a restart pays for this with up to about 1.7 ns more than an uncut read,
-inside the access time (rows ``cut_cycle_access`` and ``restart_band_access_*``).
+opens. A read after a restart pays for this with up to about 1.9 ns more than an uncut read,
+inside the access time (rows ``cut_cycle_access``, ``restart_band_access_*`` and
+``restart_search_access_ss_cold``). The slowest restarts at ss_cold are those whose pulse meets
+the first window's gate at half swing, where the window is held only once its gate has left the
+middle: the restart search, halved to 0.04 ps around that point, read in at most 5.96 ns.
 
 .. list-table:: Read timing
    :header-rows: 1
@@ -137,10 +140,10 @@ inside the access time (rows ``cut_cycle_access`` and ``restart_band_access_*``)
      - ns
      - at most, ss_cold (limit 6); per corner in the table of figures
    * - Access time after a late write or a restart, from the last address change
-     - 5.79
+     - 5.96
      - ns
-     - at most, ss_cold (limit 6), a restart that meets the window as it opens; 5.80 on ss_cold's
-       devices at 125 C
+     - at most, ss_cold (limit 6), a restart whose pulse meets the first window's gate at half
+       swing (restart search); 5.82 on ss_cold's devices at 125 C (restart band)
    * - Skew between address bits
      - 1.4
      - ns
@@ -185,10 +188,11 @@ most 3.40 ns after WE's rise, with WE 0.3 to 2.9 ns after the address, benched e
 hold of 4.0 ns covers the latching of A and D. The longest waits come where WE's pulse rises once
 the address's read window has opened, so that the cut window's precharge runs before the write's
 window. A pulse that meets the window as it opens cuts it at once, and the write's window follows
-the pulse. In the WE band, 41 writes 1 ps apart around that place with the next address and
+the pulse. In the WE band, 42 writes 1 ps apart around that place with the next address and
 inverted D at the hold, every write landed and the written word and the word at the hold read back
-right, with the write's window at most 3.29 ns after WE's rise at ss_cold (rows ``we_band_*``, CI run of 6cc9a4b;
-``make we-band`` runs the other corners: at most 3.11 ns on ss_cold's devices at 125 C). The next address change at the hold can end a late write's
+right, with the write's window at most 3.08 ns after WE's rise at ss_cold (rows ``we_band_*``, CI
+run of 4c0f9d6; ``make we-band`` runs the other corners, on the timing block of 677e409: at most
+3.11 ns on ss_cold's devices at 125 C). The next address change at the hold can end a late write's
 wordline early, once the word has been written. The function bench puts the next address change
 exactly at this hold after one write and reads the word back (row ``hold_limit``). A WE rise
 during the self-reset of a read cycle (``restart_write``) and WE rising 0.3 to 2.9 ns after an
@@ -280,17 +284,16 @@ Characteristics
 
 The table below was printed by ``make figures`` (``python3 -m melwake.figtable``) from the run
 folders of ``signoff run signoff/melwake.toml -j 8`` inside ``.ci/run`` on a clean clone of
-6cc9a4b (2026-12-26, 16:00 to 17:43 UTC), and the sleep, sense and energy figures below come from
-the same run. That run ran the restart band and the WE band at ss_cold only; their figures at the
-other places are in the crossing study (sections Restart band and WE band). The restart band's
-ss_cold figure is of the band at ``band_first`` 1.201 ns, 12 ps before the place that this block
-measured; the band now runs at 1.213 ns (Design failures, section Control path, "Restart band off
-its place after the pending-write cut"). The cut-cycle figures at ss_cold are those of ss_cold's
-own temperature; the bench also runs on its devices at 1.08 V, 27 and 125 C (access 5.60 and
-5.73 ns, WE to the write window 3.39 and 3.40 ns), and the restart band on them at 125 C. The
-specification's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C),
-sf_hot (1.08 V, 125 C) and fs_cold (1.32 V, -40 C). The sleep and energy benches run only at the
-corners that their rows name.
+4c0f9d6 (2026-12-30, 20:39 to 22:02 UTC), and the sleep, sense and energy figures below come from
+the same run. That run ran the restart band, the restart search and the WE band at ss_cold only
+(the restart band also on its devices at 125 C); their figures at other places are in the
+crossing study (sections Restart band, Restart search and WE band), on earlier timing blocks. A
+band split into runs gives the slowest of them. The cut-cycle figures at ss_cold are those of
+ss_cold's own temperature; the bench also runs on its devices at 1.08 V, 27 and 125 C (access
+5.58 and 5.72 ns, WE to the write window 3.39 and 3.41 ns), and the restart band on them at
+125 C (5.82 ns). The specification's corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot
+(1.32 V, 125 C), sf_hot (1.08 V, 125 C) and fs_cold (1.32 V, -40 C). The sleep and energy benches
+run only at the corners that their rows name.
 
 .. list-table::
    :header-rows: 1
@@ -306,28 +309,36 @@ corners that their rows name.
    * - Access, address to the last Q at 90% (``access.t_access_ns``)
      - ns
      - extracted column
-     - 2.69
-     - 4.08
+     - 2.70
+     - 4.07
      - 2.14
      - 3.44
      - 2.14
    * - Access after a late write or a restart, last address change to Q (``cut_cycle.t_access_ns``)
      - ns
      - extracted column
-     - 3.47
-     - 5.78
+     - 3.46
+     - 5.74
      - 2.71
-     - 4.29
+     - 4.42
      - 2.79
    * - WE rising to its write window, where A and D are latched (``cut_cycle.we_wlen_ns``)
      - ns
      - extracted column
-     - 2.13
+     - 2.14
      - 3.36
-     - 1.63
+     - 1.64
      - 2.70
-     - 1.71
+     - 1.72
    * - Access after a restart that meets the first window as it opens, restart to Q (``restart_band.t_access_ns``)
+     - ns
+     - extracted column
+     - 
+     - 5.83
+     - 
+     - 
+     - 
+   * - Access after a restart searched to where the cycle changes, restart to Q (``restart_search.t_access_ns``)
      - ns
      - extracted column
      - 
@@ -339,7 +350,7 @@ corners that their rows name.
      - ns
      - extracted column
      - 
-     - 5.37
+     - 5.35
      - 
      - 
      - 
@@ -347,7 +358,7 @@ corners that their rows name.
      - ns
      - extracted column
      - 
-     - 3.29
+     - 3.08
      - 
      - 
      - 
@@ -362,10 +373,10 @@ corners that their rows name.
    * - First read, READY to the last Q at 90% (``wake.ready_access_ns``)
      - ns
      - extracted column
-     - 2.73
+     - 2.74
      - 4.06
      - 2.24
-     - 3.57
+     - 3.58
      - 2.15
    * - VVDD when READY rises (``wake.vvdd_at_ready_v``)
      - V
@@ -378,11 +389,11 @@ corners that their rows name.
    * - Peak current from VDDH in the wake-up (``wake.inrush_peak_ma``)
      - mA
      - extracted column
-     - 3.37
+     - 3.30
      - 1.95
-     - 5.06
-     - 2.45
-     - 4.72
+     - 5.11
+     - 2.51
+     - 4.65
    * - Function, bit errors (``function.bit_errors``)
      - 
      - extracted column
@@ -402,11 +413,11 @@ corners that their rows name.
    * - Smallest bitline split at SAE (``sensing.bl_diff_mv``)
      - mV
      - extracted column
-     - 813
-     - 759
-     - 754
-     - 585
-     - 980
+     - 816
+     - 761
+     - 758
+     - 590
+     - 983
    * - Read margin of the bitcell (``rsnm.rsnm_mv``)
      - mV
      - schematic
@@ -420,7 +431,7 @@ corners that their rows name.
      - extracted column
      - 0.0227
      - 
-     - 3.6222
+     - 3.6225
      - 
      - 
    * - Sleep current from VDDA (array) (``sleep.array_ua``)
@@ -428,7 +439,7 @@ corners that their rows name.
      - extracted column
      - 0.0036
      - 
-     - 1.3858
+     - 1.3861
      - 
      - 
    * - Sleep current from VDDH (header) (``sleep.header_ua``)
@@ -436,7 +447,7 @@ corners that their rows name.
      - extracted column
      - 0.0041
      - 
-     - 1.3634
+     - 1.3635
      - 
      - 
    * - Sleep current from VDDL (always-on logic) (``sleep.logic_ua``)
@@ -450,15 +461,15 @@ corners that their rows name.
    * - VVDD in power-down (``sleep.vvdd_sleep_mv``)
      - mV
      - extracted column
-     - 84.5
+     - 84.1
      - 
-     - 83.3
+     - 83.2
      - 
      - 
    * - Energy per read (``energy.e_read_pj``)
      - pJ
      - extracted column
-     - 4.407
+     - 4.442
      - 
      - 
      - 
@@ -486,25 +497,25 @@ input pin is held low in one run and high in another; the two differ by under 1%
      - 0.0041
      - 0.0150
      - 0.0227
-     - 86.9
+     - 84.1
    * - tt, inputs high
      - 0.0036
      - 0.0040
      - 0.0150
      - 0.0226
-     - 102.4
+     - 96.7
    * - ff_hot, inputs low (stretch 5)
-     - 1.384
+     - 1.386
      - 1.363
      - 0.873
-     - 3.620
-     - 84.1
+     - 3.623
+     - 83.2
    * - ff_hot, inputs high
-     - 1.372
-     - 1.360
+     - 1.375
+     - 1.361
      - 0.873
-     - 3.605
-     - 88.4
+     - 3.609
+     - 87.3
 
 The header's gate drivers, the clamps and the sequencer at rest draw from VDDL. The header's
 leakage into the collapsed rail is drawn from VDDH, and VVDD settles where it balances the
@@ -514,7 +525,7 @@ Energy per read
 ~~~~~~~~~~~~~~~
 
 The energy bench reads words 0 and 15 in turn every 8 ns at tt (all four address bits and every
-output toggle) and counts the charge drawn from all three supplies: 4.391 pJ, against the
+output toggle) and counts the charge drawn from all three supplies: 4.442 pJ, against the
 specification's 4 pJ (extracted column, unmet). ``doc/energy.rst`` has the split by block and four
 recorded attempts to bring it down.
 
@@ -537,11 +548,11 @@ The bitcell's read and write margins carry their own mismatch runs.
      - Unit
      - Source
    * - Smallest split at SAE, ss_cold (``sense_differential``)
-     - 758.9
+     - 760.6
      - mV
      - extracted column
    * - Smallest split at SAE, any corner (sf_hot)
-     - 585.6
+     - 589.7
      - mV
      - extracted column
    * - Amplifier offset at ss_cold, 50 samples, mean and sigma
@@ -549,7 +560,7 @@ The bitcell's read and write margins carry their own mismatch runs.
      - mV
      - schematic
    * - Sense ratio, split at ss_cold over 3 sigma of the offset (limit 5)
-     - 31.14
+     - 31.21
      -
      - goal ``sense_ratio``
    * - Read margin of the bitcell, worst corner ff_hot (limit 120)

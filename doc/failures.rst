@@ -396,7 +396,8 @@ Window gate left between the rails after a held cut
       next to pre_ready in its NOR, since each arrives last after a cut window, and the ok latch's
       nmos at 1.5 um. The search's parts 2 and 3 (from 19:57 UTC) read in at most 5.9559 ns
       (21.953 ps, beside the point at 21.93 ps) and 5.7078 ns, with no bit error and no open
-      interval. Wider window-end gates (the block NAND's nmos at 3 um, the idle NOR's pmos at
+      interval, and so did they in the clean CI run of 4c0f9d6 (2026-12-30 from 20:39 UTC), whose
+      parts 0 and 1 read in at most 4.0639 and 4.0624 ns. Wider window-end gates (the block NAND's nmos at 3 um, the idle NOR's pmos at
       3.6 um, the pre_wait NAND's nmos at 4 um) on top of it gave 5.9574 and 5.7105 ns and were
       not kept.
 

@@ -56,6 +56,9 @@ which CI runs the two at ss_cold's devices, and `make band-fine` the same band a
 step (`doc/crossings.rst`, section Restart band). `make we-band` and `make we-band-fine` run the
 WE band, writes whose WE pulse meets the read window as it opens, at the six places of
 `benches/we_band_places.toml`, of which CI runs ss_cold's (`doc/crossings.rst`, section WE band).
+`make search` runs the restart search, restarts one a run halved to the points where the cycle
+changes, at the restart band's six places, of which CI runs ss_cold's (`doc/crossings.rst`,
+section Restart search).
 The datasheet is `doc/datasheet.rst`.
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice with the
@@ -104,25 +107,24 @@ every 0.2 ns (ss_cold's devices at 125 C, rows `cut_cycle_write_latch*`), and at
 the read window as it opens, benched 1 ps apart (ss_cold, rows `we_band_*`), so the hold of 4.0 ns
 covers them, and the next address change at the hold can end a late write's wordline once the
 word has been written. Q shows the word read within the access time of the last address change,
-also where that change cut a cycle, whenever it came (rows `cut_cycle_access` and
-`restart_band_access_*`), and keeps it through a write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
+also where that change cut a cycle, whenever it came (rows `cut_cycle_access`,
+`restart_band_access_*` and `restart_search_access_ss_cold`), and keeps it through a write. Q is invalid from CLAMP's release until the READY cycle's access time has passed: the output
 latches are cleared while CLAMP is high, so Q stays low until READY's read sets it.
 
 ## Results
 
 These figures come from `signoff run signoff/melwake.toml -j 8` inside `.ci/run` on a clean clone of
-6cc9a4b, 2026-12-26, 16:00 to 17:43 UTC (`build/signoff/melwake/spec/table.md`), which ran the
-restart band and the WE band at ss_cold only (their other places: `doc/crossings.rst`). It ended
-`SIGNOFF FAIL` with 69 of 74 spec items met: besides the three rows of `signoff/pending`, the
-restart band's two place rows missed by 12 ps, since the timing block's pending-write cut had
-moved the place; the band now runs at the measured place (`doc/failures.rst`). The three planted
-faults of the macro and the one of the column were caught.
+4c0f9d6, 2026-12-30, 20:39 to 22:02 UTC (`build/signoff/melwake/spec/table.md`), which ran the
+restart band, the restart search and the WE band at ss_cold only, the restart band also on its
+devices at 125 C (their other places: `doc/crossings.rst`, on earlier timing blocks). It ended
+`SIGNOFF OPEN` with 75 of 78 spec items met; the three others are the rows of `signoff/pending`.
+The three planted faults of the macro and the one of the column were caught.
 Every macro bench simulates the column extracted by Magic, with the other blocks as schematics,
 although signoff labels the figures "on the schematic" (see `signoff/pending`); these are marked
 "extracted column" below. The bitcell's rows and the amplifier's offset come from the schematic
 cells and are marked "schematic". The model's figures come from the real-number model in Icarus,
 the sequencer's from logic simulation of its RTL and synthesised netlist, and the flow's from
-OpenROAD's static timing of the routed sequencer. The goal `sense_ratio` came out at 31.14, the
+OpenROAD's static timing of the routed sequencer. The goal `sense_ratio` came out at 31.21, the
 bitcell's read margin less 3 sigma with mismatch at ff_hot at 132.7 mV against the 120 mV read limit
 (mean 173.8 mV, sigma 13.7 mV), and its write margin less 3 sigma at ss_cold at 199.9 mV (mean
 290.0 mV, sigma 30.0 mV), all schematic. The datasheet (`doc/datasheet.rst`) has every figure by
@@ -130,22 +132,23 @@ corner.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.69 | 4.08, stretch missed | 2.14 | 3.44 | 2.14 |
-| Access after a late write or a restart, last address change to Q at 90% (ns) | at most 6 (own) | extracted column | 3.47 | 5.78; 5.60 at 27 C, 5.73 at 125 C | 2.71 | 4.29 | 2.79 |
-| Access after a restart that meets the first window as it opens, restart to Q at 90% (ns) | at most 6 (own) | extracted column | | 5.96; 5.85 at 125 C, both 12 ps off the band's place; 5.92 and 5.83 at the place (`doc/failures.rst`) | | | |
-| WE's rise to its write window, where A and D are latched (ns) | at most 4 (own) | extracted column | 2.13 | 3.36; 3.39 at 27 C, 3.40 at 125 C | 1.63 | 2.70 | 1.71 |
-| WE band, writes 1 ps apart where WE's pulse meets the read window as it opens: access (ns), WE to the write window (ns), bit errors | at most 6, at most 4, 0 (own) | extracted column | | 5.37, 3.29, 0 | | | |
-| Writes and reads after a cut cycle, and the restart band (bit errors) | 0 (own) | extracted column | 0 | 0; 0 at 27 and 125 C | 0 | 0 | 0 |
+| Access, address to Q at 90% (ns) | at most 6, stretch 4 | extracted column | 2.70 | 4.07, stretch missed | 2.14 | 3.44 | 2.14 |
+| Access after a late write or a restart, last address change to Q at 90% (ns) | at most 6 (own) | extracted column | 3.46 | 5.74; 5.58 at 27 C, 5.72 at 125 C | 2.71 | 4.42 | 2.79 |
+| Access after a restart that meets the first window as it opens, restart band, restart to Q at 90% (ns) | at most 6 (own) | extracted column | | 5.83; 5.82 at 125 C | | | |
+| Access after a restart, restart search halved to 0.04 ps where the cycle changes, restart to Q within 10% (ns) | at most 6 (own) | extracted column | | 5.96 | | | |
+| WE's rise to its write window, where A and D are latched (ns) | at most 4 (own) | extracted column | 2.14 | 3.36; 3.39 at 27 C, 3.41 at 125 C | 1.64 | 2.70 | 1.72 |
+| WE band, writes 1 ps apart where WE's pulse meets the read window as it opens: access (ns), WE to the write window (ns), bit errors | at most 6, at most 4, 0 (own) | extracted column | | 5.35, 3.08, 0 | | | |
+| Writes and reads after a cut cycle, the restart band and the restart search (bit errors) | 0 (own) | extracted column | 0 | 0; 0 at 27 and 125 C | 0 | 0 | 0 |
 | Wake, PD to READY (ns) | at most 40 | extracted column | 30.37 | 30.58 | 30.26 | 30.44 | 30.31 |
-| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.73 | 4.06 | 2.24 | 3.57 | 2.15 |
+| READY to the last Q at 90% (ns) | at most 6 (own) | extracted column | 2.74 | 4.06 | 2.24 | 3.58 | 2.15 |
 | Function, first read after wake, review cases (bit errors) | 0 | extracted column | 0 | 0 | 0 | 0 | 0 |
-| Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 813 | 759 | 754 | 585 | 980 |
+| Bitline split at SAE, signed (mV) | at least 195 (own) | extracted column | 816 | 761 | 758 | 590 | 983 |
 | Retention, checkerboard and inverse (bit errors) | 0 | extracted column | | | 0 | | |
 | Sleep current (uA), every input low / high | at most 0.5 at tt, stretch 5 at ff_hot | extracted column | 0.0227 / 0.0226 | | 3.62 / 3.60 | | |
-| Energy per read (pJ) | at most 4 | extracted column | 4.407, unmet | | | | |
+| Energy per read (pJ) | at most 4 | extracted column | 4.442, unmet | | | | |
 | Read margin of the bitcell (mV) | at least 120 | schematic | 227.7 | 236.6 | 183.9 | 214.3 | 235.4 |
 | WLEN to the wordline (ns) | at most 0.55, 0.3 at tt (own) | extracted column | 0.286 | 0.433 | 0.215 | 0.346 | 0.236 |
-| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.95 (2.668 against 2.693 ns) | | | | |
+| Model's access against the transistors' (%) | at most 15 | model against extracted column | 0.78 (2.674 against 2.695 ns) | | | | |
 | Model's sense margin at SAE (ns) | at least 0 (own) | model | 0.431 | | | | |
 | ATP's fall to the wordline (ns) | at most 0.3 at tt (own) | extracted column | 0.561, unmet | | | | |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | logic simulation | 0, 0 | | | | |
@@ -154,7 +157,7 @@ corner.
 
 The amplifier's offset at ss_cold over 50 fixed-seed samples is 0.46 mV mean and 7.97 mV sigma
 (schematic). The access time at ss_cold misses the 4 ns stretch goal, which gates nothing, by
-27 ps (doc/failures.rst). The flow's slacks are the worst of its slow and fast corners, and the
+74 ps in this run (doc/failures.rst). The flow's slacks are the worst of its slow and fast corners, and the
 sequencer takes 689.5 um2 of standard cells. The unmet rows and the CI time stand in
 `signoff/pending`, each with its reason.
 
